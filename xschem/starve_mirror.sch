@@ -6,7 +6,10 @@ S {}
 E {}
 T {starve_mirror: cascoded nfet diode at IN (the gain array's output current I_R) and three cascoded
 outputs S1 S2 S3, one into each ring stage's nfet source. Wide-swing: the bottom devices' gates sit at IN,
-the cascodes' at VCAS from bias. VDD is a port of the cell (architecture) and is used by no device here.} -200 -300 0 0 0.3 0.3 {}
+the cascodes' at VCAS from bias. Keepers MK1..MK3 (drain VDD, gate VCAS) hold each output at or above
+about 0.4 V while its ring stage's nfet is off, so the cascode and bottom stay saturated and the large
+bottom gates are never pulled into triode (without them the outputs fell to 0.1 V each cycle and the
+charge of the bottom devices' C_gd made the ring fast and nonlinear: docs/notes/starve_mirror.md).} -200 -300 0 0 0.3 0.3 {}
 T {bottom, W/L=12/8: V_OV about 0.25 V at 10 uA keeps gm low (its 1/f noise is referred to V_SG
 times gm*n*R_S/G) while S stays near 0.35 V for the ring; 96 um2 each for 1/f noise and matching} -200 100 0 0 0.2 0.2 {}
 T {cascode, W/L=8/1: low V_OV so the output needs only about 0.1 V above the bottom's V_DS} -200 140 0 0 0.2 0.2 {}
@@ -50,6 +53,24 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=lMB3d lab=X3}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=lMB3g lab=IN}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=lMB3s lab=VSS}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=lMB3b lab=VSS}
+T {keeper, W/L=4/0.5 nfet_01v8: regular V_T, so it is off (V_GS under V_T) while its stage conducts I_R
+(S about 0.48 V at the ring's operating point) and the ring starts from its operating point; it conducts
+only when S falls toward VCAS - V_T, about 0.4 V} -200 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MK1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=lMK1d lab=VDD}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=lMK1g lab=VCAS}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=lMK1s lab=S1}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=lMK1b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MK2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=lMK2d lab=VDD}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=lMK2g lab=VCAS}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=lMK2s lab=S2}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=lMK2b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MK3 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=lMK3d lab=VDD}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=lMK3g lab=VCAS}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=lMK3s lab=S3}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=lMK3b lab=VSS}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -200 -160 0 0 {name=p3 lab=VCAS}

@@ -1,0 +1,211 @@
+* buffer: edge counts, parked level, crowbar and self-bias settling of the ring buffer (R4, R8)
+* Measures: the buffer cell driven by a ring-like wave on IN, from 0.25 V (the ring's low level,
+*   held up by the starving mirror) to vdd, loaded on OUT by 5 fF (the counter's input). The wave
+*   is shaped like ring node A: fast rise (4 % of the period), high 38.5 %, starved falling
+*   ramp (35 %), low the rest; high 58 % of the period at mid-swing, as the ring is. The supply
+*   ramps from 0 in 5 ns; IN starts toggling at 0.5 us. Runs at the corner, temperature and
+*   {vdd} the runner sets.
+* Edges: rising crossings in the window from 0.5 us to the end of each run, IN through
+*   (0.25 + vdd)/2 and OUT through vdd/2, counted on every simulated point (a glitch counts).
+* Figures:
+*   in_edges_<f>, out_edges_<f>  IN and OUT rising edges in the window, f = 0p2mhz (slow ring,
+*                        half-period longer than R_F*C_0), 1mhz, 5mhz, 20mhz, 60mhz; they must be
+*                        equal (R4)
+*   i_avg_<f>_ua         average VDD current of the buffer over the window, toggling
+*   c_in_ff              at 1 MHz: the buffer's load on the ring node, the charge into IN over
+*                        its rising edge (first 10 % of the 10th period) over the swing
+*   i_in_high_pa         at 1 MHz: mean current into IN while IN is high and flat (0.15 to 0.4 of
+*                        the period after the rise): R_F's current fed back through C_0 into the
+*                        ring node; it must stay well under I_R = 1 uA (negative: out of IN)
+*   t_d_<f>_ns           delay from IN's last rising edge in the window to OUT's rising edge
+*                        (negative at 0.2 MHz, where IN's rise is slow and OUT flips once x
+*                        crosses the trip, before IN reaches mid-swing)
+*   in_edges_<case>, out_edges_<case>  the same for a stopped ring: held_high and held_low (IN
+*                        constant from power-up), stop_high and stop_low (5 cycles at 5 MHz,
+*                        then IN stays high, or low); OUT must not rise once IN has stopped
+*   v_out_<case>_mv      OUT at the end of each stopped case, in mV (R8: parked OUT is low, about 0)
+*   i_parked_high_ua, i_parked_low_ua  crowbar: average VDD current over the last 2 us with IN
+*                        held high, held low (the self-biased inverter at its trip)
+*   v_x_parked, v_y_parked  the self-biased inverter's input and output when parked (its trip)
+*   t_settle_powerup_us  from power-up to |v(y) - v(x)| < 10 mV, IN held low
+*   t_park_stop_us       stop_high: from the stop to OUT falling to its parked low level
+*   t_settle_stop_us     stop_high: from the stop to x within 10 mV of its parked value
+*   tau_rf_c0_us         R_F*C_0 as seen at x: after stop_high, x sits below V_M (x parked), y
+*                        near vdd, and x rises toward y as 1 - exp(-t/tau); tau = dt/ln((y_a -
+*                        x_a)/(y_b - x_b)) between x crossing V_M - 0.5 V and V_M - 0.2 V
+*                        (budget: at least 1.5 us, three half-periods at 1 MHz)
+
+xdut vdd 0 in out buffer
+cout out 0 5f
+vdd vdd 0 pwl(0 0 5n {vdd})
+* ring-like wave on node p; IN follows p until tstop_in, then holds hold_v
+vp p 0 pulse(0.25 {vdd} 0.5u {0.04*per} {0.35*per} {0.385*per} {per})
+bin ins 0 v = time < {tstop_in} ? v(p) : {hold_v}
+vis ins in 0
+.param per=1u tstop_in=1 hold_v=0.25
+.options reltol=1e-4
+
+.control
+set num_threads=1
+save in out vdd vdd#branch vis#branch xdut.x xdut.y
+
+* one toggling run per frequency
+foreach k 1 2 3 4 5
+  if $k = 1
+    set fc = "0p2mhz"
+    set per = 5e-6
+    set tend = 50.5e-6
+  end
+  if $k = 2
+    set fc = "1mhz"
+    set per = 1e-6
+    set tend = 20.5e-6
+  end
+  if $k = 3
+    set fc = "5mhz"
+    set per = 200e-9
+    set tend = 10.5e-6
+  end
+  if $k = 4
+    set fc = "20mhz"
+    set per = 50e-9
+    set tend = 6.5e-6
+  end
+  if $k = 5
+    set fc = "60mhz"
+    set per = 16.6667e-9
+    set tend = 5.5e-6
+  end
+  alterparam per = $per
+  alterparam tstop_in = 1
+  reset
+  let tstep = $per/400
+  tran $&tstep $tend
+  let vdd1 = vecmax(v(vdd))
+  let n = length(time)
+  let tw = time[1,n-1]
+  let w = tw ge 0.5e-6
+  let di = v(in) gt (0.25 + vdd1)/2
+  let do = v(out) gt vdd1/2
+  let ei = mean(((di[1,n-1] - di[0,n-2]) gt 0.5)*w)*(n-1)
+  let eo = mean(((do[1,n-1] - do[0,n-2]) gt 0.5)*w)*(n-1)
+  echo "in_edges_$fc = $&ei"
+  echo "out_edges_$fc = $&eo"
+  meas tran iavg avg i(vdd) from=0.5u to=$tend
+  let iua = -iavg*1e6
+  echo "i_avg_{$fc}_ua = $&iua"
+  let vmi = (0.25 + vdd1)/2
+  let vmo = vdd1/2
+  let tlast = $tend - 1.5*$per
+  meas tran tin when v(in)=$&vmi rise=1 td=$&tlast
+  meas tran tout when v(out)=$&vmo rise=1 td=$&tlast
+  let td = (tout - tin)*1e9
+  echo "t_d_{$fc}_ns = $&td"
+  if $k = 2
+*   load on the ring node at 1 MHz: charge into IN over its rising edge (the first 10 % of the
+*   10th period) over the swing, and the mean current into IN while IN is high and flat
+    let tr0 = 0.5e-6 + 9*$per
+    let tr1 = tr0 + 0.1*$per
+    let th0 = tr0 + 0.15*$per
+    let th1 = tr0 + 0.40*$per
+    meas tran qin integ i(vis) from=$&tr0 to=$&tr1
+    let cin = qin/(vdd1 - 0.25)*1e15
+    echo "c_in_ff = $&cin"
+    meas tran ihold avg i(vis) from=$&th0 to=$&th1
+    let ihp = ihold*1e12
+    echo "i_in_high_pa = $&ihp"
+  end
+end
+
+* stopped ring: held high, held low from power-up
+foreach k 1 2
+  if $k = 1
+    set cs = "held_high"
+    alterparam hold_v = {vdd}
+  else
+    set cs = "held_low"
+    alterparam hold_v = 0.25
+  end
+  alterparam tstop_in = 0
+  reset
+  tran 2n 10u
+  let vdd1 = vecmax(v(vdd))
+  let n = length(time)
+  let tw = time[1,n-1]
+  let w = tw ge 0.5e-6
+  let di = v(in) gt (0.25 + vdd1)/2
+  let do = v(out) gt vdd1/2
+  let ei = mean(((di[1,n-1] - di[0,n-2]) gt 0.5)*w)*(n-1)
+  let eo = mean(((do[1,n-1] - do[0,n-2]) gt 0.5)*w)*(n-1)
+  echo "in_edges_$cs = $&ei"
+  echo "out_edges_$cs = $&eo"
+  let vo = v(out)[n-1]*1e3
+  echo "v_out_{$cs}_mv = $&vo"
+  meas tran ipk avg i(vdd) from=8u to=10u
+  let ipu = -ipk*1e6
+  if $k = 1
+    echo "i_parked_high_ua = $&ipu"
+  else
+    echo "i_parked_low_ua = $&ipu"
+    let vx = v(xdut.x)[n-1]
+    let vy = v(xdut.y)[n-1]
+    echo "v_x_parked = $&vx"
+    echo "v_y_parked = $&vy"
+    let dxy = abs(v(xdut.y) - v(xdut.x))
+    meas tran tset when dxy=0.01 fall=last
+    let tsu = tset*1e6
+    echo "t_settle_powerup_us = $&tsu"
+  end
+end
+
+* stopped ring: 5 cycles at 5 MHz, then IN stays high (0.2 of a period after the 6th rise)
+* or low (0.9 of a period after it)
+foreach k 1 2
+  alterparam per = 200e-9
+  if $k = 1
+    set cs = "stop_high"
+    alterparam tstop_in = 1.54e-6
+    alterparam hold_v = {vdd}
+    set tst = 1.54e-6
+  else
+    set cs = "stop_low"
+    alterparam tstop_in = 1.68e-6
+    alterparam hold_v = 0.25
+    set tst = 1.68e-6
+  end
+  reset
+  tran 0.5n 25u
+  let vdd1 = vecmax(v(vdd))
+  let n = length(time)
+  let tw = time[1,n-1]
+  let w = tw ge 0.5e-6
+  let di = v(in) gt (0.25 + vdd1)/2
+  let do = v(out) gt vdd1/2
+  let ei = mean(((di[1,n-1] - di[0,n-2]) gt 0.5)*w)*(n-1)
+  let eo = mean(((do[1,n-1] - do[0,n-2]) gt 0.5)*w)*(n-1)
+  echo "in_edges_$cs = $&ei"
+  echo "out_edges_$cs = $&eo"
+  let vo = v(out)[n-1]*1e3
+  echo "v_out_{$cs}_mv = $&vo"
+  if $k = 1
+    let vmo = vdd1/2
+    meas tran tpark when v(out)=$&vmo fall=1 td=$tst
+    let tpk = (tpark - $tst)*1e6
+    echo "t_park_stop_us = $&tpk"
+    let vxf = v(xdut.x)[n-1]
+    let dx = abs(v(xdut.x) - vxf)
+    meas tran tsx when dx=0.01 fall=last
+    let tss = (tsx - $tst)*1e6
+    echo "t_settle_stop_us = $&tss"
+    let va = vxf - 0.5
+    let vb = vxf - 0.2
+    meas tran ta when v(xdut.x)=$&va rise=1 td=$tst
+    meas tran tb when v(xdut.x)=$&vb rise=1 td=$tst
+    meas tran ya find v(xdut.y) at=$&ta
+    meas tran yb find v(xdut.y) at=$&tb
+    let tau = (tb - ta)/ln((ya - va)/(yb - vb))*1e6
+    echo "tau_rf_c0_us = $&tau"
+  end
+end
+.endc
+.end

@@ -1,0 +1,133 @@
+phosc count bench: whole macro with its counter, pH 4, 7 and 10, 20 us gates
+* Row: count_error reads count.err_counts (every corner).
+* The whole analog macro (phosc_analog) at reset codes (offset 64, gain 42) with phosc_counter
+* (rtl/phosc_counter.sv, compiled to $ROOT/build/rtl/phosc_counter.vvp by `make rtl`) run by
+* d_cosim on Icarus, through bridges with no unknown band (in_low = in_high = vdd/2) and 10 ps
+* delays (R7). FOUT feeds the counter; RING (the ring node before C_0) is the reference (R4).
+* The electrode steps pH 4 -> 7 -> 10: V_SG = V_G7 + S_N(T) * (pH - 7), S_N = ln(10) k T / q
+* at the run's temperature, V_G7 = 1.1 V, through R_EL = 1 Mohm. Each 20 us gate opens
+* 10 * R_EL * C_G = 6 us after its step (C_G taken as 0.6 pF, the gate-oxide capacitance of
+* M_IS, 16 x 4 um2, an upper bound: its source follows its gate).
+* For each window: COUNT read 5 ns after DONE rises; f from RING as (N - 1) / (t_N - t_1) over its
+* rising edges inside the gate; ring_edges and fout_edges, the rising edges of RING and FOUT
+* between the first RING falls after the gate's rise and after its fall (the buffer's delay is
+* under half a period, so the two must be equal: R4).
+* Printed per pH: count_phN, f_mhz_phN, ft_phN (f * 20 us), ring_edges_phN, fout_edges_phN;
+* then err_counts = worst |COUNT - f * 20 us| and edge_mismatch = worst |ring - fout edges|.
+* A window where RING makes fewer than 10 rising edges cannot be judged: its error is printed as
+* 1200 counts (the gate's capacity at 60 MHz), so the row fails.
+.include spice/phosc_analog.spice
+.include $ROOT/build/rtl/phosc_counter_built.sp
+.param vg7=1.1
+vdd vdd 0 {vdd}
+ib vdd ibias 2u
+* pH as a voltage (1 V a pH unit): 4 until 27 us, 7 until 54 us, then 10
+vph ph 0 PWL(0 4 27u 4 27.01u 7 54u 7 54.01u 10)
+bel vel 0 v = {vg7} + 1.98416e-4 * (temper + 273.15) * (v(ph) - 7)
+rel vel vsg 1meg
+* gates: 6 to 26 us, 33 to 53 us, 60 to 80 us
+vgate gate 0 PWL(0 0 6u 0 6.0001u {vdd} 26u {vdd} 26.0001u 0 33u 0 33.0001u {vdd} 53u {vdd} 53.0001u 0
++ 60u 0 60.0001u {vdd} 80u {vdd} 80.0001u 0)
+vrst rst_n 0 PWL(0 0 1u 0 1.0001u {vdd})
+vo6 o6 0 {vdd}
+vo5 o5 0 0
+vo4 o4 0 0
+vo3 o3 0 0
+vo2 o2 0 0
+vo1 o1 0 0
+vo0 o0 0 0
+vg5 g5 0 {vdd}
+vg4 g4 0 0
+vg3 g3 0 {vdd}
+vg2 g2 0 0
+vg1 g1 0 {vdd}
+vg0 g0 0 0
+* start-up kick and C_0 near its running charge (see the transfer bench)
+.ic v(ring)={2*vdd/3}
+xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
+.model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model d2a dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/phosc_counter.vvp"]
+ain [fout gate rst_n] [fout_d gate_d rst_n_d] a2d
+adut [fout_d gate_d rst_n_d]
++ [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done_d ovf_d] counter
+aout [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done_d ovf_d]
++ [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done ovf] d2a
+bcnt cnt 0 v = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5)
++ + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10)
++ + 2048*v(c11) + 4096*v(c12) + 8192*v(c13) + 16384*v(c14) + 32768*v(c15)
+.control
+set num_threads=1
+save v(ring) v(fout) v(cnt) v(done) v(vdd)
+tran 1n 81u
+let vth = v(vdd)[0] / 2
+let n = length(time)
+let tt = time[1,n-1]
+let rr = v(ring) gt vth
+let er = (rr[1,n-1] - rr[0,n-2]) gt 0.5
+let ef = (rr[0,n-2] - rr[1,n-1]) gt 0.5
+let fo = v(fout) gt vth
+let eo = (fo[1,n-1] - fo[0,n-2]) gt 0.5
+let err_counts = 0
+let edge_mismatch = 0
+foreach w 4 7 10
+  if $w = 4
+    let t0 = 6u
+  end
+  if $w = 7
+    let t0 = 33u
+  end
+  if $w = 10
+    let t0 = 60u
+  end
+  let t1 = t0 + 20u
+* RING rising edges inside the gate, and the first and last of them
+  let m = (tt gt t0) * (tt lt t1)
+  let nr = mean(er * m) * length(m)
+  let ring_ok = nr ge 10
+  if ring_ok
+    let tsel = tt * er * m
+    let tlast = maximum(tsel)
+    let tfirst = minimum(tsel + (1 - er * m) * 1)
+    let f = (nr - 1) / (tlast - tfirst)
+  else
+    let f = 0
+  end
+* edge equality between the first RING falls after the gate's edges
+  let ta = minimum(tt * ef * (tt gt t0) + (1 - ef * (tt gt t0)) * 1)
+  let tb = minimum(tt * ef * (tt gt t1) + (1 - ef * (tt gt t1)) * 1)
+  let mm = (tt gt ta) * (tt le tb)
+  let ring_edges = mean(er * mm) * length(mm)
+  let fout_edges = mean(eo * mm) * length(mm)
+* COUNT 5 ns after DONE rises
+  let cv = -1
+  let tdr = -1
+  meas tran tdr when v(done)=0.5 rise=1 td=$&t1
+  let tc = tdr + 5n
+  meas tran cv find v(cnt) at=$&tc
+  let ft = f * 20u
+  if ring_ok
+    let err = abs(cv - ft)
+  else
+    let err = 1200
+    echo "note: RING made fewer than 10 rising edges in the pH $w window"
+  end
+  if err > err_counts
+    let err_counts = err
+  end
+  let mis = abs(ring_edges - fout_edges)
+  if mis > edge_mismatch
+    let edge_mismatch = mis
+  end
+  let fm = f / 1e6
+  let cvi = nint(cv)
+  echo "count_ph$w = $&cvi"
+  echo "f_mhz_ph$w = $&fm"
+  echo "ft_ph$w = $&ft"
+  echo "ring_edges_ph$w = $&ring_edges"
+  echo "fout_edges_ph$w = $&fout_edges"
+end
+echo "err_counts = $&err_counts"
+echo "edge_mismatch = $&edge_mismatch"
+.endc
+.end

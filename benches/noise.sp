@@ -1,0 +1,51 @@
+phosc noise bench: input-referred noise of the sensing branch and mirrors, 1 Hz to 500 Hz
+* Row: noise reads noise.vn_uv (tt).
+* .noise of the current out of the starving mirror's first output S1, referred to the electrode
+* source (V_SG through R_EL = 1 Mohm), integrated from 1 Hz to 500 Hz. The ring is replaced by
+* fixed voltages of 0.4 V on S1..S3 (about its low level), so the ring's own devices are excluded.
+* Cells: bias, sense, offset_dac, gain_dac, starve_mirror; IBIAS 2 uA ideal (noiseless).
+* Operating point: top of the 410 mV span (V_G7 + 205 mV), where I_M, and so the mirrors'
+* share, is largest; reset codes (offset 64, gain 42).
+* Printed: vn_uv (rms, 1 Hz to 500 Hz), vn_1hz_uv_rthz and vn_100hz_nv_rthz (density).
+.param vg7=1.1
+vdd vdd 0 {vdd}
+ib vdd ibias 2u
+vel vel 0 dc {vg7+0.205} ac 1
+rel vel vsg 1meg
+xb vdd 0 ibias nref vcas bias
+xs vsg d 0 sense
+xo vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac
+xg vdd 0 d in g5 g4 g3 g2 g1 g0 gain_dac
+xm vdd 0 vcas in s1 s2 s3 starve_mirror
+vs1 s1 0 0.4
+vs2 s2 0 0.4
+vs3 s3 0 0.4
+* the output: S1's current as a voltage (1 V per A, noiseless)
+hout nout 0 vs1 1
+vo6 o6 0 {vdd}
+vo5 o5 0 0
+vo4 o4 0 0
+vo3 o3 0 0
+vo2 o2 0 0
+vo1 o1 0 0
+vo0 o0 0 0
+vg5 g5 0 {vdd}
+vg4 g4 0 0
+vg3 g3 0 {vdd}
+vg2 g2 0 0
+vg1 g1 0 {vdd}
+vg0 g0 0 0
+.control
+set num_threads=1
+noise v(nout) vel dec 20 1 500 1
+setplot noise2
+let vn = inoise_total * 1e6
+echo "vn_uv = $&vn"
+setplot noise1
+let d = inoise_spectrum
+let d1 = d[0] * 1e6
+let d100 = d[40] * 1e9
+echo "vn_1hz_uv_rthz = $&d1"
+echo "vn_100hz_nv_rthz = $&d100"
+.endc
+.end

@@ -1,0 +1,100 @@
+phosc transfer bench: frequency against gate voltage over the 410 mV span, reset codes
+* Rows: nonlinearity reads transfer.nl_pct, zero_scale reads transfer.f_zero_mhz,
+* span reads transfer.f_span_mhz (signoff/phosc.limits.toml).
+* The whole analog macro (phosc_analog) at reset codes (offset 64, gain 42), IBIAS 2 uA.
+* The sensor's electrode drives VSG through R_EL = 1 Mohm. One transient: the electrode is
+* stepped by PWL over 9 points, V_G7 - 205 mV to V_G7 + 205 mV in 51.25 mV steps (V_G7 = 1.1 V).
+* Each point is held t_k; f_k is taken from RING (the ring node before C_0, rising through
+* vdd/2) as 10 periods from the first rising edge after t_settle = 1.5 us into the point;
+* a point whose 11th edge falls past its end voids the run (no figure is printed).
+* Printed: f_mhz_pt0 .. f_mhz_pt8; f_zero_mhz = f_0; f_span_mhz = f_8 - f_0;
+* nl_pct = largest |f_k - end-point line| as % of f_span; nl_signed_pct, that deviation with its
+* sign (+: above the line, a concave transfer).
+.include spice/phosc_analog.spice
+.param vg7=1.1
+vdd vdd 0 {vdd}
+ib vdd ibias 2u
+* electrode: 9 levels, each held for its t_k (4.5, 3.5, 3, 3, 2.5, 2.5, 2.5, 2.5, 2.5 us), 10 ns ramps
+vel vel 0 PWL(0 {vg7-0.205}
++ 4.5u {vg7-0.205} 4.51u {vg7-0.15375}
++ 8u {vg7-0.15375} 8.01u {vg7-0.1025}
++ 11u {vg7-0.1025} 11.01u {vg7-0.05125}
++ 14u {vg7-0.05125} 14.01u {vg7}
++ 16.5u {vg7} 16.51u {vg7+0.05125}
++ 19u {vg7+0.05125} 19.01u {vg7+0.1025}
++ 21.5u {vg7+0.1025} 21.51u {vg7+0.15375}
++ 24u {vg7+0.15375} 24.01u {vg7+0.205}
++ 26.5u {vg7+0.205})
+rel vel vsg 1meg
+* reset codes: offset 64 = 1000000, gain 42 = 101010
+vo6 o6 0 {vdd}
+vo5 o5 0 0
+vo4 o4 0 0
+vo3 o3 0 0
+vo2 o2 0 0
+vo1 o1 0 0
+vo0 o0 0 0
+vg5 g5 0 {vdd}
+vg4 g4 0 0
+vg3 g3 0 {vdd}
+vg2 g2 0 0
+vg1 g1 0 {vdd}
+vg0 g0 0 0
+* start-up: the transient starts from the operating point with RING held at 2/3 of vdd (.ic, no
+* uic), so the ring leaves its metastable equilibrium at once, as noise makes it do in silicon, and
+* C_0 starts near its running charge (RING's mean level), not at the ring's trip point: the
+* buffer's self-bias (R_F*C_0 about 3 us) would otherwise load RING for microseconds
+* (docs/notes/buffer.md). The start-up from VDD = 0 is a separate run (signoff/pending).
+.ic v(ring)={2*vdd/3}
+xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
+.control
+set num_threads=1
+save v(ring) v(vdd)
+tran 1n 26.5u
+let starts = vector(10)
+let starts[0] = 0
+let starts[1] = 4.5u
+let starts[2] = 8u
+let starts[3] = 11u
+let starts[4] = 14u
+let starts[5] = 16.5u
+let starts[6] = 19u
+let starts[7] = 21.5u
+let starts[8] = 24u
+let starts[9] = 26.5u
+let vth = v(vdd)[0] / 2
+let f = vector(9)
+let ok = 1
+foreach k 0 1 2 3 4 5 6 7 8
+  let td = starts[$k] + 1.5u
+  let te = starts[$k + 1]
+  meas tran ta when v(ring)=vth rise=1 td=$&td
+  meas tran tb when v(ring)=vth rise=11 td=$&td
+  if tb > te
+    let ok = 0
+  end
+  let f[$k] = 10 / (tb - ta) / 1e6
+  let fk = f[$k]
+  echo "f_mhz_pt$k = $&fk"
+end
+let span = f[8] - f[0]
+let worst = 0
+foreach k 0 1 2 3 4 5 6 7 8
+  let dev = f[$k] - (f[0] + span * $k / 8)
+  if abs(dev) > abs(worst)
+    let worst = dev
+  end
+end
+let nl = abs(worst) / span * 100
+let nls = worst / span * 100
+let f0 = f[0]
+if ok > 0
+  echo "f_zero_mhz = $&f0"
+  echo "f_span_mhz = $&span"
+  echo "nl_pct = $&nl"
+  echo "nl_signed_pct = $&nls"
+else
+  echo "Error: a point's 11th edge fell past the point's end; the run is void"
+end
+.endc
+.end

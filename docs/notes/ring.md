@@ -1,0 +1,93 @@
+# ring: design notes
+
+Cell `xschem/ring.sch`, ports `VDD VSS S1 S2 S3 A`. Design bench `benches/ring.sp` (R5).
+
+## What was built
+
+Three identical stages; stage k drives ring node n1, n2, A (k = 1, 2, 3), its nfet
+source is port Sk, where the starving mirror's k-th output sinks I_R. Only the falls
+are starved; the rises are unstarved pull-ups. Per stage:
+
+| device | size | why |
+|---|---|---|
+| MPk | pfet_01v8_hvt W/L = 24/0.35, nf = 2 | wide: once it carries I_R the rise is quick and its trip moves only a few n*U_T per e-fold of I_R; hvt and L = 0.35 raise \|V_TP\|, so dV_eff is large against that growth (bow least spread over corners) and the ring draws about 1.6*I_R |
+| MNk | nfet_01v8 W/L = 1/0.15 | only a switch to Sk; 20 uA needs well under 0.3 V of V_DS with the gate at VDD; minimum size loads the previous node least |
+| CNk | cap_mim_m3_1 6.75 x 6.75 um, 95 fF (c0 on the node, c1 on VSS) | with the next stage's gates (about 70 fF) sets K_R = 2.15 / 1.92 MHz/uA at 2 / 9 uA (tt) and keeps f(20 uA) at 41 MHz at ff_hot |
+
+Charge per stage and transition Q = I_R/(3f) is 155 fC at 2 uA and 174 fC at 9 uA (tt).
+
+## Ring bench at the four corners
+
+Command: `python3 benches/run_deck.py CORNER benches/ring.sp` (after `make netlist`, or
+xschem as in the convention into build/xschem/), CORNER = tt, ss_cold, ss_hot, ff_hot.
+Ideal sinks (I_R while V(Sk) > 0.1 V), supply ramp start-up, f over 15 periods of A.
+
+| corner | f(2 uA) MHz | f(9 uA) MHz | K_R 2 / 9 uA MHz/uA | bow % | t0 ns | f(20 uA) MHz | ring I at 9 uA, uA | wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 4.303 | 17.26 | 2.152 / 1.917 | +1.52 | 0.81 | 35.5 | 14.5 | 5.3 s |
+| ss_cold, 1.71 V, 0 C | 3.679 | 14.82 | 1.840 / 1.646 | +1.44 | 0.89 | 30.6 | 12.6 | 5.2 s |
+| ss_hot, 1.71 V, 70 C | 4.047 | 16.06 | 2.024 / 1.784 | +1.69 | 1.01 | 32.8 | 13.9 | 6.6 s |
+| ff_hot, 1.89 V, 70 C | 5.191 | 20.18 | 2.595 / 2.243 | +1.64 | 0.71 | 41.4 | 18.6 | 6.7 s |
+
+Monotonic and oscillating from 1 to 20 uA at every corner (`monotonic = 1`). The t0 fit's rms
+residual is 14 to 39 ps. Bow converged: a 4x finer step and reltol 2e-5 moved ss_hot from
+1.686 to 1.678 %; measuring periods 16 to 31 instead of 6 to 21 moved tt from 1.514 to 1.510 %.
+
+With the buffer cell on A (ring + buffer, sinks with a 0.25 V knee, scratch run
+`build/ring_work/rbx.py CORNER "['real']"`), f is 0.5 to 0.6 % lower at every current and
+corner, uniformly; the bow moves by at most 0.02 points.
+
+## Failures met
+
+1. **Bow 2.6 % with a narrow pull-up.** First sizing, pfet_01v8 W/L = 4/0.15, MIM 10 x 10:
+   tt bow +2.60 %, K_R 1.96 to 1.65 MHz/uA (scratch sweep `sweep.py "wp=4"`). Cause: R5; the
+   next stage's pfet must overcome I_R, its trip V_SG grows with I_R, and a narrow pfet needs
+   a large extra V_SG to complete the rise. Fix: wide pull-ups: W = 16 to 32 gave 1.4 to 1.7 %
+   at tt; past W = 32 the added gate capacitance (which itself switches on near the trip)
+   cancels the gain (W = 64: 1.50 %).
+2. **Ring current and ff_hot bow with pfet_01v8.** Wide pfet_01v8 (W = 16 to 32) drew 21 to
+   22 uA at 9 uA (dV_eff small against the 1.7 V swing) and bowed 2.0 to 2.1 % at ff_hot
+   (W = 24, L = 0.35: 2.08 %). Cause: low \|V_TP\| at ff, hot makes dV_eff small, so its
+   log growth weighs more. Fix: pfet_01v8_hvt: ring current 14.5 uA (tt), 18.6 uA (ff_hot).
+3. **Corner spread of the bow with L = 0.15.** hvt at L = 0.15 (W = 12, 16): tt 1.32 to
+   1.40 %, ff_hot 1.99 to 2.05 %. A grid over L = 0.25, 0.35, 0.5 and W = 8 to 48
+   (`grid.py`, `scan.sh W L C`, results in build/ring_work/grid.txt, scan1.txt) gave the
+   smallest worst case, 1.62 to 1.69 %, at L = 0.35, W = 20 to 24; L = 0.5 is worse (gate
+   capacitance). Chosen W/L = 24/0.35. Still open: ss_hot +1.69 %, ff_hot +1.64 % are above
+   the +1.5 % end of the budget (see below).
+4. **Bow figures that jumped between neighbouring sizes** (1.1 % and 3.1 % for W = 16 at two
+   MIM sizes). Cause: default reltol and about 40 points a period; crossings were off by
+   about 0.1 % of f. Fix: `.options reltol=1e-4` and a step of 1/12000 of the run
+   (converged to 0.01 point, item above).
+5. **t0 definitions that did not measure T0.** The 50 % delay of the rising edge was
+   negative at low I_R (the output completes its rise while the starved input is still above
+   mid-swing) and 5 ns at 9 uA with hvt; the local intercept of T/3 against 1/I_R at 8 to
+   10 uA read 1.4 to 2.0 ns for every size, since it absorbs dV_eff's growth. Fix: fit the
+   stage delay over 1 to 10 uA to a/I_R + b*ln(I_R)/I_R + t0 (the pfet trips in weak to
+   moderate inversion): t0 falls with width as it should (pfet_01v8, L = 0.15: W = 4: 1.9 ns, W = 32: 0.2 ns).
+   A basis I_R^(-2/3) (the architecture's I_R^(1/3) growth) fitted no better and gave
+   negative t0: in this ring dV_eff grows as n*U_T*ln(I_R), not as I_R^(1/3). The model
+   (`model/`) should carry f = I_R / (3*(a + b*ln(I_R) + t0*I_R)) in that form.
+6. **The first buffer collapsed A's swing.** Ring + first buffer (C_0 = 2.3 pF straight on
+   A, R_F = 1.2 Mohm): at ff_hot, 1 uA, A swung only 0.99 to 1.89 V (RING never crossed
+   vdd/2: 1 edge against 98 on OUT), and the ring's bow rose from 1.59 to 2.34 % (tt), 1.72
+   to 2.71 % (ff_hot). Cause and fix in docs/notes/buffer.md (R_F's current through C_0 into
+   A); with the final buffer, item above.
+7. **Bench mechanics.** A `.param` named `ln` is read as the function; vectors made by `let`
+   before a `tran` vanish with the plot (kept in the const plot made before the first run,
+   element-assigned); `set x = 1mhz` reads as 0.001 (quoted now); `>` in `.control` is a
+   redirection (`gt` used).
+
+## Open
+
+- Bow at ss_hot (+1.69 %) and ff_hot (+1.64 %) exceeds the ring's +1.0 to +1.5 % share by
+  0.2 point; tt (+1.52) and ss_cold (+1.44) are at or inside it. The sizes above are the
+  best worst case found over hvt/pfet_01v8, W = 4 to 64, L = 0.15 to 1; the remaining
+  concavity is the weak-inversion trip (n*U_T*ln I_R against dV_eff of about 1 V), which
+  width cannot remove. The signed budget (sense convex -0.8 to -1.2 %) still leaves the net
+  under 2 % FS if the sense bows as planned.
+- T0 (0.7 to 1.0 ns) meets the 1 ns budget at tt, ss_cold, ff_hot and sits at it at
+  ss_hot (1.01 ns).
+- The ring's low level with the bench's ideal sinks is 0.01 to 0.35 V; in the macro the
+  starving mirror holds it near 0.25 V. The ring node is high 56 to 61 % of a period at
+  mid-swing (the buffer bench's input is shaped on this).
