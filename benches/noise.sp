@@ -2,7 +2,8 @@ phosc noise bench: input-referred noise of the sensing branch and mirrors, 1 Hz 
 * Row: noise reads noise.vn_uv (tt).
 * .noise of the current out of the starving mirror's first output S1, referred to the electrode
 * source (V_SG through R_EL = 1 Mohm), integrated from 1 Hz to 500 Hz. The ring is replaced by
-* fixed voltages of 0.4 V on S1..S3 (about its low level), so the ring's own devices are excluded.
+* fixed voltages of 0.7 V on S1..S3 (a level S has while its stage conducts, with the keepers
+* off), so the ring's own devices are excluded.
 * Cells: bias, sense, offset_dac, gain_dac, starve_mirror; IBIAS 2 uA ideal (noiseless).
 * Operating point: top of the 410 mV span (V_G7 + 205 mV), where I_M, and so the mirrors'
 * share, is largest; reset codes (offset 64, gain 42).
@@ -17,9 +18,9 @@ xs vsg d 0 sense
 xo vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac
 xg vdd 0 d in g5 g4 g3 g2 g1 g0 gain_dac
 xm vdd 0 vcas in s1 s2 s3 starve_mirror
-vs1 s1 0 0.4
-vs2 s2 0 0.4
-vs3 s3 0 0.4
+vs1 s1 0 0.7
+vs2 s2 0 0.7
+vs3 s3 0 0.7
 * the output: S1's current as a voltage (1 V per A, noiseless)
 hout nout 0 vs1 1
 vo6 o6 0 {vdd}

@@ -1,6 +1,7 @@
 phosc stack bench: DC of bias, sense, offset_dac, gain_dac and starve_mirror
 * Design bench `stack` (no row): run at ss_cold and tt (R3, R9, R11), before the ring is added.
-* The front end without the ring: S1..S3 are held at 0.4 V, about the ring's low level.
+* The front end without the ring: S1..S3 are held at 0.7 V, a level S has while its ring stage conducts
+* (the keepers are then off).
 * V_SG at the span ends V_G7 -/+ 205 mV; V_G7 = 1.1 V is the macro's one design constant.
 * Codes: reset (offset 64, gain 42); offset 127 at the low end; offset 0, gain 63 at the top.
 * Figures, at the corner of the run:
@@ -25,9 +26,9 @@ xo vdd 0 nref do o6 o5 o4 o3 o2 o1 o0 offset_dac
 voff do d 0
 xg vdd 0 d in g5 g4 g3 g2 g1 g0 gain_dac
 xm vdd 0 vcas in s1 s2 s3 starve_mirror
-vs1 s1 0 0.4
-vs2 s2 0 0.4
-vs3 s3 0 0.4
+vs1 s1 0 0.7
+vs2 s2 0 0.7
+vs3 s3 0 0.7
 * knee copy of sense: same V_SG, drain forced
 xk vsg dk 0 sense
 vdk dk 0 1.0

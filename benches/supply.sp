@@ -5,6 +5,7 @@ phosc supply bench: supply current at full scale
 * the current of the VDD pin is averaged over 20 whole periods of RING (rising edge to rising edge).
 * idd_ua adds the bench's IBIAS (2 uA, fed from its own 1.8 V source) to the VDD pin's current, so
 * the whole of the macro's draw is counted; idd_pin_ua is the VDD pin alone; f_mhz the frequency.
+.include spice/phosc_analog.spice
 .param vg7=1.1
 vdd vdd 0 {vdd}
 vbias vb 0 {vdd}
@@ -33,7 +34,7 @@ vg0 g0 0 0
 xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
 .control
 set num_threads=1
-save v(ring) i(vdd) i(vbias)
+save v(ring) v(vdd) i(vdd) i(vbias)
 tran 1n 6.5u
 let vth = v(vdd)[0] / 2
 meas tran ta when v(ring)=vth rise=1 td=4u

@@ -11,20 +11,24 @@ phosc transfer bench: frequency against gate voltage over the 410 mV span, reset
 * nl_pct = largest |f_k - end-point line| as % of f_span; nl_signed_pct, that deviation with its
 * sign (+: above the line, a concave transfer).
 .include spice/phosc_analog.spice
+* tighter truncation-error control: with the default trtol (7) the ring's period scattered by
+* +/-0.3 ns from period to period and the 10-period figures by +/-1 %
+.option trtol=1
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u
-* electrode: 9 levels, each held for its t_k (4.5, 3.5, 3, 3, 2.5, 2.5, 2.5, 2.5, 2.5 us), 10 ns ramps
+* electrode: 9 levels, each held for its t_k (5.2, 4.2, 3.6, 3.3, 3, 2.8, 2.7, 2.6, 2.5 us: 1.5 us of settling and 11 edges at 0.85 of
+* the ss_cold frequency), 10 ns ramps
 vel vel 0 PWL(0 {vg7-0.205}
-+ 4.5u {vg7-0.205} 4.51u {vg7-0.15375}
-+ 8u {vg7-0.15375} 8.01u {vg7-0.1025}
-+ 11u {vg7-0.1025} 11.01u {vg7-0.05125}
-+ 14u {vg7-0.05125} 14.01u {vg7}
-+ 16.5u {vg7} 16.51u {vg7+0.05125}
-+ 19u {vg7+0.05125} 19.01u {vg7+0.1025}
-+ 21.5u {vg7+0.1025} 21.51u {vg7+0.15375}
-+ 24u {vg7+0.15375} 24.01u {vg7+0.205}
-+ 26.5u {vg7+0.205})
++ 5.2u {vg7-0.205} 5.21u {vg7-0.15375}
++ 9.4u {vg7-0.15375} 9.41u {vg7-0.1025}
++ 13u {vg7-0.1025} 13.01u {vg7-0.05125}
++ 16.3u {vg7-0.05125} 16.31u {vg7}
++ 19.3u {vg7} 19.31u {vg7+0.05125}
++ 22.1u {vg7+0.05125} 22.11u {vg7+0.1025}
++ 24.8u {vg7+0.1025} 24.81u {vg7+0.15375}
++ 27.4u {vg7+0.15375} 27.41u {vg7+0.205}
++ 29.9u {vg7+0.205})
 rel vel vsg 1meg
 * reset codes: offset 64 = 1000000, gain 42 = 101010
 vo6 o6 0 {vdd}
@@ -50,18 +54,18 @@ xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_anal
 .control
 set num_threads=1
 save v(ring) v(vdd)
-tran 1n 26.5u
+tran 1n 29.9u
 let starts = vector(10)
 let starts[0] = 0
-let starts[1] = 4.5u
-let starts[2] = 8u
-let starts[3] = 11u
-let starts[4] = 14u
-let starts[5] = 16.5u
-let starts[6] = 19u
-let starts[7] = 21.5u
-let starts[8] = 24u
-let starts[9] = 26.5u
+let starts[1] = 5.2u
+let starts[2] = 9.4u
+let starts[3] = 13u
+let starts[4] = 16.3u
+let starts[5] = 19.3u
+let starts[6] = 22.1u
+let starts[7] = 24.8u
+let starts[8] = 27.4u
+let starts[9] = 29.9u
 let vth = v(vdd)[0] / 2
 let f = vector(9)
 let ok = 1

@@ -70,6 +70,9 @@ def deck(v_points, holds, offset, gain, vdd):
     gbits = code_bits(gain, 6)
     lines += [f"vo{6 - i} o{6 - i} 0 {'{vdd}' if b else 0}" for i, b in enumerate(obits)]
     lines += [f"vg{5 - i} g{5 - i} 0 {'{vdd}' if b else 0}" for i, b in enumerate(gbits)]
+    # start-up kick: RING held at 2/3 of vdd for the operating point (.ic, no uic), as in the
+    # transfer bench, so the ring leaves its metastable equilibrium at once
+    lines.append(".ic v(ring)={2*vdd/3}")
     lines.append("xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog")
     lines += [".control", "set num_threads=1", "save v(ring)", f"tran 2n {times[-1]:.9e}",
               f"let vth = {vdd / 2}"]
@@ -125,7 +128,6 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     s_n = nernst_v_per_ph(temp)
     vsg = {ph: V_G7 + s_n * (ph - 7) for ph in range(4, 11)}
-    print(f"corner = {os.environ.get('SIGNOFF_CORNER', '?')} vdd = {vdd} temp = {temp} seed = {os.environ.get('SIGNOFF_SEED', '?')}")
 
     # pass 1 at reset codes
     o0, g0 = design.OFFSET_RESET_CODE, design.GAIN_RESET_CODE

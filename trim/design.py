@@ -17,9 +17,10 @@ GAIN_CODE_MAX = 63
 GAIN_RESET_CODE = 42
 GAIN_FIXED_UNITS = 58
 
-# Counts per offset code at the reset gain, in 1 ms counts. Placeholder:
-# the lead sets it from simulation. Pass 1 uses it; pass 2 measures it.
-U_DESIGN_COUNTS_PER_CODE = 50.0
+# Counts per offset code at the reset gain, in 1 ms counts: one offset step I_U (20 nA at tt,
+# stack bench) times G(42) (0.66) times the ring's K_R (1.9 MHz/uA over the span at tt, transfer
+# bench) is 25 kHz, so 25 counts in 1 ms. Pass 1 uses it; pass 2 measures it.
+U_DESIGN_COUNTS_PER_CODE = 25.0
 
 # Trimmed targets at 27 C, 1.8 V, 1 ms gate.
 GATE_S = 1e-3

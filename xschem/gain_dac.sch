@@ -4,17 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {gain_dac: pfet_01v8_lvt diode at D carrying I_M = I_S - I_P - O*I_U; output to OUT: a fixed part of
-58 units plus 6 binary groups of units (1 to 32), so G(g) = (58 + g) * unit / diode. Reset code 42:
-G(42) = 100 units / 167 units = 0.6; one code is 1.0 % of G(42); code 5 gives 0.63 and code 60 gives 1.18
-of G(42) (second plan review, case 3). Units switch at the gate: on, the gate line D through a pfet pass
-device; off, VDD through a pfet pull-up. No switch sits in a current path.} -200 -400 0 0 0.3 0.3 {}
+T {gain_dac: pfet_01v8_lvt diode MD at D carrying I_M = I_S - I_P - O*I_U; output to OUT: a fixed part of
+58 units plus 6 binary groups of units (1 to 32), so G(g) = (58 + g) * unit / diode. Reset code 42
+(second plan review, case 3): one code is 1.0 % of G(42); code 5 gives 0.63 and code 60 gives 1.18 of
+G(42). G(42) = 100 / 162 = 0.62: the trim bench at 27 C, 1.8 V needs about 0.59, 0.81 and 1.07 of the
+first G(42) (0.66) at ff, tt and ss, so 0.62 puts ff near code 5 and ss near code 56.
+Units switch at the gate: on, the gate line D through a pfet pass device; off, VDD through a pfet
+pull-up. No switch sits in a current path.} -200 -400 0 0 0.3 0.3 {}
 T {unit W/L=0.84/8 lvt: L of 1 um or more (R9); long L for 1/f noise and ratio accuracy;
 lvt keeps the diode's V_SG under 0.9 V at ss_cold (stack budget)} -200 120 0 0 0.2 0.2 {}
-T {MD: diode of 167 units (W=140.28, nf=167), MF: fixed output of 58 separate unit instances, so the steps keep their ratio to it;
+T {MD: diode of 162 unit-wide fingers (W=136.08, nf=162); MF: fixed output of 58 separate unit instances, so the steps keep their ratio to it;
 single devices sized as whole numbers of units; the switched groups are separate unit instances} -200 160 0 0 0.2 0.2 {}
 T {switches W/L=0.42/0.15: minimum size, they carry no current (static gate lines)} -200 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MD W=127.68 L=8 nf=152 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MD W=136.08 L=8 nf=162 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lMDd lab=D}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lMDg lab=D}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lMDs lab=VDD}

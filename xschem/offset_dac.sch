@@ -5,12 +5,15 @@ V {}
 S {}
 E {}
 T {offset_dac: sources a fixed pedestal I_P plus O*I_U into D, so that I_M = I_S - I_P - O*I_U.
-MN_R copies NREF (1 uA) into the pfet diode MR (32 units), so one unit carries I_U = 1 uA / 32.
-Pedestal MP: 60 units (I_P about 1.9 uA); 7 binary groups of units (1 to 64) switched at the gate:
-on, the line PREF through a pfet pass device; off, VDD through a pfet pull-up.} -200 -400 0 0 0.3 0.3 {}
-T {unit W/L=0.42/8 lvt: I_U about 31 nA; L of 1 um or more (R9); long L for matching of the binary steps} -200 120 0 0 0.2 0.2 {}
-T {MN_R W/L=2/4: same as bias's NREF diode, 1:1 copy of 1 uA} -200 160 0 0 0.2 0.2 {}
-T {MP: pedestal of 60 units as one device (W=25.2, nf=60: fingers as wide as a unit, so the ratio holds); MR diode and the groups are separate unit instances} -200 200 0 0 0.2 0.2 {}
+MN_R copies NREF (0.9 uA) into the pfet diode MR (45 unit-wide fingers), so one unit carries I_U = 20 nA
+at tt. Pedestal MP: 137 unit-wide fingers (I_P = 2.75 uA), so that the trim's offset codes at 27 C,
+1.8 V fall near 40 (ss), 65 (tt) and 95 (ff). The range, 127 * I_U = 2.5 uA, spans the ss-to-ff
+spread of the needed offset (1.1 uA at the trim bench) with spare for mismatch. Step: 0.2 % FS at ss.
+7 binary groups of units (1 to 64) switched at the gate: on, the line PREF through a pfet pass device;
+off, VDD through a pfet pull-up.} -200 -400 0 0 0.3 0.3 {}
+T {unit W/L=0.5/8 lvt: L of 1 um or more (R9); long L for matching of the binary steps; W of 0.5 keeps W/nf inside a model bin} -200 120 0 0 0.2 0.2 {}
+T {MN_R W/L=1/20: same as bias's NREF diode, a 1:1 copy; long L for low 1/f noise (docs/notes/bias.md)} -200 160 0 0 0.2 0.2 {}
+T {MP (pedestal) and MR (diode): one device each, with fingers as wide as a unit; the 7 groups are separate unit instances} -200 200 0 0 0.2 0.2 {}
 T {switches W/L=0.42/0.15: minimum size, they carry no current (static gate lines)} -200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN_R W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lMN_Rd lab=PREF}
@@ -22,7 +25,7 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=lrd lab=PREF}
 C {devices/lab_pin.sym} 180 0 0 0 {name=lrg lab=PREF}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=lrs lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 1 {name=lrb lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MP W=53.5 L=8 nf=107 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MP W=68.5 L=8 nf=137 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 1 {name=lMPd lab=D}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lMPg lab=PREF}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lMPs lab=VDD}
