@@ -3,12 +3,12 @@
 # Measures COUNT, OVF and DONE against the counter's contract over FOUT
 # period, GATE phase, saturation and windows without FOUT edges.
 # Prints the bench's `failures = N` line (the row reads failures).
-# Run from the project root. Builds into build/rtl/: the bench, and the
-# counter alone (phosc_counter.vvp, the model benches/bridge.sp runs by
-# d_cosim). Exits non-zero if iverilog or vvp fails or the line is missing.
+# Run from the project root. Builds the bench into build/logic/ (the counter
+# alone, for d_cosim, is `make rtl`'s). Exits non-zero if iverilog or vvp
+# fails or the line is missing.
 set -u
 
-out=build/rtl
+out=build/logic
 mkdir -p "$out" || exit 1
 
 for f in rtl/phosc_counter.sv benches/tb_phosc_counter.sv; do
@@ -17,19 +17,6 @@ done
 command -v iverilog >/dev/null || { echo "logic: iverilog not found" >&2; exit 1; }
 command -v vvp >/dev/null || { echo "logic: vvp not found" >&2; exit 1; }
 
-# The counter alone, for d_cosim: built to a temporary name and renamed, so
-# a reader sees the old or the new .vvp, never half of one; then the stamp
-# that benches/bridge.sp includes (a missing stamp stops ngspice, where a
-# missing .vvp hangs it). A failed build removes the stamp.
-tmp=$(mktemp build/rtl/phosc_counter.vvp.XXXXXX) || exit 1
-if ! iverilog -g2012 -o "$tmp" rtl/phosc_counter.sv; then
-  rm -f "$tmp" build/rtl/phosc_counter_built.sp
-  echo "logic: iverilog failed on the counter" >&2
-  exit 1
-fi
-mv -f "$tmp" build/rtl/phosc_counter.vvp || exit 1
-echo "* build/rtl/phosc_counter.vvp compiled from rtl/phosc_counter.sv by benches/logic.sh" \
-  > build/rtl/phosc_counter_built.sp || exit 1
 iverilog -g2012 -o "$out/tb_phosc_counter.vvp" \
   rtl/phosc_counter.sv benches/tb_phosc_counter.sv ||
   { echo "logic: iverilog failed on the bench" >&2; exit 1; }
