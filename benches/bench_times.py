@@ -13,7 +13,7 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    times = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file()]
+    times = [p.lstat().st_mtime for p in folder.rglob("*") if p.is_file() and not p.is_symlink()]
     return (max(times) - min(times)) if times else None
 
 

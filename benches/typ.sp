@@ -67,9 +67,9 @@ foreach w 4 5 6 7 8 9 10
   let nr = mean(er * m) * length(m)
   let tsel = tt * er * m
   let f = (nr - 1) / (maximum(tsel) - minimum(tsel + (1 - er * m) * 1)) / 1e6
-  meas tran tdr when v(done)=0.5 rise=1 td=$&t1
+  meas tran tdr when v(done)=0.5 rise=1 td=$&t1 > /dev/null
   let tc = tdr + 5n
-  meas tran cv find v(cnt) at=$&tc
+  meas tran cv find v(cnt) at=$&tc > /dev/null
   let cvi = nint(cv)
   echo "ph = $w f_mhz = $&f count = $&cvi"
 end

@@ -1,0 +1,48 @@
+phosc fmax bench: the highest frequency, offset 0 and gain 63 at the top of the span
+* Row: fmax (the project's own, R3) reads fmax.f_mhz: at most 60 MHz, the range of the buffer
+* and the counter, at ff_hot.
+* The whole analog macro (phosc_analog) at the top of the 410 mV span (electrode at V_G7 + 205 mV
+* through R_EL = 1 Mohm), offset code 0 (least offset current) and gain code 63 (most gain).
+* A transient; after 4 us of settling, f is taken over 20 periods of RING (rising edges through
+* vdd/2) and of FOUT; f_mhz is RING's, f_fout_mhz FOUT's (equal when the buffer follows).
+.include spice/phosc_analog.spice
+.param vg7=1.1
+vdd vdd 0 {vdd}
+ib vdd ibias 2u
+vel vel 0 {vg7+0.205}
+rel vel vsg 1meg
+vo6 o6 0 0
+vo5 o5 0 0
+vo4 o4 0 0
+vo3 o3 0 0
+vo2 o2 0 0
+vo1 o1 0 0
+vo0 o0 0 0
+vg5 g5 0 {vdd}
+vg4 g4 0 {vdd}
+vg3 g3 0 {vdd}
+vg2 g2 0 {vdd}
+vg1 g1 0 {vdd}
+vg0 g0 0 {vdd}
+* start-up: the transient starts from the operating point with RING held at 2/3 of vdd (.ic, no
+* uic), so the ring leaves its metastable equilibrium at once, as noise makes it do in silicon, and
+* C_0 starts near its running charge (RING's mean level), not at the ring's trip point: the
+* buffer's self-bias (R_F*C_0 about 3 us) would otherwise load RING for microseconds
+* (docs/notes/buffer.md). The start-up from VDD = 0 is a separate run (signoff/pending).
+.ic v(ring)={2*vdd/3}
+xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
+.control
+set num_threads=1
+save v(ring) v(fout) v(vdd)
+tran 0.5n 5.5u
+let vth = v(vdd)[0] / 2
+meas tran ta when v(ring)=vth rise=1 td=4u
+meas tran tb when v(ring)=vth rise=21 td=4u
+meas tran tc when v(fout)=vth rise=1 td=4u
+meas tran td when v(fout)=vth rise=21 td=4u
+let f = 20 / (tb - ta) / 1e6
+let ff = 20 / (td - tc) / 1e6
+echo "f_mhz = $&f"
+echo "f_fout_mhz = $&ff"
+.endc
+.end

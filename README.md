@@ -30,7 +30,34 @@ counter SystemVerilog (`rtl/`), the trim Python (`trim/`), the benches plain ngs
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/phosc.toml` (schematics, no layout extracted yet), each at the
+corner named; tt is 1.80 V 27 C, ss_cold 1.71 V 0 C, ss_hot 1.71 V 70 C, ff_hot 1.89 V 70 C (kit
+process with resistors and capacitors at the corner's end). Met unless marked.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| nonlinearity (% FS) | at most 2 % FS | 0.145 | 0.458 | 0.22 | 0.194 |
+| zero_scale (MHz) | at least 1 MHz | 4.98 | 2.87 | 3.85 | 8.93 |
+| span (MHz) | at least 8 MHz | 13.1 | 9.76 | 10.1 | 18 |
+| count_error (counts) | at most 1 count | 0.566 | 0.241 | 0.801 | 0.639 |
+
+| row | limit | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| trim_error (% FS), at 27 C, 1.8 V | at most 3 % FS | 1.07 | 1.13 | 0.947 |
+| trim_gain_code (code), at 27 C, 1.8 V | 3 to 60 | 56 | 27 | 4 |
+| trim_offset_code (code), at 27 C, 1.8 V | 8 to 119 | 35 | 66 | 96 |
+
+- trim_error_mismatch, tt, 20 fixed-seed samples: 0.267 to 3.56 % FS; **not met**: 2 samples over 3 % (3.56 and 3.06), pending.
+- error_before_trim (printed, no limit): tt 23.5, ss_cold 33.6, ss_hot 11.3, ff_hot 128 % FS, at the corner's own supply and temperature.
+- noise, tt, 1 Hz to 500 Hz at the top of the span: 29.2 uV rms (at most 60).
+- supply_current, tt, 1.8 V, 27 C, top of the span: 64.3 uA (at most 80), IBIAS included.
+- logic_failures 0 (RTL bench, 4702 checks); bridge_double_counts 0 (d_cosim deck, 1 to 47 MHz).
+- dynamic_range and model_agreement: not built yet (the model comes later), pending.
+- The R4 fault (a stopped ring, tests/faults/ring_stopped.patch) fails count_error: caught.
+
+Also run, outside the sign-off: `make typ` (tt, trim codes offset 66, gain 27) reads 99, 132, 165,
+198, 231, 263, 296 counts for pH 4 to 10 in 20 us gates; the highest frequency (offset 0, gain 63,
+ff_hot, top of the span) is 34.5 MHz (`python3 benches/run_deck.py ff_hot benches/fmax.sp`, at most 60).
 
 ## Use
 

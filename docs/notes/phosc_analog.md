@@ -1,0 +1,26 @@
+# phosc_analog (whole macro): bench notes
+
+Runs: the transfer bench (`benches/transfer.sp`) at tt by `signoff sim signoff/phosc.toml transfer
+--corner tt` and at every corner by `python3 benches/run_deck.py CORNER benches/transfer.sp`.
+
+## 1. The transfer's points scattered by 1 %
+- Symptom: the nine frequencies of the transfer at tt did not lie on a smooth curve: steps of
+  1.65 to 2.44 MHz where neighbours were about 2 MHz.
+- Cause: ngspice's default truncation-error control (trtol 7) at a 1 to 2 ns step: the ring's
+  period scattered by +/-0.3 ns from period to period (a stand-alone deck at I_R = 10 uA); with
+  trtol 1 it scattered by +/-0.03 ns.
+- Fix: `.option trtol=1` in the transfer deck (the count and trim benches compare figures taken
+  from the same transient, and keep the default).
+
+## 2. The first point of each transient ran fast for microseconds
+- Symptom: at the first point f fell from 6.95 to 6.56 MHz over 4 us with V_SG settled; without
+  the buffer on RING it stayed at 6.50 MHz.
+- Cause: the buffer's C_0 (then on the ring node) starts charged to the ring's trip point, not to
+  its running mean; R_F then drives a current into the ring node for several R_F*C_0.
+- Fix: the transients start with RING held at 2/3 of vdd for the operating point (`.ic`), near its
+  running mean; the buffer now has an inverter ahead of C_0 (docs/notes/buffer.md).
+
+## 3. Points too short at ss_cold
+- Symptom: the transfer run at ss_cold was void: a point's 11th edge fell past its end.
+- Cause: hold times set for tt frequencies.
+- Fix: holds of 1.5 us plus 11 edges at 0.85 of the ss_cold frequency (5.2 to 2.5 us).
