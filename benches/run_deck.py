@@ -40,6 +40,26 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def inline(path, seen=()):
+    """The deck's lines with $ROOT replaced and the project's own .include files read in (as the
+    sign-off reads a deck), so that $ROOT inside them is replaced too."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            name = Path(words[1].strip("'\""))
+            for candidate in (path.parent / name, ROOT / name):
+                if candidate.is_file() and ROOT in candidate.resolve().parents:
+                    if candidate.resolve() not in seen:
+                        lines += inline(candidate, (*seen, candidate.resolve()))
+                    break
+            else:
+                lines.append(line)
+        else:
+            lines.append(line)
+    return lines
+
+
 def main(argv):
     if len(argv) != 2:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
@@ -51,7 +71,7 @@ def main(argv):
         print(f"run_deck: no corner {name!r} (corners: {', '.join(corners)})", file=sys.stderr)
         return 2
     deck = Path(deck)
-    lines = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines = inline(deck)
     cells = []
     for cell in CELLS:
         path = ROOT / "build/xschem" / f"{cell}.spice"
