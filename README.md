@@ -55,9 +55,10 @@ process with resistors and capacitors at the corner's end). Met unless marked.
 - dynamic_range and model_agreement: not built yet (the model comes later), pending.
 - The R4 fault (a stopped ring, tests/faults/ring_stopped.patch) fails count_error: caught.
 
+- fmax (the project's own row, R3): offset 0, gain 63, ff_hot, top of the span: 34.5 MHz (at most 60).
+
 Also run, outside the sign-off: `make typ` (tt, trim codes offset 66, gain 27) reads 99, 132, 165,
-198, 231, 263, 296 counts for pH 4 to 10 in 20 us gates; the highest frequency (offset 0, gain 63,
-ff_hot, top of the span) is 34.5 MHz (`python3 benches/run_deck.py ff_hot benches/fmax.sp`, at most 60).
+198, 231, 263, 296 counts for pH 4 to 10 in 20 us gates.
 
 ## Use
 

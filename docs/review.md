@@ -12,7 +12,7 @@ signoff/phosc.toml` (its table: `spec/table.md`), "sim" is `signoff sim signoff/
 |---|---|---|
 | R1 counter one short | `logic` bench (benches/tb_phosc_counter.sv): COUNT is floor or ceil of f*T over 10 FOUT periods, 48 GATE phases each, window lengths giving both | failures = 0 of 4702 checks (sim logic); row logic_failures met |
 | R2 gain trim cannot reach the fast die | `trim` bench prints the codes at ss, tt, ff (27 C, 1.8 V); gain law (58 + g), reset 42, 1 % steps (case 3 below) | gain codes 56 (ss_cold), 27 (tt), 4 (ff_hot): within 3 to 60 (sim trim, each corner) |
-| R3 offset DAC pedestal, end codes | `stack` bench at code ends and corners; trim bench offset codes | I_M at the low end, offset 127: 1.64 uA (ss_cold) to 4.2 uA (ff_hot), at least 1 uA (sim stack); offset codes 35 (ss), 66 (tt), 96 (ff), within 8 to 119 (sim trim); the `fmax` deck at offset 0, gain 63, ff_hot, top of the span: 34.5 MHz, RING and FOUT alike (at most 60; `python3 benches/run_deck.py ff_hot benches/fmax.sp`; row fmax) |
+| R3 offset DAC pedestal, end codes | `stack` bench at code ends and corners; trim bench offset codes | I_M at the low end, offset 127: 1.64 uA (ss_cold) to 4.2 uA (ff_hot), at least 1 uA (sim stack); offset codes 35 (ss), 66 (tt), 96 (ff), within 8 to 119 (sim trim); the `fmax` deck at offset 0, gain 63, ff_hot, top of the span: 34.5 MHz, RING and FOUT alike (at most 60; row fmax, sign-off run) |
 | R4 count bench could compare FOUT with itself | `count` bench: f from RING before C_0, RING and FOUT edges counted per window, windows 6 us (10 R_EL*C_G) after each step; planted fault tests/faults/ring_stopped.patch | count_error 0.57 (tt), 0.24 (ss_cold), 0.80 (ss_hot), 0.64 (ff_hot) counts, RING and FOUT edges equal in every window (sign-off run); the planted stopped ring fails count_error (sign-off run, faults: 1 of 1 caught) |
 | R5 ring's unstarved pull-up | `ring` bench, ideal currents, I_R 1 to 10 uA, four corners (docs/notes/ring.md); in situ, the transfer bench | ring alone bows +1.44 to +1.69 % (concave); in situ with the starving mirror the whole transfer bows at most 0.46 % (transfer, four corners) |
 | R6 pass 2 cannot solve U on a centred die | trim: pass 2 at o1 moved 16 codes (away from 64 within 32 codes of it, else toward); pytest known answers with pass 1 at 64, range ends, both row orders, every pass-1 offset 0 to 127 | tests/test_trim.py passes |
