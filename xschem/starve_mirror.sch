@@ -10,8 +10,8 @@ the cascodes' at VCAS from bias. Keepers MK1..MK3 (drain VDD, gate VCAS) hold ea
 about 0.4 V while its ring stage's nfet is off, so the cascode and bottom stay saturated and the large
 bottom gates are never pulled into triode (without them the outputs fell to 0.1 V each cycle and the
 charge of the bottom devices' C_gd made the ring fast and nonlinear: docs/notes/starve_mirror.md).} -200 -300 0 0 0.3 0.3 {}
-T {bottom, W/L=12/8: V_OV about 0.25 V at 10 uA keeps gm low (its 1/f noise is referred to V_SG
-times gm*n*R_S/G) while S stays near 0.35 V for the ring; 96 um2 each for 1/f noise and matching} -200 100 0 0 0.2 0.2 {}
+T {bottom, W/L=12/16: V_OV about 0.25 V at 10 uA keeps gm low (its 1/f noise is referred to V_SG
+times gm*n*R_S/G); 192 um2 each for 1/f noise (11 uV rms each in the noise row) and matching} -200 100 0 0 0.2 0.2 {}
 T {cascode, W/L=4/1: its V_GS stays above the lvt keeper's by more than its own V_DSsat, so it
 stays saturated when the keeper clamps S (W/L of 8 went into triode there and the ring bowed convex)} -200 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCD W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
