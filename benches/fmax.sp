@@ -25,10 +25,9 @@ vg2 g2 0 {vdd}
 vg1 g1 0 {vdd}
 vg0 g0 0 {vdd}
 * start-up: the transient starts from the operating point with RING held at 2/3 of vdd (.ic, no
-* uic), so the ring leaves its metastable equilibrium at once, as noise makes it do in silicon, and
-* C_0 starts near its running charge (RING's mean level), not at the ring's trip point: the
-* buffer's self-bias (R_F*C_0 about 3 us) would otherwise load RING for microseconds
-* (docs/notes/buffer.md). The start-up from VDD = 0 is a separate run (signoff/pending).
+* uic), so the ring leaves its metastable equilibrium at once, as noise makes it do in silicon
+* (from the operating point alone it grows slowly: docs/notes/starve_mirror.md). The start-up
+* from VDD = 0 is the startup deck (benches/startup.sp).
 .ic v(ring)={2*vdd/3}
 xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
 .control

@@ -36,7 +36,7 @@ vg3 g3 0 {vdd}
 vg2 g2 0 0
 vg1 g1 0 {vdd}
 vg0 g0 0 {vdd}
-* start-up kick (see the transfer bench)
+* start-up kick: RING held at 2/3 of vdd for the operating point (see the transfer bench)
 .ic v(ring)={2*vdd/3}
 xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
 .include benches/counter_bridges.sp

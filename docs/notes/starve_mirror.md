@@ -32,8 +32,10 @@ macro at tt, and stand-alone decks of the ring with this mirror (fixed I_R into 
 - Cause: at the DC operating point the keepers carry part of I_R, the ring nfets little, so the
   growth of the ring's unstable equilibrium is slow in simulation.
 - Fix (benches): every transient starts with `.ic v(ring)={2*vdd/3}` (operating point with RING
-  held, no uic), which moves the ring off its equilibrium as noise does in silicon. The start-up
-  from VDD = 0 (R8) is not run yet: listed in signoff/pending.
+  held, no uic), which moves the ring off its equilibrium as noise does in silicon. From VDD = 0
+  the ring starts by itself: the startup deck (VDD and IBIAS ramped from 0 in 2 us, no kick) gives
+  the first RING edge at 2.04 us and a 10 us gate of 50 counts against f*T = 49.8
+  (`python3 benches/run_deck.py tt benches/startup.sp`; tt only so far).
 
 ## 4. Noise: the large bottom devices
 - Symptom: the first sizes (bottom W/L 1.5/8) gave 17 uV rms each of the noise row's total.
