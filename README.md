@@ -63,7 +63,7 @@ Also run, outside the sign-off: `make typ` (tt, trim codes offset 66, gain 27) r
 ## Use
 
 Set up and run the macro at typical (pH 4 to 10 as gate steps, 20 us gates; prints each pH, the
-frequency and the count read back):
+frequency and the count read back; about 12 minutes on one core, on a fresh clone):
 
     make typ
 
