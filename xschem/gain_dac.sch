@@ -15,7 +15,7 @@ T {unit W/L=0.84/8 lvt: L of 1 um or more (R9); long L for 1/f noise and ratio a
 lvt keeps the diode's V_SG under 0.9 V at ss_cold (stack budget)} -200 120 0 0 0.2 0.2 {}
 T {MD: diode of 162 unit-wide fingers (W=136.08, nf=162); MF: fixed output of 58 separate unit instances, so the steps keep their ratio to it;
 single devices sized as whole numbers of units; the switched groups are separate unit instances} -200 160 0 0 0.2 0.2 {}
-T {switches W/L=0.42/0.15: minimum size, they carry no current (static gate lines)} -200 200 0 0 0.2 0.2 {}
+T {switches and the code inverters (MIN, MIP, MS, MU) W/L=0.42/0.15: minimum size; they carry no current (static code levels and gate lines)} -200 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MD W=136.08 L=8 nf=162 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lMDd lab=D}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lMDg lab=D}

@@ -14,7 +14,7 @@ off, VDD through a pfet pull-up.} -200 -400 0 0 0.3 0.3 {}
 T {unit W/L=0.5/8 lvt: L of 1 um or more (R9); long L for matching of the binary steps; W of 0.5 keeps W/nf inside a model bin} -200 120 0 0 0.2 0.2 {}
 T {MN_R W/L=1/20: same as bias's NREF diode, a 1:1 copy; long L for low 1/f noise (docs/notes/bias.md)} -200 160 0 0 0.2 0.2 {}
 T {MP (pedestal) and MR (diode): one device each, with fingers as wide as a unit; the 7 groups are separate unit instances} -200 200 0 0 0.2 0.2 {}
-T {switches W/L=0.42/0.15: minimum size, they carry no current (static gate lines)} -200 240 0 0 0.2 0.2 {}
+T {switches and the code inverters (MIN, MIP, MS, MU) W/L=0.42/0.15: minimum size; they carry no current (static code levels and gate lines)} -200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN_R W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lMN_Rd lab=PREF}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lMN_Rg lab=NREF}

@@ -14,7 +14,7 @@ signoff/phosc.toml` (its table: `spec/table.md`), "sim" is `signoff sim signoff/
 | R2 gain trim cannot reach the fast die | `trim` bench prints the codes at ss, tt, ff (27 C, 1.8 V); gain law (58 + g), reset 42, 1 % steps (case 3 below) | gain codes 56 (ss_cold), 27 (tt), 4 (ff_hot): within 3 to 60 (sim trim, each corner) |
 | R3 offset DAC pedestal, end codes | `stack` bench at code ends and corners; trim bench offset codes | I_M at the low end, offset 127: 1.64 uA (ss_cold) to 4.2 uA (ff_hot), at least 1 uA (sim stack); offset codes 35 (ss), 66 (tt), 96 (ff), within 8 to 119 (sim trim); the `fmax` deck at offset 0, gain 63, ff_hot, top of the span: 34.5 MHz, RING and FOUT alike (at most 60; row fmax, sign-off run) |
 | R4 count bench could compare FOUT with itself | `count` bench: f from RING before C_0, RING and FOUT edges counted per window, windows 6 us (10 R_EL*C_G) after each step; planted fault tests/faults/ring_stopped.patch | count_error 0.57 (tt), 0.24 (ss_cold), 0.80 (ss_hot), 0.64 (ff_hot) counts, RING and FOUT edges equal in every window (sign-off run); the planted stopped ring fails count_error (sign-off run, faults: 1 of 1 caught) |
-| R5 ring's unstarved pull-up | `ring` bench, ideal currents, I_R 1 to 10 uA, four corners (docs/notes/ring.md); in situ, the transfer bench | ring alone bows +1.44 to +1.69 % (concave); in situ with the starving mirror the whole transfer bows at most 0.46 % (transfer, four corners) |
+| R5 ring's unstarved pull-up | `ring` bench, ideal currents, I_R 1 to 10 uA, four corners (docs/notes/ring.md); in situ, the transfer bench | ring alone bows +1.44 to +1.69 % (concave); in situ with the starving mirror the whole transfer bows at most 0.46 % (transfer, four corners, sign-off run) |
 | R6 pass 2 cannot solve U on a centred die | trim: pass 2 at o1 moved 16 codes (away from 64 within 32 codes of it, else toward); pytest known answers with pass 1 at 64, range ends, both row orders, every pass-1 offset 0 to 127 | tests/test_trim.py passes |
 | R7 bridge counts each edge twice | `bridge` deck: ideal pulses at 1, 5, 20, 47 MHz, six GATE phases, bridges with no unknown band, 10 ps delays | double_counts = 0, err_max_counts = 0 (sim bridge); row bridge_double_counts met |
 | R8 no FOUT edge: no clear, no DONE | `logic` bench: windows with FOUT held low and high read 0 and raise DONE; buffer bench: a stopped input parks OUT low with no extra edge | failures = 0 (sim logic); buffer bench, four corners (docs/notes/buffer.md); `startup` deck (VDD and IBIAS ramp from 0 in 2 us, no kick): first RING edge at 2.04 us, 10 us gate reads 50 against f*T = 49.8, RING and FOUT edges 50 and 50 (`python3 benches/run_deck.py tt benches/startup.sp`; tt only so far) |
