@@ -1,12 +1,8 @@
-phosc start-up bench: the whole macro and its counter from VDD = 0 (R8)
-* Design bench `startup` (no row yet). VDD ramps from 0 to vdd in 2 us and IBIAS from 0 to 2 uA
-* with it (the bench's bias generator shares the supply); no .ic: the ring must start by itself.
-* Electrode at V_G7 - 205 mV (the low end of the span, the slowest ring), reset codes.
-* One 10 us gate from 8 us to 18 us; the counter's reset is released at 3 us.
-* Printed: t_first_edge_us (RING's first rising edge through vdd/2 after VDD is up), f_mhz (RING
-* over the gate), ring_edges and fout_edges (rising edges of each within the gate, between RING
-* falls), count (COUNT 5 ns after DONE rises), err_counts = |count - f * 10 us|.
+phosc start-up: the whole macro and its counter from VDD = 0, no initial condition
+* row startup reads err_counts; VDD and IBIAS ramp from 0 in 2 us, the electrode sits at the
+* low end of the span (slowest ring), one 10 us gate from 8 us.
 .include spice/phosc_analog.spice
+.option trtol=1
 .param vg7=1.1
 vdd vdd 0 PWL(0 0 2u {vdd})
 ib vdd ibias PWL(0 0 2u 2u)
@@ -43,19 +39,39 @@ let fo = v(fout) gt vth
 let eo = (fo[1,n-1] - fo[0,n-2]) gt 0.5
 let up = er * (tt gt 2u)
 let t_first_edge_us = minimum(tt * up + (1 - up) * 1) * 1e6
+
+* ring frequency over the gate
 let m = (tt gt 8u) * (tt lt 18u)
 let nr = mean(er * m) * length(m)
-let tsel = tt * er * m
-let f = (nr - 1) / (maximum(tsel) - minimum(tsel + (1 - er * m) * 1))
+let f = 0
+if nr ge 10
+  let tsel = tt * er * m
+  let f = (nr - 1) / (maximum(tsel) - minimum(tsel + (1 - er * m) * 1))
+end
+
+* ring and fout edges between the first ring falls after the gate's edges
 let ta = minimum(tt * ef * (tt gt 8u) + (1 - ef * (tt gt 8u)) * 1)
 let tb = minimum(tt * ef * (tt gt 18u) + (1 - ef * (tt gt 18u)) * 1)
 let mm = (tt gt ta) * (tt le tb)
 let ring_edges = mean(er * mm) * length(mm)
 let fout_edges = mean(eo * mm) * length(mm)
+
+* count 5 ns after done rises
 meas tran tdr when v(done)=0.5 rise=1 td=18u
 let tc = tdr + 5n
 meas tran cv find v(cnt) at=$&tc
+
+* a ring that never started, or a buffer that dropped or added edges, scores the gate's
+* capacity at 60 MHz: an empty window would otherwise read 0 against f = 0 (R18)
 let err_counts = abs(cv - f * 10u)
+if nr lt 10
+  let err_counts = 1200
+  echo "note: RING made fewer than 10 rising edges in the gate"
+end
+if ring_edges ne fout_edges
+  let err_counts = 1200
+  echo "note: RING and FOUT edges differ in the gate"
+end
 let f_mhz = f / 1e6
 let count = nint(cv)
 echo "t_first_edge_us = $&t_first_edge_us"

@@ -51,10 +51,10 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l6 lab=n1}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l7 lab=S1}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l8 lab=VSS}
 T {MN1 W/L=1/0.15: a switch to Sk (the mirror sets I_R); passes 20 uA with V_DS well under 0.3 V; minimum size loads the previous node least} 60 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=CN1 model=cap_mim_m3_1 W=6.75 L=6.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=CN1 model=cap_mim_m3_1 W=5.4 L=6.57 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 lab=n1}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l10 lab=VSS}
-T {CN1 MIM 6.75x6.75 um (95 fF): with the next stage's gates (~70 fF) gives K_R 2.15/1.92 MHz/uA at 2/9 uA (tt), f(20 uA) 41 MHz at ff_hot} 560 -20 0 0 0.2 0.2 {}
+T {CN1 MIM 5.4x6.57 um (75 fF): the drawn core adds about 15 fF of wiring a node; with the next stage's gates (~70 fF) the trim's gain codes sit at 53 (ss) and 10 (ff), 27 C} 560 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -60 0 0 {name=MP2
 W=24
 L=0.35
@@ -93,10 +93,10 @@ C {devices/lab_pin.sym} 1420 30 0 1 {name=l16 lab=n2}
 C {devices/lab_pin.sym} 1420 90 0 1 {name=l17 lab=S2}
 C {devices/lab_pin.sym} 1420 60 0 1 {name=l18 lab=VSS}
 T {MN2 W/L=1/0.15: a switch to Sk (the mirror sets I_R); passes 20 uA with V_DS well under 0.3 V; minimum size loads the previous node least} 1460 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 0 0 0 {name=CN2 model=cap_mim_m3_1 W=6.75 L=6.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 0 0 0 {name=CN2 model=cap_mim_m3_1 W=5.4 L=6.57 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -30 0 1 {name=l19 lab=n2}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l20 lab=VSS}
-T {CN2 MIM 6.75x6.75 um (95 fF): with the next stage's gates (~70 fF) gives K_R 2.15/1.92 MHz/uA at 2/9 uA (tt), f(20 uA) 41 MHz at ff_hot} 1960 -20 0 0 0.2 0.2 {}
+T {CN2 MIM 5.4x6.57 um (75 fF): the drawn core adds about 15 fF of wiring a node; with the next stage's gates (~70 fF) the trim's gain codes sit at 53 (ss) and 10 (ff), 27 C} 1960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -60 0 0 {name=MP3
 W=24
 L=0.35
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 2820 30 0 1 {name=l26 lab=A}
 C {devices/lab_pin.sym} 2820 90 0 1 {name=l27 lab=S3}
 C {devices/lab_pin.sym} 2820 60 0 1 {name=l28 lab=VSS}
 T {MN3 W/L=1/0.15: a switch to Sk (the mirror sets I_R); passes 20 uA with V_DS well under 0.3 V; minimum size loads the previous node least} 2860 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 0 0 0 {name=CN3 model=cap_mim_m3_1 W=6.75 L=6.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 0 0 0 {name=CN3 model=cap_mim_m3_1 W=5.4 L=6.57 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -30 0 1 {name=l29 lab=A}
 C {devices/lab_pin.sym} 3320 30 0 1 {name=l30 lab=VSS}
-T {CN3 MIM 6.75x6.75 um (95 fF): with the next stage's gates (~70 fF) gives K_R 2.15/1.92 MHz/uA at 2/9 uA (tt), f(20 uA) 41 MHz at ff_hot} 3360 -20 0 0 0.2 0.2 {}
+T {CN3 MIM 5.4x6.57 um (75 fF): the drawn core adds about 15 fF of wiring a node; with the next stage's gates (~70 fF) the trim's gain codes sit at 53 (ss) and 10 (ff), 27 C} 3360 -20 0 0 0.2 0.2 {}

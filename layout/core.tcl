@@ -1,0 +1,391 @@
+# phosc_core (Magic): sense, gain array, starving mirror and ring, placed and wired by straight strips.
+# Run from the project root by `make layout`; writes build/layout/phosc_core.gds.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout gain_array.tcl]
+
+# paint and via helpers, coordinates in um
+proc um {v} { format %.3fum $v }
+proc r {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+# magic wants 0.03 um of metal beyond each via type on one side
+proc v1 {x y} { sq m1 $x $y 0.16; sq m2 $x $y 0.16; sq via1 $x $y 0.13 }
+proc v2 {x y} { sq m2 $x $y 0.2; sq m3 $x $y 0.25; sq via2 $x $y 0.14 }
+proc v3 {x y} { sq m3 $x $y 0.25; sq m4 $x $y 0.25; sq via3 $x $y 0.16 }
+proc tap {diff cont x1 y1 x2 y2} {
+    r $diff $x1 $y1 $x2 $y2
+    r $cont [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
+    r li [expr {$x1+0.04}] [expr {$y1+0.12}] [expr {$x2-0.04}] [expr {$y2-0.12}]
+    r viali [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
+    r m1 [expr {$x1+0.09}] [expr {$y1+0.12}] [expr {$x2-0.09}] [expr {$y2-0.12}]
+}
+proc ptap {x1 y1 x2 y2} { tap psd psc $x1 $y1 $x2 $y2 }
+proc ntap {x1 y1 x2 y2} { tap nsd nsc $x1 $y1 $x2 $y2 }
+proc pin {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+# a kit device centred at (cx, cy); MOS gates contacted at the bottom only, so that
+# source and drain stripes can leave upwards. The generator's w is one finger's width.
+set ndev 0
+proc dev {type orient cx cy args} {
+    incr ::ndev
+    box 0 0 0 0
+    magic::gencell sky130::$type core_g$::ndev {*}$args
+    select cell core_g$::ndev
+    set def [instance list celldef core_g$::ndev]
+    delete
+    box [um $cx] [um $cy] [um $cx] [um $cy]
+    getcell $def $orient child 0 0
+}
+proc mos {type orient cx cy w l nf} {
+    dev $type $orient $cx $cy w $w l $l nf $nf m 1 guard 0 topc 0 botc 1
+}
+
+# M_IS: four fingers (W 4, L 4) between two dummy fingers tied to the source;
+# R_S: four L 13 segments in series between two dummy segments tied to VSS.
+# (sx, sy) is the centre of M_IS.
+proc sense {sx sy} {
+    set p 4.29
+    mos sky130_fd_pr__nfet_01v8 0 $sx $sy 4 4 6
+    for {set i 0} {$i <= 6} {incr i} { set x($i) [expr {$sx + ($i-3)*$p}] }
+    foreach i {0 1 3 5 6} {
+        r m1 [expr {$x($i)-0.115}] [expr {$sy+2}] [expr {$x($i)+0.115}] [expr {$sy+3.2}]
+        v1 $x($i) [expr {$sy+3.0}]
+    }
+    foreach i {2 4} {
+        r m1 [expr {$x($i)-0.115}] [expr {$sy+2}] [expr {$x($i)+0.115}] [expr {$sy+4.0}]
+        v1 $x($i) [expr {$sy+3.8}]
+    }
+    # gate VSG; dummy gates to their outer stripes
+    r m1 [expr {$x(1)+0.165}] [expr {$sy-2.6}] [expr {$x(5)-0.165}] [expr {$sy-2.005}]
+    r m1 [expr {$x(0)-0.115}] [expr {$sy-2.235}] [expr {$x(0)+0.5}] [expr {$sy-1.8}]
+    r m1 [expr {$x(6)-0.5}] [expr {$sy-2.235}] [expr {$x(6)+0.115}] [expr {$sy-1.8}]
+    pin VSG m1 $sx [expr {$sy-2.3}]
+
+    set xr [expr {$sx+18.0}]
+    set yr [expr {$sy-4.5}]
+    dev sky130_fd_pr__res_high_po_0p69 0 $xr $yr w 0.69 l 13 nx 6 m 1 guard 0
+    for {set j 0} {$j < 6} {incr j} { set c($j) [expr {$xr + ($j-2.5)*1.17}] }
+    set top [expr {$yr+7.5}]
+    set bot [expr {$yr-7.5}]
+    # S bus to segment 1; D bus
+    r m2 [expr {$x(0)-0.2}] [expr {$sy+2.8}] [expr {$c(1)+0.3}] [expr {$sy+3.2}]
+    v1 $c(1) [expr {$sy+3.0}]
+    r m2 [expr {$x(2)-0.2}] [expr {$sy+3.6}] [expr {$x(4)+0.2}] [expr {$sy+4.0}]
+    # series straps: 1-2 bottom, 2-3 top, 3-4 bottom; 4 and dummy 5 top to VSS
+    r m1 [expr {$c(1)-0.295}] [expr {$bot-0.5}] [expr {$c(2)+0.295}] [expr {$bot+0.5}]
+    r m1 [expr {$c(2)-0.295}] [expr {$top-0.5}] [expr {$c(3)+0.295}] [expr {$top+0.5}]
+    r m1 [expr {$c(3)-0.295}] [expr {$bot-0.5}] [expr {$c(4)+0.295}] [expr {$bot+0.5}]
+    r m1 [expr {$c(4)-0.295}] [expr {$top-0.5}] [expr {$c(5)+0.295}] [expr {$top+0.5}]
+    # VSS: buses above and below R_S, a trunk at its right, a tap under M_IS
+    set vx [expr {$xr+4.0}]
+    set vtop [expr {$sy+4.8}]
+    set vbot [expr {$bot-0.6}]
+    r m2 [expr {$c(0)-0.3}] [expr {$vtop-0.2}] [expr {$vx+0.2}] [expr {$vtop+0.2}]
+    r m2 [expr {$c(0)-0.3}] [expr {$vbot-0.2}] [expr {$vx+0.2}] [expr {$vbot+0.2}]
+    r m2 [expr {$vx-0.2}] [expr {$vbot-0.2}] [expr {$vx+0.2}] [expr {$vtop+0.2}]
+    foreach j {0 5} {
+        v1 $c($j) [expr {$top+0.8}]
+        r m2 [expr {$c($j)-0.16}] [expr {$top+0.64}] [expr {$c($j)+0.16}] $vtop
+        v1 $c($j) $vbot
+    }
+    ptap [expr {$x(0)-0.3}] [expr {$sy-3.6}] [expr {$x(6)+0.3}] [expr {$sy-3.0}]
+    v1 [expr {$x(6)-0.1}] [expr {$sy-3.3}]
+    r m2 [expr {$x(6)-0.1}] [expr {$sy-3.45}] [expr {$vx+0.2}] [expr {$sy-3.15}]
+    return [list D [list $x(2) [expr {$sy+3.8}]] VSS [list $vx $vtop]]
+}
+
+# Bottom devices of the starving mirror: W 12 L 16 each, as two W 6 fingers in two rows,
+# row A  D 1 2 3, row B  3 2 1 D (turned over, shifted 1.5 um so that no stripe of A
+# meets one of B), all sources on VSS, all gates on IN. The drains X_D, X_1..X_3 meet
+# on m2 tracks between the rows. (x0, yA) is the centre of row A's first pair.
+proc mirror {x0 yA} {
+    set yB [expr {$yA+10.9}]
+    set ax [list $x0 [expr {$x0+33.5}]]
+    set bx [list [expr {$x0+1.5}] [expr {$x0+35.0}]]
+    foreach x $ax { mos sky130_fd_pr__nfet_01v8 0 $x $yA 6 16 2 }
+    foreach x $bx { mos sky130_fd_pr__nfet_01v8 180 $x $yB 6 16 2 }
+    set t(VSS) [expr {$yA+3.8}]
+    set t(XD) [expr {$yA+4.6}]
+    set t(X1) [expr {$yA+5.4}]
+    set t(X2) [expr {$yA+6.2}]
+    set t(X3) [expr {$yA+7.0}]
+    set a [list XD VSS X1 X2 VSS X3]
+    set b [list X3 VSS X2 X1 VSS XD]
+    set i 0
+    foreach x $ax {
+        foreach d {-16.29 0 16.29} {
+            set sx [expr {$x+$d}]
+            set n [lindex $a $i]
+            r m1 [expr {$sx-0.115}] [expr {$yA+3}] [expr {$sx+0.115}] $t($n)
+            v1 $sx $t($n)
+            lappend xs($n) $sx
+            incr i
+        }
+    }
+    set i 0
+    foreach x $bx {
+        foreach d {-16.29 0 16.29} {
+            set sx [expr {$x+$d}]
+            set n [lindex $b $i]
+            r m1 [expr {$sx-0.115}] $t($n) [expr {$sx+0.115}] [expr {$yB-3}]
+            v1 $sx $t($n)
+            lappend xs($n) $sx
+            incr i
+        }
+    }
+    # gate bars, joined at the left by the IN strip
+    set xl [expr {$x0-17.6}]
+    r m1 $xl [expr {$yA-3.5}] [expr {[lindex $ax 1]+16.8}] [expr {$yA-3.005}]
+    r m1 $xl [expr {$yB+3.005}] [expr {[lindex $bx 1]+16.125}] [expr {$yB+3.5}]
+    r m1 $xl [expr {$yA-3.5}] [expr {$xl+0.4}] [expr {$yB+3.5}]
+    # taps under row A and over row B, joined at the right with the VSS track
+    set xe [expr {[lindex $bx 1]+17.8}]
+    ptap [expr {$x0-16.7}] [expr {$yA-4.9}] [expr {$xe+0.2}] [expr {$yA-4.3}]
+    ptap [expr {$x0-15.0}] [expr {$yB+4.0}] [expr {$xe+0.2}] [expr {$yB+4.6}]
+    r m2 [expr {$x0-16.7}] [expr {$yA-4.8}] [expr {$xe+0.2}] [expr {$yA-4.4}]
+    for {set x [expr {$x0-16.2}]} {$x < $xe} {set x [expr {$x+5.0}]} { v1 $x [expr {$yA-4.6}] }
+    v1 $xe [expr {$yA-4.6}]
+    v1 $xe [expr {$yB+4.3}]
+    r m2 [expr {$xe-0.2}] [expr {$yA-4.8}] [expr {$xe+0.2}] [expr {$yB+4.46}]
+    lappend xs(VSS) $xe
+    return [list yB $yB tracks [array get t] spans [array get xs] inx [expr {$xl+0.2}] \
+        in [list [expr {[lindex $ax 1]+16.5}] [expr {$yA-3.25}]] \
+        vss [list $xe [expr {$yA-4.6}]]]
+}
+
+# One ring stage at (xs, ys), the centre of its pfet: MP (hvt, W 24 as two 12 um fingers,
+# L 0.35) over MN (W 1, L 0.15, turned over so that the two gates meet), with C_N
+# (MIM 5.4 x 6.57) over MP, its top plate on the stage's output. Every stage is drawn
+# by this one procedure, so all three have the same wiring to their caps.
+# Output, input and S_k leave downwards on m2 at xs, xs-1.3 and xs+1.2.
+proc stage {xs ys} {
+    mos sky130_fd_pr__pfet_01v8_hvt 0 $xs $ys 12 0.35 2
+    foreach d {-0.64 0.64} {
+        r m1 [expr {$xs+$d-0.115}] [expr {$ys+6.0}] [expr {$xs+$d+0.115}] [expr {$ys+6.9}]
+    }
+    r m1 [expr {$xs-0.475}] [expr {$ys-6.995}] [expr {$xs+0.475}] [expr {$ys-6.025}]
+    r m1 [expr {$xs-1.46}] [expr {$ys-6.5}] $xs [expr {$ys-6.025}]
+    v1 [expr {$xs-1.3}] [expr {$ys-6.26}]
+    mos sky130_fd_pr__nfet_01v8 180 $xs [expr {$ys-7.5}] 1 0.15 1
+    r m1 [expr {$xs-0.335}] [expr {$ys-8.86}] [expr {$xs-0.105}] [expr {$ys-7.3}]
+    v1 [expr {$xs-0.22}] [expr {$ys-8.7}]
+    r m1 [expr {$xs+0.105}] [expr {$ys-9.45}] [expr {$xs+0.335}] [expr {$ys-7.3}]
+    r m1 [expr {$xs+0.105}] [expr {$ys-9.45}] [expr {$xs+1.36}] [expr {$ys-9.15}]
+    v1 [expr {$xs+1.2}] [expr {$ys-9.3}]
+    # output: MP's middle stripe, MN's drain, and the cap's top plate
+    v1 $xs [expr {$ys-5.0}]
+    r m2 [expr {$xs-0.16}] [expr {$ys-8.86}] [expr {$xs+0.16}] [expr {$ys-5.0}]
+    dev sky130_fd_pr__cap_mim_m3_1 0 $xs $ys w 5.4 l 6.57
+    # the island under the plate keeps 1.34 um from the cap (capm.11)
+    v2 $xs [expr {$ys-5.0}]
+    v3 $xs [expr {$ys-5.0}]
+    r m4 [expr {$xs-0.3}] [expr {$ys-5.25}] [expr {$xs+0.3}] [expr {$ys-2.9}]
+    # bottom plate to the VSS rail
+    r m3 [expr {$xs-1.0}] [expr {$ys+3.3}] [expr {$xs+1.0}] [expr {$ys+9.4}]
+}
+
+# Cascode (W 4, L 1) and keeper (lvt, W 4, L 0.5) of output k, centred at (xc, yc):
+# gates on the VCAS bar below, source stripe up to X_k, the S_k strap between them,
+# keeper drain up to VDD. Without the keeper it is the diode's cascode, drain up to IN.
+proc cascode {xc yc keeper} {
+    mos sky130_fd_pr__nfet_01v8 0 $xc $yc 4 1 1
+    r m1 [expr {$xc-0.76}] [expr {$yc+2}] [expr {$xc-0.53}] [expr {$yc+4.16}]
+    if {!$keeper} {
+        r m1 [expr {$xc+0.53}] [expr {$yc+2}] [expr {$xc+0.76}] [expr {$yc+4.96}]
+        v1 [expr {$xc+0.645}] [expr {$yc+4.8}]
+        v2 [expr {$xc+0.645}] [expr {$yc+4.8}]
+        return
+    }
+    set xk [expr {$xc+1.83}]
+    mos sky130_fd_pr__nfet_01v8_lvt 0 $xk $yc 4 0.5 1
+    r m1 [expr {$xc+0.53}] [expr {$yc+2}] [expr {$xc+0.76}] [expr {$yc+2.9}]
+    r m1 [expr {$xk-0.51}] [expr {$yc+2}] [expr {$xk-0.28}] [expr {$yc+2.9}]
+    r m1 [expr {$xc+0.53}] [expr {$yc+2.55}] [expr {$xk-0.28}] [expr {$yc+2.95}]
+    v1 [expr {$xc+1.04}] [expr {$yc+2.75}]
+    r m1 [expr {$xk+0.28}] [expr {$yc+2}] [expr {$xk+0.51}] [expr {$yc+4.96}]
+    v1 [expr {$xk+0.395}] [expr {$yc+4.8}]
+    v2 [expr {$xk+0.395}] [expr {$yc+4.8}]
+}
+
+proc phosc_core {} {
+    # the gain array's cell, its size in um and its ports (label boxes and layers)
+    gain_array
+    load gain_dac
+    box 1um 0 1um 0
+    set u [lindex [box values] 0]
+    select top cell
+    lassign [lmap v [box values] {expr {double($v)/$u}}] gx1 gy1 gx2 gy2
+    foreach p {VDD VSS D OUT G[5] G[4] G[3] G[2] G[1] G[0]} {
+        findlabel $p
+        set b [lmap v [box values] {expr {double($v)/$u}}]
+        select area labels
+        set gport($p) [list {*}$b [lindex [setlabel layer] 0]]
+        select clear
+    }
+
+    load phosc_core
+    edit
+    # the gain array at the origin; above it the mirror, the cascodes, and sense (left)
+    # beside the ring (right); spines at its right edge join its ports to the blocks
+    set ox [expr {-$gx1}]
+    set oy [expr {-$gy1}]
+    box [um $ox] [um $oy] [um $ox] [um $oy]
+    getcell gain_dac child 0 0
+    foreach p [array names gport] {
+        lassign $gport($p) x1 y1 x2 y2 layer
+        set gport($p) [list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}] $layer]
+    }
+    # X puts the blocks' left edge (the mirror's IN strip) on the array's left edge
+    set X 0.65
+    set Y [expr {$gy2-$gy1+0.5}]
+
+    set m [mirror [expr {$X+17.0}] [expr {$Y+5.0}]]
+    array set mt [dict get $m tracks]
+    array set ms [dict get $m spans]
+    set yB [dict get $m yB]
+    set s [sense [expr {$X+14.0}] [expr {$Y+34.6}]]
+
+    set xs1 [expr {$X+46.0}]
+    set P 10.0
+    set yR [expr {$Y+41.2}]
+    set yC [expr {$yB+7.5}]
+    # cascodes under the stages; X_k risers on m3 from the tracks to the cascode sources
+    set xcD [expr {$xs1+0.16-4.0}]
+    cascode $xcD $yC 0
+    set rx(XD) [expr {$xcD-0.645}]
+    for {set k 0} {$k < 3} {incr k} {
+        set xc [expr {$xs1+$k*$P+0.16}]
+        cascode $xc $yC 1
+        set rx(X[expr {$k+1}]) [expr {$xc-0.645}]
+    }
+    foreach n {XD X1 X2 X3} {
+        set xlo [tcl::mathfunc::min {*}$ms($n) $rx($n)]
+        set xhi [tcl::mathfunc::max {*}$ms($n) $rx($n)]
+        r m2 [expr {$xlo-0.2}] [expr {$mt($n)-0.2}] [expr {$xhi+0.2}] [expr {$mt($n)+0.2}]
+        v2 $rx($n) $mt($n)
+        r m3 [expr {$rx($n)-0.2}] $mt($n) [expr {$rx($n)+0.2}] [expr {$yC+4.16}]
+        v1 $rx($n) [expr {$yC+4.0}]
+        v2 $rx($n) [expr {$yC+4.0}]
+    }
+    r m2 [expr {[lindex $ms(VSS) 0]-0.2}] [expr {$mt(VSS)-0.2}] [expr {[lindex $ms(VSS) end]+0.2}] [expr {$mt(VSS)+0.2}]
+    # VCAS bar under all cascodes and keepers
+    r m1 [expr {$xcD-0.48}] [expr {$yC-2.5}] [expr {$xs1+2*$P+0.16+2.06}] [expr {$yC-2.005}]
+    pin VCAS m1 $xcD [expr {$yC-2.25}]
+
+    # ring: three stages at pitch P; below them n1 and n2 share one m3 row, A (the way
+    # back) has its own row 1 um away, each strip only as long as it must be
+    set tr(n1) [expr {$yR-10.4}]
+    set tr(n2) $tr(n1)
+    set tr(A) [expr {$yR-11.8}]
+    set ins {A n1 n2}
+    set outs {n1 n2 A}
+    r m3 [expr {$xs1-0.25}] [expr {$tr(n1)-0.2}] [expr {$xs1+$P-1.05}] [expr {$tr(n1)+0.2}]
+    r m3 [expr {$xs1+$P-0.25}] [expr {$tr(n2)-0.2}] [expr {$xs1+2*$P-1.05}] [expr {$tr(n2)+0.2}]
+    r m3 [expr {$xs1-1.55}] [expr {$tr(A)-0.2}] [expr {$xs1+2*$P+0.25}] [expr {$tr(A)+0.2}]
+    for {set k 0} {$k < 3} {incr k} {
+        set xs [expr {$xs1+$k*$P}]
+        stage $xs $yR
+        set in [lindex $ins $k]
+        set out [lindex $outs $k]
+        r m2 [expr {$xs-1.46}] $tr($in) [expr {$xs-1.14}] [expr {$yR-6.26}]
+        v2 [expr {$xs-1.3}] $tr($in)
+        r m2 [expr {$xs-0.16}] $tr($out) [expr {$xs+0.16}] [expr {$yR-8.86}]
+        v2 $xs $tr($out)
+        r m2 [expr {$xs+1.04}] [expr {$yC+2.75}] [expr {$xs+1.36}] [expr {$yR-9.3}]
+    }
+    pin A m3 [expr {$xs1+$P}] $tr(A)
+    # nwell and its VDD tap over the pfets
+    set xe [expr {$xs1+2*$P+5.5}]
+    r nwell [expr {$xs1-2.5}] [expr {$yR-6.4}] [expr {$xe+0.7}] [expr {$yR+7.6}]
+    ntap [expr {$xs1-2.0}] [expr {$yR+6.6}] [expr {$xe+0.4}] [expr {$yR+7.2}]
+    # VDD: keeper drains (m3) and the tap, joined by m4 at the right
+    set yV [expr {$yC+4.8}]
+    r m3 [expr {$xs1+0.16+1.83+0.395-0.2}] [expr {$yV-0.2}] [expr {$xe+0.2}] [expr {$yV+0.2}]
+    v3 $xe $yV
+    set yVt [expr {$yR+6.9}]
+    v1 $xe $yVt
+    v2 $xe $yVt
+    v3 $xe $yVt
+    r m4 [expr {$xe-0.3}] [expr {$yV-0.25}] [expr {$xe+0.3}] $yVt
+    # VSS rail over the caps, joined to the sense block's VSS
+    set yS [expr {$yR+9.1}]
+    lassign [dict get $s VSS] svx svy
+    v2 $svx $svy
+    r m3 [expr {$svx-0.2}] $svy [expr {$svx+0.2}] $yS
+
+    # spines right of the gain array, one m4 strip a net, reached by m3 strips from
+    # the gain array's ports (on its right edge) and from the blocks
+    set sp(VSS) [expr {$gx2+$ox+1.05}]
+    set sp(VDD) [expr {$sp(VSS)+1.2}]
+    set sp(IN) [expr {$sp(VSS)+2.4}]
+    set sp(D) [expr {$sp(VSS)+3.6}]
+    set inx [dict get $m inx]
+    r m1 [expr {$inx-0.2}] $yB [expr {$inx+0.2}] [expr {$yV+0.16}]
+    v1 $inx $yV
+    v2 $inx $yV
+    r m3 [expr {$inx-0.2}] [expr {$yV-0.2}] [expr {$xcD+0.645}] [expr {$yV+0.2}]
+    lassign [dict get $m in] inrx inry
+    v1 $inrx $inry
+    v2 $inrx $inry
+    lassign [dict get $m vss] bvx bvy
+    v2 $bvx $bvy
+    lassign [dict get $s D] dx dy
+    set yD [expr {$yS+1.1}]
+    v2 $dx $dy
+    r m3 [expr {$dx-0.2}] $dy [expr {$dx+0.2}] $yD
+    set strips [list VSS $bvy $bvx VSS $yS $svx VDD $yV $xe IN $inry $inrx D $yD $dx]
+    foreach {p n} {VSS VSS VDD VDD OUT IN D D} {
+        lassign $gport($p) x1 y1 x2 y2 layer
+        if {$x2 < $gx2+$ox-1.0} { error "gain_dac port $p is not on the array's right edge" }
+        set x [expr {$x2-0.3}]
+        set y [expr {($y1+$y2)/2}]
+        switch $layer {
+            metal1 { v1 $x $y; v2 $x $y }
+            metal2 { v2 $x $y }
+            metal3 {}
+            default { error "gain_dac port $p on $layer" }
+        }
+        lappend strips $n $y $x
+    }
+    foreach {n y x} $strips {
+        r m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$sp($n)+0.3}] [expr {$y+0.2}]
+        v3 $sp($n) $y
+        lappend ys($n) $y
+    }
+    foreach n {VSS VDD IN D} {
+        set top($n) [expr {[tcl::mathfunc::max {*}$ys($n)]+1.0}]
+        r m4 [expr {$sp($n)-0.3}] [expr {[tcl::mathfunc::min {*}$ys($n)]-0.25}] [expr {$sp($n)+0.3}] $top($n)
+    }
+    foreach n {VSS VDD D} { pin $n m4 $sp($n) [expr {$top($n)-0.4}] }
+    foreach p {G[5] G[4] G[3] G[2] G[1] G[0]} {
+        lassign $gport($p) x1 y1 x2 y2 layer
+        r $layer $x1 $y1 $x2 $y2
+        pin $p $layer [expr {($x1+$x2)/2}] [expr {($y1+$y2)/2}]
+    }
+}
+
+phosc_core
+# written before the DRC run: once the full DRC style is loaded, Magic no longer writes
+# the high-ohmic poly marker (RPM, 86/20) and res_high_po extracts as plain poly
+file mkdir [file join $root build layout]
+cd [file join $root build layout]
+select top cell
+writeall force phosc_core
+gds write phosc_core.gds
+drc style drc(full)
+drc check
+drc catchup
+set nerr [drc list count total]
+puts "phosc_core: DRC errors $nerr"
+if {$nerr > 0} {
+    foreach {why boxes} [drc listall why] { puts "  [llength $boxes] x $why: [lrange $boxes 0 5]" }
+    file delete phosc_core.gds
+}
+quit -noprompt

@@ -4,6 +4,55 @@ Block: `rtl/phosc_counter.sv`. Benches: `benches/logic.sh` (RTL bench
 `benches/tb_phosc_counter.sv`), `benches/bridge.sh` (deck `benches/bridge.sp`,
 d_cosim on Icarus). Each failure met: symptom, cause, fix, run.
 
+## Contract
+
+COUNT is the number of FOUT rising edges at which the synchronised gate
+(`gate_sync[1]`, as the counting flops see it just before the edge) is high.
+The opening edge, the first of them, sets the count to 1 (R1), and the last is
+the edge that drops `gate_sync[1]`. COUNT is therefore the number of FOUT
+rising edges in the window (t_rise, t_fall] of GATE as seen two edges later,
+which is floor or ceil of f*T.
+
+| output | behaviour |
+|---|---|
+| count[15:0] | edges of the last window, saturating at 65535; 0 while a window is pending |
+| done | high while GATE is low and no window is open; then count and ovf are valid |
+| ovf | set when a counted edge finds count at 65535; cleared at the next window's start |
+
+A window with no FOUT edge reads COUNT = 0 and OVF = 0, and DONE rises at
+GATE's fall: neither the clear nor DONE waits for FOUT (R8).
+
+Operating conditions: GATE high and GATE low each for at least three FOUT
+periods while FOUT runs, and rst_n released with GATE low (every FOUT flop's
+D then equals its reset value, so the release needs no synchroniser).
+
+## Window handshake
+
+A window is started without FOUT by a two-phase handshake. The flop `req`,
+clocked by GATE's rising edge, takes `~ack` ("a new window"). The FOUT-domain
+flop `ack` takes `req` at the opening edge ("FOUT has opened it"). While
+`pending = req ^ ack` is high, COUNT and OVF read 0 and DONE is `~gate`.
+Because `req` is set to `~ack` rather than toggled, any number of windows in
+a row without FOUT stay pending. DONE is `~gate & (pending | ~(gate_sync[1] |
+gate_dly))`: with FOUT running it rises at the third FOUT edge after GATE
+falls, one FOUT period after COUNT's last change; with FOUT held it rises
+with GATE's fall.
+
+If FOUT stops after a window's opening edge and before DONE has risen, DONE
+stays low after GATE falls until FOUT runs again (DONE then rises at its
+third edge) or the next window starts. That window, and every one after it
+until FOUT has run three edges with GATE low, reads COUNT = 0 with DONE
+rising at GATE's fall.
+
+## Clock-domain crossings
+
+| crossing | scheme |
+|---|---|
+| gate to gate_sync[1:0] | two-flop synchroniser in the FOUT domain; only gate_sync[1] and gate_dly feed logic |
+| req to ack | sampled only at the opening edge, at least two FOUT periods after req changed at GATE's rise; no synchroniser, constrained as a max delay of one FOUT period (16 ns at 60 MHz) |
+| ack to req | sampled at GATE's rise; ack changes only at an opening edge, so it is stable when GATE has been low for at least three FOUT periods; same max delay |
+| count, ovf, done | combinational from gate, req and FOUT-domain flops; a reader synchronises DONE to its own clock before reading COUNT |
+
 ## Window start by a toggled epoch aliases
 
 - Symptom: the first scheme drafted set `req <= ~req` at each GATE rise (a

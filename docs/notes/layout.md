@@ -1,0 +1,101 @@
+# Layout of phosc_core
+
+`layout/core.tcl` (Magic, `make layout`) draws `phosc_core` from the kit's device
+generators and writes `build/layout/phosc_core.gds`. It sources `layout/gain_array.tcl`,
+places the cell `gain_dac` that `gain_array` draws, and reads that cell's size and port
+positions from its labels at run time. Placement and wiring are straight strips drawn by
+the script; there is no router. `layout/png.py` draws `docs/layout_core.png` from the GDS.
+
+## Floorplan
+
+Coordinates in um, origin at the lower left corner of the cell.
+
+| block | devices | position (x, y) | size (w x h) |
+|---|---|---|---|
+| gain array (`gain_dac`) | pfet diode and 121 gain units, 283 lvt 0.84/8 units, code switches | 0, -0.1 | 81.5 x 70.3 |
+| starving mirror, bottom devices | MBD, MB1 to MB3 as 8 fingers W 6 L 16 in two rows | 0, 70.8 | 70.7 x 20.4 |
+| cascodes and keepers | MCD, MC1 to MC3 (W 4 L 1), MK1 to MK3 (lvt, W 4 L 0.5) | 42.0, 91.6 | 27.2 x 7.5 |
+| sense | M_IS (W 16 L 4, 4 fingers) and R_S (4 x L 13) | 1.5, 92.0 | 35.4 x 18.3 |
+| ring | three stages at 10 um pitch, MIM over each pfet | 44.2, 99.9 | 28.7 x 21.4 |
+| spines | m4 strips VSS, VDD, IN, D right of the gain array | 82.3, 0.3 | 4.2 x 122.8 |
+| whole cell | | 0, -0.1 | 86.5 x 123.2 (10,652 um2) |
+
+The blocks sit 0.5 um above the gain array, whatever its height; the table holds for
+the gain array of this build. They sit on top of it because beside it the cell would
+exceed the 0.012 mm2 area target. The gain array's D, OUT, VDD and VSS ports lie on its right
+edge; an m3 strip from each port and one from each block meet on a vertical m4 spine
+per net.
+
+| port | layer | place |
+|---|---|---|
+| VDD, VSS, D | m4 | their spines, near the top |
+| VSG | m1 | gate bar of M_IS |
+| VCAS | m1 | gate bar of the cascodes and keepers |
+| A | m3 | ring track A |
+| G[5] to G[0] | m2 | over the gain array's pins on its bottom edge |
+
+## Matching
+
+- M_IS is one 6-finger device: four fingers of W 4 (drains on two inner stripes, the
+  source on three) between two dummy fingers whose gates and outer stripes are on the
+  source, so LVS drops them as shorted.
+- R_S is six L 13 segments side by side: the inner four in series (straps alternately at
+  the bottom and the top), the outer two dummies with both ends on VSS.
+- The bottom devices of the starving mirror are two fingers of W 6 each, in two rows in
+  the order D 1 2 3 over 3 2 1 D, so the four devices share one centroid. Each row pairs
+  two devices on a common source stripe. Row B is turned over and shifted by 1.5 um:
+  the drains of both rows meet on m2 tracks between the rows without any stripe of one
+  row falling on a stripe of the other. The shift is common to all four devices and
+  leaves their centroids together.
+- The three ring stages are drawn by one procedure, so the pfet, the nfet, the MIM and
+  the wiring from the stage output to the MIM's top plate are the same in each. The
+  cascodes and keepers sit under the stages at the same pitch, so S1 to S3 are equal
+  vertical strips. The inter-stage strips are not equal: n1 and n2 cross one pitch,
+  A returns across two.
+
+## Sign-off
+
+| check | command | result |
+|---|---|---|
+| Magic DRC, full rules | `make layout` | 0 errors |
+| DRC, LVS, extraction | `signoff run signoff/phosc_core.toml --only drc,lvs,pex` | pass; area 10,652 um2, wiring 1,742 fF |
+| planted fault | `signoff run signoff/phosc_core.toml --only lvs,faults` | caught by lvs |
+| row core_nonlinearity, tt only | `signoff sim signoff/phosc_core.toml core --corner tt` | 0.20 % FS; f 4.14 to 15.64 MHz |
+| the same on the schematics | the same with `--schematic` | 0.23 % FS; f 5.08 to 18.53 MHz |
+
+Extracted wiring on the ring's nodes (the sign-off's netlist, all coupling capacitors
+to the node added): n1 14.3 fF, n2 14.4 fF, A 16.5 fF; S1 to S3 2.7 to 2.8 fF. About
+7 fF a node sits inside the kit's cells: 4.3 fF that Magic extracts between the MIM's
+two plates besides the MIM itself, and 2.7 fF between MP's drain and source stripes.
+
+## Failures
+
+**res_high_po extracted as plain poly.** Symptom: LVS found a res_generic_po where the
+schematic has res_high_po. Cause: after `drc style drc(full)` Magic no longer wrote the
+RPM layer (86/20), even with the output style set back. Fix: the script writes the GDS
+before the DRC run and deletes it when the DRC finds errors.
+
+**Vias short of metal.** Symptom: via.5a and met1.5 errors at every via. Cause: Magic's
+via types need 0.03 um more metal than the via type itself on one side. Fix: the via
+procedures paint the metals 0.03 um larger than the via.
+
+**Output island too near the MIM.** Symptom: capm.11 on each stage. Cause: the m3
+island that carries the output up to the top plate was 0.8 um from the cap; the rule
+asks 1.34 um from any other m3. Fix: the island moved 0.7 um further down.
+
+**Area over the target.** Symptom: with the blocks beside the gain array (then 82 um
+square) the cell came to about 13,500 um2. Cause: the gain array and the 70 um wide
+mirror side by side. Fix: blocks stacked over the gain array, spines on its right
+edge: 11,752 um2 then, 10,652 um2 with the present gain array.
+
+**Ring nodes above their wiring estimate.** Symptom: with three equal m3 tracks 0.4 um
+apart under the stages, n1, n2 and A carried 16.8 to 18.3 fF of extracted wiring,
+against the 5 fF the schematic had held for them (R21). Cause: the tracks ran the whole
+row and coupled the nodes to one another by about 8 fF; about 7 fF a node is inside the
+kit's MIM and pfet cells. Fix: tracks only as long as each connection, n1 and n2 on one
+row and A 1 um away: 14.3 to 16.5 fF. The rest stays open. The core bench at tt
+(`signoff sim signoff/phosc_core.toml core --corner tt`, with and without `--schematic`)
+gives a span of 11.49 MHz on the extraction against 13.44 MHz on the schematics, which
+now carry no wiring at all, and a zero scale of 4.14 against 5.08 MHz. C_N was cut for
+5 fF of wiring a node, so about 10 fF a node more than planned is to be taken out of
+C_N, and the trim's gain range on the extraction (row trim_gain_code, R21) checked.
