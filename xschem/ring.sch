@@ -54,7 +54,7 @@ T {MN1 W/L=1/0.15: a switch to Sk (the mirror sets I_R); passes 20 uA with V_DS 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=CN1 model=cap_mim_m3_1 W=5.4 L=6.57 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 lab=n1}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l10 lab=VSS}
-T {CN1 MIM 5.4x6.57 um (75 fF): the drawn core adds about 15 fF of wiring a node; with the next stage's gates (~70 fF) the trim's gain codes sit at 53 (ss) and 10 (ff), 27 C} 560 -20 0 0 0.2 0.2 {}
+T {CN1 MIM 5.4x6.57 um (75 fF): the drawn core adds about 15 fF of wiring a node; with the next stage's gates (~70 fF) the trim's gain codes sit at 54 (ss) and 10 (ff) at 27 C, 1.8 V, 6 and 7 codes from the range ends} 560 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -60 0 0 {name=MP2
 W=24
 L=0.35
@@ -96,7 +96,7 @@ T {MN2 W/L=1/0.15: a switch to Sk (the mirror sets I_R); passes 20 uA with V_DS 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 0 0 0 {name=CN2 model=cap_mim_m3_1 W=5.4 L=6.57 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -30 0 1 {name=l19 lab=n2}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l20 lab=VSS}
-T {CN2 MIM 5.4x6.57 um (75 fF): the drawn core adds about 15 fF of wiring a node; with the next stage's gates (~70 fF) the trim's gain codes sit at 53 (ss) and 10 (ff), 27 C} 1960 -20 0 0 0.2 0.2 {}
+T {CN2 MIM 5.4x6.57 um (75 fF): the drawn core adds about 15 fF of wiring a node; with the next stage's gates (~70 fF) the trim's gain codes sit at 54 (ss) and 10 (ff) at 27 C, 1.8 V, 6 and 7 codes from the range ends} 1960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -60 0 0 {name=MP3
 W=24
 L=0.35
@@ -138,4 +138,4 @@ T {MN3 W/L=1/0.15: a switch to Sk (the mirror sets I_R); passes 20 uA with V_DS 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 0 0 0 {name=CN3 model=cap_mim_m3_1 W=5.4 L=6.57 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -30 0 1 {name=l29 lab=A}
 C {devices/lab_pin.sym} 3320 30 0 1 {name=l30 lab=VSS}
-T {CN3 MIM 5.4x6.57 um (75 fF): the drawn core adds about 15 fF of wiring a node; with the next stage's gates (~70 fF) the trim's gain codes sit at 53 (ss) and 10 (ff), 27 C} 3360 -20 0 0 0.2 0.2 {}
+T {CN3 MIM 5.4x6.57 um (75 fF): the drawn core adds about 15 fF of wiring a node; with the next stage's gates (~70 fF) the trim's gain codes sit at 54 (ss) and 10 (ff) at 27 C, 1.8 V, 6 and 7 codes from the range ends} 3360 -20 0 0 0.2 0.2 {}

@@ -1,0 +1,216 @@
+Design review
+=============
+
+Each finding of the design reviews is listed with its failing case, its
+severity, the fix (or the reason for none), and the test or run that covers
+it with its result. R1 to R12 come from the review of the plan, R13 to R17
+from the review of the first cut, R18 to R21 from the review of the revised
+plan, and cases 1 to 3 from the second review of the plan. "Sign-off run" is
+``signoff run signoff/phosc.toml`` (or ``signoff/phosc_core.toml``) as
+``.ci/run`` runs it; "sim" is ``signoff sim signoff/phosc.toml BENCH --corner
+C``. Unless a row says otherwise, its figures are on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 20 18
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R1
+     - clearing on the first synchronised edge and counting from the next
+       reads N - 1 edges (115 against 116.6 at tt, pH 4, 20 us)
+     - serious
+     - COUNT is the number of FOUT rising edges at which the synchronised
+       gate is high; the opening edge counts one
+     - ``logic`` bench (``benches/tb_phosc_counter.sv``): floor or ceil of
+       f*T over FOUT period and GATE phase; planted fault
+       ``counter_opening_zero``
+     - @R1@
+   * - R2
+     - the reset span needs 0.63 of the reset gain at ff, beyond a
+       symmetric range
+     - serious
+     - asymmetric gain range, G(g) proportional to 58 + g, reset code 42,
+       steps of 1 %
+     - ``trim`` bench at ss_cold, tt, ff_hot (27 C, 1.8 V); row
+       trim_gain_code (codes 3 to 60)
+     - @R2@
+   * - R3
+     - code 127 sinks more than I_S at pH 4 at ss (the ring stops); code 0
+       with gain 63 at ff_hot drives the ring to about 45 MHz
+     - serious
+     - a fixed pedestal I_P plus a 7-bit array; I_M at least 1 uA and f at
+       most 60 MHz at every code and corner
+     - ``stack`` bench at the code ends; ``fmax`` deck (offset 0, gain 63,
+       ff_hot, top of span); row trim_offset_code (codes 8 to 119)
+     - @R3@
+   * - R4
+     - the count bench could compare COUNT with f taken from FOUT, so a
+       buffer that doubles edges or a dead ring passes
+     - serious
+     - f from RING before C_0; RING and FOUT edges must be equal in each
+       window; windows open 10 R_EL*C_G after the step
+     - ``count`` bench, row count_error; planted fault
+       ``ring_stopped_count``
+     - @R4@
+   * - R5
+     - the unstarved pull-up bows the ring concave by about 2 % FS and K_R
+       falls 11 % over the span
+     - moderate
+     - wide hvt pull-ups (W/L 24/0.35), signed bow budget, T0 at most 1 ns
+     - ``ring`` bench with ideal sinks at four corners
+       (docs/notes/ring.md); in situ, the ``transfer`` bench
+     - @R5@
+   * - R6
+     - pass 2 toward mid-range cannot solve U when pass 1 ends at 64 or 65
+     - serious
+     - pass 2 at pass 1's offset moved 16 codes (case 1 below); rows carry a
+       pass column
+     - pytest known answers with pass 1 at 64, at the range ends and at
+       every offset, in both row orders
+     - tests/test_trim.py passes (``.ci/run``)
+   * - R7
+     - adc_bridge's unknown band makes Icarus see x, and posedge fires twice
+       per FOUT edge (460 counts against 230)
+     - serious
+     - bridges with no unknown band and 10 ps delays
+     - ``bridge`` deck at 1, 5, 20 and 47 MHz, six GATE phases; row
+       bridge_double_counts
+     - @R7@
+   * - R8
+     - with no FOUT edge the counter never clears nor raises DONE
+     - moderate
+     - DONE and the clear do not wait for FOUT; a window without edges reads
+       0; the buffer parks at a defined level
+     - ``logic`` bench with FOUT held; ``startup`` bench from VDD = 0 at
+       every corner
+     - @R8@
+   * - R9
+     - a pfet_01v8 diode at D leaves M_IS in triode at ss_cold, 1.71 V, top
+       of span
+     - serious
+     - pfet_01v8_lvt mirror devices at L of 1 um or more; stack budget
+     - ``stack`` bench at ss_cold, top of span (schematic)
+     - @R9@
+   * - R10
+     - simulating 1 ms gates for the trim would take hundreds of CPU-hours
+     - moderate
+     - counts as floor(f * 1 ms) from f over 10 periods after settling; one
+       transient a pass; a CPU budget per bench
+     - ``.ci/run`` prints each bench's time
+     - @R10@
+   * - R11
+     - one IBIAS pin feeding two references splits 2 uA by their sizes
+     - serious
+     - a ``bias`` cell is the only load on IBIAS and hands out NREF and VCAS
+     - ``stack`` bench prints the NREF current and VCAS at each corner
+       (schematic)
+     - @R11@
+   * - R12
+     - a dead, saturated or out-of-range counts file gives codes with exit
+       status 0
+     - moderate
+     - refusal with the line and reason (exit 2); clamped dies exit 3
+     - pytest cases in tests/cases/
+     - tests/test_trim.py passes (``.ci/run``)
+   * - R13
+     - the trim bench read f with trtol 7 and a 2 ns step: up to 2.3 % on a
+       frequency; sample 3 failed at 3.56 % FS
+     - serious
+     - ``.option trtol=1`` and a step of at most 1 ns in every bench that
+       reads periods; a convergence run
+     - rows trim_error and trim_error_mismatch; the convergence run in
+       docs/notes/trim.md
+     - @R13@
+   * - R14
+     - ``make typ`` ran through a script that copied the sign-off's model
+       header, so the two could disagree silently
+     - minor
+     - ``typ`` is a bench of the configuration and ``make typ`` runs
+       ``signoff sim`` on it; the script is removed
+     - row typical_function
+     - @R14@
+   * - R15
+     - start-up, the buffer loop's stability, the main function at typical
+       and the counter's bench had no row
+     - moderate
+     - locked rows startup, buffer_phase_margin, typical_function and
+       logic_failures
+     - those rows
+     - @R15@
+   * - R16
+     - the counter landed without its planted fault; the layout fault and
+       the model's circuit fault were not listed
+     - moderate
+     - counter fault now; pending keys for the model's fault until its part
+       lands
+     - sign-off run, faults
+     - @R16@
+   * - R17
+     - once drawn, ``phosc_core`` would exist twice in a deck and the include
+       order would decide which one runs
+     - serious
+     - the levels above never include the core; it comes only from the
+       sign-off's netlist (a listed cell with its layout)
+     - every deck of ``signoff/phosc.toml`` includes only
+       ``spice/phosc_analog.spice``; sim output names only bias,
+       offset_dac and the buffer's leaves as schematics
+     - @R17@
+   * - R18
+     - the start-up row passed a ring that never starts (empty window, f =
+       1 Hz, COUNT 0)
+     - serious
+     - a gate with fewer than 10 RING edges, or RING and FOUT edges unequal,
+       scores 1200 counts, in ``startup`` and ``typ``
+     - planted fault ``ring_stopped_startup``
+     - @R18@
+   * - R19
+     - faults planted in the core's SPICE stop reaching the rows once the
+       core is drawn
+     - serious
+     - the stopped ring ties VCAS to VSS in ``spice/phosc_analog.spice``; the
+       layout fault patches the layout script
+     - planted faults ``ring_stopped_count``, ``ring_stopped_startup`` and
+       the layout fault in ``signoff/phosc_core.toml``
+     - @R19@
+   * - R20
+     - with ``phosc_core`` listed, the noise bench's cells would be undefined
+       and the extraction holds the ring's devices
+     - serious
+     - sense, gain_dac and starve_mirror stay listed as schematics for the
+       noise bench; its figure is a schematic's
+     - row noise
+     - @R20@
+   * - R21
+     - 2.9 fF of wiring a ring node would push the ss die off the gain range
+     - serious
+     - C_N cut for the wiring; on the extraction the trim's codes keep at
+       least 3 codes from each end
+     - rows trim_gain_code and trim_offset_code on the extracted core
+     - @R21@
+   * - case 1
+     - pass 2 moved 16 codes toward 64 lands on pass 1's offset from 80
+       (U is 0/0)
+     - serious
+     - within 32 codes of 64, pass 2 moves 16 codes away from 64, otherwise
+       toward it
+     - pytest at every pass-1 offset 0 to 127
+     - tests/test_trim.py passes (``.ci/run``)
+   * - case 2
+     - a user with pass 1's pair alone had no way to get pass 2's codes
+     - moderate
+     - pass 1 alone prints the pass-2 codes marked ``next``; pass 2 without
+       pass 1 is refused
+     - pytest known answers and refusals
+     - tests/test_trim.py passes (``.ci/run``)
+   * - case 3
+     - with reset code 32 and steps of at most 1.1 %, code 3 gives no less
+       than 0.68 of G(32), short of ff's 0.63
+     - serious
+     - reset gain code 42, G(g) = 58 + g units, one code 1 % of G(42)
+     - row trim_gain_code at ss_cold, tt, ff_hot
+     - @case3@

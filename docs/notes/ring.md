@@ -12,13 +12,14 @@ are starved; the rises are unstarved pull-ups. Per stage:
 |---|---|---|
 | MPk | pfet_01v8_hvt W/L = 24/0.35, nf = 2 | wide: once it carries I_R the rise is quick and its trip moves only a few n*U_T per e-fold of I_R; hvt and L = 0.35 raise \|V_TP\|, so dV_eff is large against that growth (bow least spread over corners) and the ring draws about 1.6*I_R |
 | MNk | nfet_01v8 W/L = 1/0.15 | only a switch to Sk; 20 uA needs well under 0.3 V of V_DS with the gate at VDD; minimum size loads the previous node least |
-| CNk | cap_mim_m3_1 6.75 x 6.75 um, 95 fF (c0 on the node, c1 on VSS) | with the next stage's gates (about 70 fF) sets K_R = 2.15 / 1.92 MHz/uA at 2 / 9 uA (tt) and keeps f(20 uA) at 41 MHz at ff_hot |
+| CNk | cap_mim_m3_1 5.4 x 6.57 um, 75 fF (c0 on the node, c1 on VSS) | with the next stage's gates (about 70 fF) and the drawn core's wiring (about 15 fF) keeps the frequency plan; it was 6.75 x 6.75 um (95 fF) on the schematic before the core was drawn (item 8), when the table below was run |
 
 Charge per stage and transition Q = I_R/(3f) is 155 fC at 2 uA and 174 fC at 9 uA (tt).
 
 ## Ring bench at the four corners
 
-Command: `python3 benches/run_deck.py CORNER benches/ring.sp` (after `make netlist`, or
+Command: `python3 benches/run_deck.py CORNER benches/ring.sp`, a script since replaced by
+`signoff sim` (after `make netlist`, or
 xschem as in the convention into build/xschem/), CORNER = tt, ss_cold, ss_hot, ff_hot.
 Ideal sinks (I_R while V(Sk) > 0.1 V), supply ramp start-up, f over 15 periods of A.
 
@@ -77,6 +78,26 @@ corner, uniformly; the bow moves by at most 0.02 points.
    before a `tran` vanish with the plot (kept in the const plot made before the first run,
    element-assigned); `set x = 1mhz` reads as 0.001 (quoted now); `>` in `.control` is a
    redirection (`gt` used).
+
+8. **The drawn core's wiring slowed the ring by 15 %.** Symptom: with C_N cut from
+   6.75 x 6.75 to 6.57 x 6.57 um for the 5 fF a node that R21 estimated, the extracted core
+   ran at 4.14 to 15.64 MHz over the span (core bench, tt) against 5.08 to 18.53 MHz on its
+   schematic. Cause: the extraction puts 14.3, 14.4 and 16.5 fF on n1, n2 and A, about 7 fF of
+   it inside the kit's cells (the MIM's plates outside its device area, the pfet's drain
+   and source stripes). Fix: C_N narrowed to W 5.4, L 6.57 um (75 fF), which keeps the
+   trim's gain codes inside 3 to 60 with room at both ends. Runs on the extracted core
+   (`signoff sim signoff/phosc_core.toml core --corner tt`; `signoff sim signoff/phosc.toml
+   trim --corner C --at temp=27 --at vdd=1.8 --samples 0`):
+
+   | C_N (um) | core bench, tt: f_zero / span (MHz) | trim gain code ss_cold / ff_hot |
+   |---|---|---|
+   | 6.57 x 6.57 | 4.14 / 11.49 | not run |
+   | 5.4 x 6.57 | 4.66 / 12.89 | 54 / 10 |
+   | 5.2 x 6.57 | not run | 51 / 8 |
+   | 4.8 x 6.57 | 4.98 / 13.74 | not run |
+
+   A square cut (5.9 x 5.9 or 5.6 x 5.6) moved the cap's edge off the m4 strap that reaches
+   its top plate (met4.5b in Magic's DRC), so only the width is cut.
 
 ## Open
 
