@@ -4,10 +4,13 @@
 #   make test                what CI runs: pytest and the sign-off run
 #   make trim COUNTS=file    7-bit offset and 6-bit gain codes from 1 ms counts (pH 4 and pH 10)
 #   make netlist rtl         the leaf cells' SPICE (xschem) and the counter for d_cosim (Icarus)
-# Not built yet (listed in signoff/pending): corners, layout, model, datasheet.
+#   make layout              the drawn core, build/layout/phosc_core.gds (Magic, layout/core.tcl)
+#   make corners MC=1        the corner rows through the sign-off, with the trim's 20 mismatch
+#                            samples (MC=0 leaves them out), as a table of figures
+# Not built yet (listed in signoff/pending): model, datasheet.
 
 SHELL := /bin/bash
-CELLS := bias sense offset_dac gain_dac starve_mirror ring buffer
+CELLS := bias sense offset_dac gain_dac starve_mirror ring buffer_coupling buffer_inverters
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
@@ -35,8 +38,11 @@ build/rtl/phosc_counter.vvp: rtl/phosc_counter.sv
 	iverilog -g2012 -o $@.tmp $< && mv -f $@.tmp $@
 	echo "* build/rtl/phosc_counter.vvp compiled from rtl/phosc_counter.sv by make rtl" > build/rtl/phosc_counter_built.sp
 
-typ: netlist rtl
-	$(PYTHON) benches/run_deck.py tt benches/typ.sp
+# the typ bench through the sign-off, then its counts as a table
+typ: netlist rtl layout
+	@mkdir -p build
+	set -o pipefail; signoff sim signoff/phosc.toml typ --corner tt | tee build/typ.log
+	@$(PYTHON) benches/typ_table.py build/typ.log
 
 trim:
 	@test -n "$(COUNTS)" || { echo "make trim: give COUNTS=file" >&2; exit 2; }
@@ -51,12 +57,35 @@ bridge: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl layout
+	signoff run signoff/phosc_core.toml
 	signoff run signoff/phosc.toml
 
 test: pytest signoff
 
-corners layout model datasheet:
+# Magic writes the GDS before its DRC run and deletes it on any error, so a missing GDS fails.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/phosc_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
+	  </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@grep -E '^phosc_core: DRC errors|^  [0-9]+ x ' build/layout/magic.log
+	@test -s build/layout/phosc_core.gds || { echo "make layout: no GDS written (see build/layout/magic.log)" >&2; exit 1; }
+
+# One sign-off run of the benches that carry corner rows, each at its rows' corners (the trim's
+# rows at 27 C and 1.8 V). signoff exits 1 on a missed row too, so its status is kept for the
+# table, which fails on a failed run or a missing figure.
+MC ?= 0
+JOBS ?= $(shell nproc)
+CORNER_BENCHES ?= transfer count startup buffer_loop trim
+corners: netlist rtl layout
+	@rm -rf build/corners
+	@mkdir -p build/corners
+	signoff sim signoff/phosc.toml $(CORNER_BENCHES) --samples $(if $(filter 1,$(MC)),20,0) -j $(JOBS) \
+	  --out build/corners/run 2>&1 | tee build/corners/sim.log; echo $${PIPESTATUS[0]} > build/corners/sim.status
+	$(PYTHON) benches/corner_table.py build/corners $(if $(filter 1,$(MC)),--samples 20)
+
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

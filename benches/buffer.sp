@@ -1,40 +1,7 @@
-* buffer: edge counts, parked level, crowbar and self-bias settling of the ring buffer (R4, R8)
-* Measures: the buffer cell driven by a ring-like wave on IN, from 0.25 V (the ring's low level,
-*   held up by the starving mirror) to vdd, loaded on OUT by 5 fF (the counter's input). The wave
-*   is shaped like ring node A: fast rise (4 % of the period), high 38.5 %, starved falling
-*   ramp (35 %), low the rest; high 58 % of the period at mid-swing, as the ring is. The supply
-*   ramps from 0 in 5 ns; IN starts toggling at 0.5 us. Runs at the corner, temperature and
-*   {vdd} the runner sets.
-* Edges: rising crossings in the window from 0.5 us to the end of each run, IN through
-*   (0.25 + vdd)/2 and OUT through vdd/2, counted on every simulated point (a glitch counts).
-* Figures:
-*   in_edges_<f>, out_edges_<f>  IN and OUT rising edges in the window, f = 0p2mhz (slow ring,
-*                        half-period longer than R_F*C_0), 1mhz, 5mhz, 20mhz, 60mhz; they must be
-*                        equal (R4)
-*   i_avg_<f>_ua         average VDD current of the buffer over the window, toggling
-*   c_in_ff              at 1 MHz: the buffer's load on the ring node, the charge into IN over
-*                        its rising edge (first 10 % of the 10th period) over the swing
-*   i_in_high_pa         at 1 MHz: mean current into IN while IN is high and flat (0.15 to 0.4 of
-*                        the period after the rise): R_F's current fed back through C_0 into the
-*                        ring node; it must stay well under I_R = 1 uA (negative: out of IN)
-*   t_d_<f>_ns           delay from IN's last rising edge in the window to OUT's rising edge
-*                        (negative at 0.2 MHz, where IN's rise is slow and OUT flips once x
-*                        crosses the trip, before IN reaches mid-swing)
-*   in_edges_<case>, out_edges_<case>  the same for a stopped ring: held_high and held_low (IN
-*                        constant from power-up), stop_high and stop_low (5 cycles at 5 MHz,
-*                        then IN stays high, or low); OUT must not rise once IN has stopped
-*   v_out_<case>_mv      OUT at the end of each stopped case, in mV (R8: parked OUT is low, about 0)
-*   i_parked_high_ua, i_parked_low_ua  crowbar: average VDD current over the last 2 us with IN
-*                        held high, held low (the self-biased inverter at its trip)
-*   v_x_parked, v_y_parked  the self-biased inverter's input and output when parked (its trip)
-*   t_settle_powerup_us  from power-up to |v(y) - v(x)| < 10 mV, IN held low
-*   t_park_stop_us       stop_high: from the stop to OUT falling to its parked low level
-*   t_settle_stop_us     stop_high: from the stop to x within 10 mV of its parked value
-*   tau_rf_c0_us         R_F*C_0 as seen at x: after stop_high, x sits below V_M (x parked), y
-*                        near vdd, and x rises toward y as 1 - exp(-t/tau); tau = dt/ln((y_a -
-*                        x_a)/(y_b - x_b)) between x crossing V_M - 0.5 V and V_M - 0.2 V
-*                        (budget: at least 1.5 us, three half-periods at 1 MHz)
-
+phosc buffer bench: edge counts, parked level, crowbar and self-bias settling (R4, R8)
+* IN is a ring-like wave from 0.25 V to vdd at 0.2 to 60 MHz and four stopped cases; OUT carries
+* 5 fF. Figures are described in docs/notes/buffer.md.
+.include spice/buffer.spice
 xdut vdd 0 in out buffer
 cout out 0 5f
 vdd vdd 0 pwl(0 0 5n {vdd})
@@ -117,11 +84,14 @@ foreach k 1 2 3 4 5
   end
 end
 
-* stopped ring: held high, held low from power-up
+* stopped ring: held high, held low from power-up. hold_v is set to the supply as a number:
+* `alterparam hold_v = {vdd}` left vdd undefined after the reset under the sign-off.
+let vsup = vecmax(v(vdd))
+set vhigh = "$&vsup"
 foreach k 1 2
   if $k = 1
     set cs = "held_high"
-    alterparam hold_v = {vdd}
+    alterparam hold_v = $vhigh
   else
     set cs = "held_low"
     alterparam hold_v = 0.25
@@ -165,7 +135,7 @@ foreach k 1 2
   if $k = 1
     set cs = "stop_high"
     alterparam tstop_in = 1.54e-6
-    alterparam hold_v = {vdd}
+    alterparam hold_v = $vhigh
     set tst = 1.54e-6
   else
     set cs = "stop_low"

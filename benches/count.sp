@@ -1,22 +1,8 @@
 phosc count bench: whole macro with its counter, pH 4, 7 and 10, 20 us gates
-* Row: count_error reads count.err_counts (every corner).
-* The whole analog macro (phosc_analog) at reset codes (offset 64, gain 42) with phosc_counter
-* (rtl/phosc_counter.sv, compiled to $ROOT/build/rtl/phosc_counter.vvp by `make rtl`) run by
-* d_cosim on Icarus, through bridges with no unknown band (in_low = in_high = vdd/2) and 10 ps
-* delays (R7). FOUT feeds the counter; RING (the ring node before C_0) is the reference (R4).
-* The electrode steps pH 4 -> 7 -> 10: V_SG = V_G7 + S_N(T) * (pH - 7), S_N = ln(10) k T / q
-* at the run's temperature, V_G7 = 1.1 V, through R_EL = 1 Mohm. Each 20 us gate opens
-* 10 * R_EL * C_G = 6 us after its step (C_G taken as 0.6 pF, the gate-oxide capacitance of
-* M_IS, 16 x 4 um2, an upper bound: its source follows its gate).
-* For each window: COUNT read 5 ns after DONE rises; f from RING as (N - 1) / (t_N - t_1) over its
-* rising edges inside the gate; ring_edges and fout_edges, the rising edges of RING and FOUT
-* between the first RING falls after the gate's rise and after its fall (the buffer's delay is
-* under half a period, so the two must be equal: R4).
-* Printed per pH: count_phN, f_mhz_phN, ft_phN (f * 20 us), ring_edges_phN, fout_edges_phN;
-* then err_counts = worst |COUNT - f * 20 us| and edge_mismatch = worst |ring - fout edges|.
-* A window where RING makes fewer than 10 rising edges cannot be judged: its error is printed as
-* 1200 counts (the gate's capacity at 60 MHz), so the row fails.
+* row count_error reads err_counts; f from RING (before C_0) in the same window as COUNT, and
+* RING and FOUT edges must be equal (R4). Windows open 10 R_EL*C_G = 6 us after each step.
 .include spice/phosc_analog.spice
+.option trtol=1
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u
@@ -70,7 +56,7 @@ foreach w 4 7 10
     let t0 = 60u
   end
   let t1 = t0 + 20u
-* RING rising edges inside the gate, and the first and last of them
+* ring frequency over the gate
   let m = (tt gt t0) * (tt lt t1)
   let nr = mean(er * m) * length(m)
   let ring_ok = nr ge 10
@@ -82,24 +68,28 @@ foreach w 4 7 10
   else
     let f = 0
   end
-* edge equality between the first RING falls after the gate's edges
+* ring and fout edges between the first ring falls after the gate's edges
   let ta = minimum(tt * ef * (tt gt t0) + (1 - ef * (tt gt t0)) * 1)
   let tb = minimum(tt * ef * (tt gt t1) + (1 - ef * (tt gt t1)) * 1)
   let mm = (tt gt ta) * (tt le tb)
   let ring_edges = mean(er * mm) * length(mm)
   let fout_edges = mean(eo * mm) * length(mm)
-* COUNT 5 ns after DONE rises
+* count 5 ns after done rises
   let cv = -1
   let tdr = -1
   meas tran tdr when v(done)=0.5 rise=1 td=$&t1
   let tc = tdr + 5n
   meas tran cv find v(cnt) at=$&tc
+* a window the ring or buffer failed in scores the gate's capacity at 60 MHz
   let ft = f * 20u
-  if ring_ok
-    let err = abs(cv - ft)
-  else
+  let err = abs(cv - ft)
+  if ring_ok = 0
     let err = 1200
     echo "note: RING made fewer than 10 rising edges in the pH $w window"
+  end
+  if ring_edges ne fout_edges
+    let err = 1200
+    echo "note: RING and FOUT edges differ in the pH $w window"
   end
   if err > err_counts
     let err_counts = err

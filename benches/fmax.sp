@@ -6,6 +6,7 @@ phosc fmax bench: the highest frequency, offset 0 and gain 63 at the top of the 
 * A transient; after 4 us of settling, f is taken over 20 periods of RING (rising edges through
 * vdd/2) and of FOUT; f_mhz is RING's, f_fout_mhz FOUT's (equal when the buffer follows).
 .include spice/phosc_analog.spice
+.option trtol=1
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u

@@ -6,7 +6,8 @@
 *   output, not an ideal source. Runs at the corner, temperature and {vdd} the runner sets.
 * f: from the rising crossings of A through vdd/2, the 6th to the 21st (15 periods, the first
 *   five edges are start-up). Simulated for 30 us/I_R[uA], at least 30 periods while
-*   K_R >= 1 MHz/uA. reltol 1e-4: coarser steps move f by 0.1 % and the bow by 0.3 points.
+*   K_R >= 1 MHz/uA, in steps of at most 1 ns. reltol 1e-4: coarser steps move f by 0.1 % and
+*   the bow by 0.3 points.
 * Figures:
 *   f_<n>ua_mhz         f at I_R = n uA (n = 1 2 3 4 6 8 9 10 20)
 *   k_r_2ua_mhz_per_ua  K_R = f/I_R at the low end of the span (2 uA)
@@ -32,7 +33,7 @@ b1 s1 0 i = {ir}*min(1, max(0, v(s1)/0.1))
 b2 s2 0 i = {ir}*min(1, max(0, v(s2)/0.1))
 b3 s3 0 i = {ir}*min(1, max(0, v(s3)/0.1))
 .param ir=1u
-.options reltol=1e-4
+.options reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
@@ -45,7 +46,7 @@ foreach irv 1 2 3 4 6 8 9 10 20
   alterparam ir = {$irv*1e-6}
   reset
   let tstop = 30e-6/$irv
-  let tstep = tstop/12000
+  let tstep = tstop/12000 lt 1e-9 ? tstop/12000 : 1e-9
   tran $&tstep $&tstop
   let vm = vecmax(v(vdd))/2
   let t1 = -1

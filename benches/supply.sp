@@ -6,6 +6,7 @@ phosc supply bench: supply current at full scale
 * idd_ua adds the bench's IBIAS (2 uA, fed from its own 1.8 V source) to the VDD pin's current, so
 * the whole of the macro's draw is counted; idd_pin_ua is the VDD pin alone; f_mhz the frequency.
 .include spice/phosc_analog.spice
+.option trtol=1
 .param vg7=1.1
 vdd vdd 0 {vdd}
 vbias vb 0 {vdd}

@@ -17,18 +17,19 @@ phosc transfer bench: frequency against gate voltage over the 410 mV span, reset
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u
-* electrode: 9 levels, each held for its t_k (5.2, 4.2, 3.6, 3.3, 3, 2.8, 2.7, 2.6, 2.5 us: 1.5 us of settling and 11 edges at 0.85 of
-* the ss_cold frequency), 10 ns ramps
+* electrode: 9 levels, each held for its t_k (7, 5.4, 4.5, 4, 3.6, 3.3, 3.1, 2.9, 2.8 us: 1.5 us of
+* settling and 11 edges at 0.7 of the ss_cold schematic frequency, since the extracted core runs
+* slower), 10 ns ramps
 vel vel 0 PWL(0 {vg7-0.205}
-+ 5.2u {vg7-0.205} 5.21u {vg7-0.15375}
-+ 9.4u {vg7-0.15375} 9.41u {vg7-0.1025}
-+ 13u {vg7-0.1025} 13.01u {vg7-0.05125}
-+ 16.3u {vg7-0.05125} 16.31u {vg7}
-+ 19.3u {vg7} 19.31u {vg7+0.05125}
-+ 22.1u {vg7+0.05125} 22.11u {vg7+0.1025}
-+ 24.8u {vg7+0.1025} 24.81u {vg7+0.15375}
-+ 27.4u {vg7+0.15375} 27.41u {vg7+0.205}
-+ 29.9u {vg7+0.205})
++ 7u {vg7-0.205} 7.01u {vg7-0.15375}
++ 12.4u {vg7-0.15375} 12.41u {vg7-0.1025}
++ 16.9u {vg7-0.1025} 16.91u {vg7-0.05125}
++ 20.9u {vg7-0.05125} 20.91u {vg7}
++ 24.5u {vg7} 24.51u {vg7+0.05125}
++ 27.8u {vg7+0.05125} 27.81u {vg7+0.1025}
++ 30.9u {vg7+0.1025} 30.91u {vg7+0.15375}
++ 33.8u {vg7+0.15375} 33.81u {vg7+0.205}
++ 36.6u {vg7+0.205})
 rel vel vsg 1meg
 * reset codes: offset 64 = 1000000, gain 42 = 101010
 vo6 o6 0 {vdd}
@@ -53,18 +54,18 @@ xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_anal
 .control
 set num_threads=1
 save v(ring) v(vdd)
-tran 1n 29.9u
+tran 1n 36.6u
 let starts = vector(10)
 let starts[0] = 0
-let starts[1] = 5.2u
-let starts[2] = 9.4u
-let starts[3] = 13u
-let starts[4] = 16.3u
-let starts[5] = 19.3u
-let starts[6] = 22.1u
-let starts[7] = 24.8u
-let starts[8] = 27.4u
-let starts[9] = 29.9u
+let starts[1] = 7u
+let starts[2] = 12.4u
+let starts[3] = 16.9u
+let starts[4] = 20.9u
+let starts[5] = 24.5u
+let starts[6] = 27.8u
+let starts[7] = 30.9u
+let starts[8] = 33.8u
+let starts[9] = 36.6u
 let vth = v(vdd)[0] / 2
 let f = vector(9)
 let ok = 1

@@ -1,23 +1,7 @@
-"""phosc trim bench (command bench `trim`): the two-point trim through trim/ on the transistors.
+"""phosc trim bench: the two-point trim of trim/ on the whole analog macro.
 
-Rows: trim_error and trim_error_mismatch read trim.err_after_pct; error_before_trim reads
-trim.err_before_pct (printed, gates nothing).
-
-For the corner and mismatch sample that signoff sets (SIGNOFF_CORNER, _VDD, _TEMP, _SEED; the
-header $SIGNOFF_HEADER holds the models and the sample, $SIGNOFF_NETLIST the leaf cells), the whole
-analog macro (spice/phosc_analog.spice) is simulated in three transients, each stepping the
-electrode (through R_EL = 1 Mohm) over its points by PWL:
-  pass 1  pH 4 and pH 10 at reset codes (offset 64, gain 42)
-  pass 2  pH 4 and pH 10 at the codes trim.pass1_codes asks for
-  final   pH 4, 5, ..., 10 at the codes trim.final_codes gives
-V_SG = V_G7 + S_N(T) * (pH - 7), S_N = ln(10) k T / q at the run's temperature, V_G7 = 1.1 V.
-f at each point is taken from RING (the ring node before C_0) over 10 periods after the point has
-settled; the count is floor(f * 1 ms) (R10: a 1 ms gate is not simulated).
-Printed: the codes of each pass, the counts, then
-  err_after_pct  worst |N - target| over pH 4..10 after the trim, % of the 10,000-count full scale
-  err_before_pct worst |N - target| at pH 4 and pH 10 at reset codes (pass 1's pair), % FS
-The target line is 5,000 counts at pH 4 and 15,000 at pH 10.
-Exits non-zero when a simulation fails or a figure cannot be measured.
+Prints err_after_pct (rows trim_error, trim_error_mismatch), err_before_pct and the codes of
+each pass. Counts are floor(f * 1 ms), f from RING over 10 periods after each point settles.
 """
 import math
 import os
@@ -73,8 +57,10 @@ def deck(v_points, holds, offset, gain, vdd):
     # start-up kick: RING held at 2/3 of vdd for the operating point (.ic, no uic), as in the
     # transfer bench, so the ring leaves its metastable equilibrium at once
     lines.append(".ic v(ring)={2*vdd/3}")
+    # the default trtol (7) with a 2 ns step put up to 2.3 % on a 10-period frequency
+    lines.append(".option trtol=1")
     lines.append("xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog")
-    lines += [".control", "set num_threads=1", "save v(ring)", f"tran 2n {times[-1]:.9e}",
+    lines += [".control", "set num_threads=1", "save v(ring)", f"tran 1n {times[-1]:.9e}",
               f"let vth = {vdd / 2}"]
     for k in range(len(v_points)):
         td = times[k] + SETTLE_S
@@ -129,9 +115,10 @@ def main():
     s_n = nernst_v_per_ph(temp)
     vsg = {ph: V_G7 + s_n * (ph - 7) for ph in range(4, 11)}
 
-    # pass 1 at reset codes
+    # pass 1 at reset codes, held for a slower die than the target: the slow corner on the
+    # extracted core read 3.5 MHz at pH 4 there
     o0, g0 = design.OFFSET_RESET_CODE, design.GAIN_RESET_CODE
-    f1 = measure("pass1", [vsg[4], vsg[10]], [5e6, 15e6], o0, g0, vdd)
+    f1 = measure("pass1", [vsg[4], vsg[10]], [4e6, 12e6], o0, g0, vdd)
     n1 = counts(f1)
     o1, g1, o2 = trim.pass1_codes(*n1)
     print(f"pass1_offset = {o0}\npass1_gain = {g0}\npass1_n4 = {n1[0]}\npass1_n10 = {n1[1]}")

@@ -1,6 +1,9 @@
 # buffer: design notes
 
-Cell `xschem/buffer.sch`, ports `VDD VSS IN OUT`. Bench `benches/buffer.sp` (R4, R8).
+Cell `buffer` (`spice/buffer.spice`), ports `VDD VSS IN OUT`, made of two xschem leaves:
+`buffer_coupling` (inverter 0, C_0, R_F; ports `VDD VSS IN X Y`) and `buffer_inverters`
+(inverters 1 to 3; ports `VDD VSS X Y OUT`). Benches `benches/buffer.sp` (R4, R8) and
+`benches/buffer_loop.sp` (row buffer_phase_margin).
 
 ## What was built
 
@@ -27,7 +30,8 @@ so this needs inverter 2's trip above V_M; in the first design (no inverter 0) i
 
 ## Buffer bench at the four corners
 
-Command: `python3 benches/run_deck.py CORNER benches/buffer.sp`. IN: ring-shaped wave
+Command: `signoff sim signoff/phosc.toml buffer --corner C` (run again after the bench's
+hold_v fix, docs/notes/corners.md, with the same figures). IN: ring-shaped wave
 0.25 V to vdd, 5 fF on OUT. Every case had IN edges = OUT edges: 10 / 20 / 50 / 120 / 300 at
 0.2 / 1 / 5 / 20 / 60 MHz; 0 / 0 held high and low; 6 / 6 for stop_high and stop_low;
 OUT parked at 0.001 to 0.07 mV in all four stopped cases.
@@ -46,7 +50,35 @@ windows the same, ss_hot read 65 / 66 and 56 / 55, an A edge on one side of a wi
 and its OUT edge on the other. A's low level is unchanged by the buffer, f falls by 0.5 to
 0.6 % uniformly (ring notes).
 
-## Failures met
+## Loop gain of the self-biased inverter
+
+The bench `buffer_loop` breaks R_F's loop at the self-biased inverter's gate with a series
+source between x (R_F and C_0) and the gate, so the loop keeps its own operating point, and
+takes T = -v(x)/v(gate) from an `.ac` run. The gate's impedance is far above that of x (a few
+tens of fF against C_0 = 2.33 pF), so the break is accurate to well under 1 %. IN is held low,
+then high; with IN high, in_n sits on MN0 and the margin is about 3 degrees lower.
+
+| corner | pm_deg (IN low / high) | ugf_mhz | DC loop gain dB | V_M V |
+|---|---|---|---|---|
+| tt | 82.2 / 78.9 | 1.15 | 36.3 | 0.899 |
+| ss_cold | 83.3 / 80.2 | 0.78 | 36.3 | 0.833 |
+| ss_hot | 83.8 / 81.2 | 0.76 | 35.5 | 0.864 |
+| ff_hot | 82.7 / 79.4 | 1.52 | 35.6 | 0.968 |
+
+Run: `signoff sim CONFIG buffer_loop --corner C`, one corner at a time, schematics, with a
+configuration that adds the two leaves to `signoff/phosc.toml`'s cells.
+
+The loop is close to one pole (R_F with C_0) times a DC gain of about 36 dB; higher poles take
+the remaining 8 to 12 degrees at the unity-gain frequency.
+
+## Two leaves (no failure)
+
+Symptom: the loop of R_F could not be broken from a bench, since ngspice cannot insert a source
+inside a subcircuit and the bench must not copy the buffer's sizes. Fix: the one leaf was
+split at x into `buffer_coupling` and `buffer_inverters`, and `buffer` became the SPICE level
+above them. The flattened netlist is the same as before: 17 devices with equal models, sizes and
+nets (compared device by device after flattening both, x and y mapped to the parent's nets),
+and the buffer bench at tt printed the same 42 figures with either netlist.
 
 1. **C_0 on the ring node fed R_F's current into the ring.** First design: C_0 (30 x 30,
    then 34 x 34 um) straight from IN to x, R_F = 1.2 Mohm, inverter 2 skewed low, OUT from
@@ -90,3 +122,29 @@ and its OUT edge on the other. A's low level is unchanged by the buffer, f falls
   when a window edge falls inside that delay; allow for it there.
 - Dynamic supply at 60 MHz is 8 to 11.4 uA (ff_hot); at the top of the working span
   (about 20 MHz) 3.5 to 5.5 uA, inside the 10 uA buffer budget.
+
+## Buffer bench figures
+
+The buffer bench (`benches/buffer.sp`) drives IN with a wave shaped like ring node A: a fast rise
+(4 % of the period), high for 38.5 %, a starved falling ramp (35 %) and low for the rest, so IN is
+high 58 % of the period at mid-swing as the ring is. IN runs from 0.25 V (the ring's low level,
+held up by the starving mirror) to vdd, and OUT carries 5 fF (the counter's input). The supply
+ramps from 0 in 5 ns and IN starts toggling at 0.5 us. Edges are rising crossings from 0.5 us to
+the end of each run, IN through (0.25 + vdd)/2 and OUT through vdd/2, counted on every simulated
+point, so a glitch counts.
+
+| figure | meaning |
+|---|---|
+| in_edges_F, out_edges_F | IN and OUT rising edges at F = 0p2mhz (a half-period longer than R_F*C_0), 1mhz, 5mhz, 20mhz, 60mhz; they must be equal (R4) |
+| i_avg_F_ua | average VDD current of the buffer over the window, toggling |
+| c_in_ff | at 1 MHz, the buffer's load on the ring node: the charge into IN over its rising edge (first 10 % of the 10th period) over the swing |
+| i_in_high_pa | at 1 MHz, the mean current into IN while IN is high and flat (0.15 to 0.4 of the period after the rise), which is R_F's current fed back through C_0 into the ring node; it must stay well under I_R = 1 uA |
+| t_d_F_ns | delay from IN's last rising edge in the window to OUT's rising edge (negative at 0.2 MHz, where OUT flips once x crosses the trip, before IN reaches mid-swing) |
+| in_edges_C, out_edges_C | the same for a stopped ring, C = held_high, held_low (IN constant from power-up), stop_high, stop_low (5 cycles at 5 MHz, then IN stays high or low); OUT must not rise once IN has stopped |
+| v_out_C_mv | OUT at the end of each stopped case (R8: parked OUT is low) |
+| i_parked_high_ua, i_parked_low_ua | crowbar: average VDD current over the last 2 us with IN held high or low (the self-biased inverter at its trip) |
+| v_x_parked, v_y_parked | the self-biased inverter's input and output when parked |
+| t_settle_powerup_us | from power-up to abs(v(y) - v(x)) under 10 mV, IN held low |
+| t_park_stop_us | stop_high: from the stop to OUT falling to its parked low level |
+| t_settle_stop_us | stop_high: from the stop to x within 10 mV of its parked value |
+| tau_rf_c0_us | R_F*C_0 as seen at x after stop_high, from x's rise toward y between V_M - 0.5 V and V_M - 0.2 V (budget: at least 1.5 us, three half-periods at 1 MHz) |

@@ -15,5 +15,5 @@ Cell: `xschem/offset_dac.sch`. Runs: the stack bench
   same bias, so the pedestal and I_U came out half of their design.
 - Cause: the plain runs lacked the start-up file that signoff uses (`ngbehavior=hsa`); with it, a
   finger carries what a unit does. Every design run since uses signoff's start-up file
-  (`build/spice/.spiceinit` by hand; `benches/run_deck.py` writes the same).
+  (`build/spice/.spiceinit` by hand; the former `benches/run_deck.py` wrote the same).
 - Fix: sizes set again under hsa: MR 45 fingers (I_U = 20 nA at tt), MP 107 fingers (I_P = 2.15 uA).

@@ -1,7 +1,8 @@
 # phosc_analog (whole macro): bench notes
 
 Runs: the transfer bench (`benches/transfer.sp`) at tt by `signoff sim signoff/phosc.toml transfer
---corner tt` and at every corner by `python3 benches/run_deck.py CORNER benches/transfer.sp`.
+--corner tt` and at every corner by `python3 benches/run_deck.py CORNER benches/transfer.sp`, a
+script since replaced by `signoff sim`.
 
 ## 1. The transfer's points scattered by 1 %
 - Symptom: the nine frequencies of the transfer at tt did not lie on a smooth curve: steps of
@@ -9,8 +10,9 @@ Runs: the transfer bench (`benches/transfer.sp`) at tt by `signoff sim signoff/p
 - Cause: ngspice's default truncation-error control (trtol 7) at a 1 to 2 ns step: the ring's
   period scattered by +/-0.3 ns from period to period (a stand-alone deck at I_R = 10 uA); with
   trtol 1 it scattered by +/-0.03 ns.
-- Fix: `.option trtol=1` in the transfer deck (the count and trim benches compare figures taken
-  from the same transient, and keep the default).
+- Fix: `.option trtol=1` in the transfer deck. The count and trim benches kept the default at
+  first; since design review R13 every bench that reads periods sets trtol=1 and a step of at
+  most 1 ns.
 
 ## 2. The first point of each transient ran fast for microseconds
 - Symptom: at the first point f fell from 6.95 to 6.56 MHz over 4 us with V_SG settled; without

@@ -23,7 +23,7 @@ macro at tt, and stand-alone decks of the ring with this mirror (fixed I_R into 
   into triode and X moved.
 - Fix: keepers of nfet_01v8_lvt (lower V_T) and cascodes of W/L 4/1 (higher V_GS), so the cascode
   stays saturated at the clamp. Transfer at tt: -0.23 % FS
-  (`python3 benches/run_deck.py tt benches/transfer.sp`).
+  (`python3 benches/run_deck.py tt benches/transfer.sp`, a script since replaced by `signoff sim`).
 - A weaker ring pull-up (pfet W 8 or 4 instead of 24) was tried first, with the regular keeper: it
   made the ring faster and more convex (-2.5 % and -2.0 % FS at tt), and was dropped.
 
@@ -35,7 +35,8 @@ macro at tt, and stand-alone decks of the ring with this mirror (fixed I_R into 
   held, no uic), which moves the ring off its equilibrium as noise does in silicon. From VDD = 0
   the ring starts by itself: the startup deck (VDD and IBIAS ramped from 0 in 2 us, no kick) gives
   the first RING edge at 2.04 us and a 10 us gate of 50 counts against f*T = 49.8
-  (`python3 benches/run_deck.py tt benches/startup.sp`; tt only so far).
+  (`python3 benches/run_deck.py tt benches/startup.sp`, a script since replaced by `signoff sim`);
+  the startup bench now runs at every corner as row `startup`.
 
 ## 4. Noise: the large bottom devices
 - Symptom: the first sizes (bottom W/L 1.5/8) gave 17 uV rms each of the noise row's total.

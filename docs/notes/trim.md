@@ -36,3 +36,66 @@ cause, fix, and the run that showed it.
 - Cause: no case put an exact code on a half.
 - Fix: `test_ties_round_up` (gain 4.5 goes to 5, offset 64.5 to 65).
 - Shown by: the tests run on a copy of `trim/` with that change.
+
+## Frequency read with a coarse step set the wrong gain (R13)
+
+- Symptom: in the first sign-off run, mismatch sample 3 ended at 3.56 % FS and
+  sample 18 at 3.06 % FS (trim_error_mismatch, tt). The pending reason put it
+  on the gain units: the final gain code lay 4 codes under pass 2's, and the
+  span fell 2.2 % more than the (58 + g) law says. That was wrong: the unit
+  groups drawn from twelve seeds stay within 0.4 of a unit (design review,
+  R13).
+- Cause: the trim bench read f over 10 ring periods from a transient with a
+  2 ns step and ngspice's default truncation-error control (trtol 7). The
+  period then scatters from edge to edge and the 10-period figure carried up
+  to 2.3 % of error. In sample 3, pass 2 at pH 10 read 15.16 MHz against
+  14.81 MHz with tighter settings, and the trim took that error for a change
+  of span and set gain 25 in place of 28 (design review, R13).
+- Fix: the trim bench's decks set `.option trtol=1` and `tran 1n`, as the
+  transfer bench does. The supply, fmax and ring benches, which also read
+  periods, have the same settings. A run of the trim bench takes about 137 s
+  on the schematics and 240 to 300 s on the extracted core (one core each).
+- Shown by: the convergence run below, and the trim rows rerun with the fix.
+
+Convergence run: the pass 2 deck of mismatch sample 3 (tt, 27 C, 1.8 V,
+offset 42, gain 43) from the run folder of
+`signoff sim signoff/phosc.toml trim --corner tt --samples 3`, run again with
+the sign-off's own header, cells and start-up file at three settings, on
+the earlier extraction of the core named below (MIM 6.57 x 6.57 um).
+
+| settings | f at pH 4 (MHz) | f at pH 10 (MHz) | pH 10 against the finest |
+|---|---|---|---|
+| 2 ns, trtol 7 (the old bench) | 5.36366 | 15.3545 | +0.27 % |
+| 1 ns, trtol 1 (the bench now) | 5.35178 | 15.3361 | +0.15 % |
+| 0.5 ns, trtol 1, reltol 1e-4 | 5.35004 | 15.3134 | - |
+
+The 1 ns, trtol 1 deck reproduced the figures of the sign-off's own run of
+that pass exactly. Its residual error is 0.15 % of f, under the 0.2 % that
+the architecture allows for a frequency read from periods. On this netlist
+the old settings erred by 0.27 % only; the error of a coarse step depends on
+where the steps fall on the edges, and reached 2.3 % on the first cut.
+
+Trim rows with the fix (`signoff sim signoff/phosc.toml trim --corner C`,
+the rows at 27 C and 1.8 V, schematic core, 5 fF estimated on each ring node):
+
+| corner | err_after_pct | final gain code | final offset code | err_before_pct (at 27 C, 1.8 V) |
+|---|---|---|---|---|
+| ss_cold | 0.36 | 58 | 39 | 23.12 |
+| tt | 0.66 | 28 | 67 | 22.41 |
+| ff_hot | 1.04 | 6 | 101 | 89.25 |
+
+On the schematics the gain code at ss is 58, two codes from the range's
+limit of 60. On the extraction of the drawn core (ring MIM 6.57 x 5.4 um),
+with `--at temp=27 --at vdd=1.8`:
+
+| corner | err_after_pct | final gain code | final offset code | err_before_pct |
+|---|---|---|---|---|
+| ss_cold | 0.20 | 54 | 38 | 19.48 |
+| tt | 0.91 | 31 | 60 | 17.14 |
+| ff_hot | 0.14 | 10 | 84 | 70.19 |
+
+The gain codes at ss and ff keep at least 3 codes from each end of the range
+3 to 60 (R21).
+An earlier extraction, with the MIM still 6.57 x 6.57 um and 14 to 16 fF of
+wiring on each ring node, needed gain 42 at tt and ran out of range at ss
+(pass 2 at gain 63 still 4.6 % short of the span).
