@@ -1,7 +1,7 @@
 # phosc: pH read-out hard macro on SKY130.
 #   make typ                 the whole macro at typical: pH 4 to 10 as gate steps, 20 us gates,
 #                            each pH, frequency and count read back
-#   make test                what CI runs: pytest and the sign-off run
+#   make test                what CI runs: pytest and the sign-off runs (the core, then the macro)
 #   make trim COUNTS=file    7-bit offset and 6-bit gain codes from 1 ms counts (pH 4 and pH 10)
 #   make netlist rtl         the leaf cells' SPICE (xschem) and the counter for d_cosim (Icarus)
 #   make layout              the drawn core, build/layout/phosc_core.gds (Magic, layout/core.tcl)
@@ -57,9 +57,16 @@ bridge: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The two configurations run side by side, sharing the cores; the core's output is printed when
+# the macro's run ends. Either failing fails the target.
 signoff: netlist rtl layout
-	signoff run signoff/phosc_core.toml
-	signoff run signoff/phosc.toml
+	@mkdir -p build
+	status=0; \
+	signoff run signoff/phosc_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/phosc.toml || status=1; \
+	wait $$core || status=1; \
+	echo "== signoff run signoff/phosc_core.toml"; cat build/signoff_core.log; \
+	exit $$status
 
 test: pytest signoff
 

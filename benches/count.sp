@@ -1,18 +1,19 @@
 phosc count bench: whole macro with its counter, pH 4, 7 and 10, 20 us gates
 * row count_error reads err_counts; f from RING (before C_0) in the same window as COUNT, and
-* RING and FOUT edges must be equal (R4). Windows open 10 R_EL*C_G = 6 us after each step.
+* RING and FOUT edges must be equal (R4). Windows open 2 us after each step, over 10 R_EL*C_G
+* (0.14 us on the settle bench).
 .include spice/phosc_analog.spice
 .option trtol=1
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u
-* pH as a voltage (1 V a pH unit): 4 until 27 us, 7 until 54 us, then 10
-vph ph 0 PWL(0 4 27u 4 27.01u 7 54u 7 54.01u 10)
+* pH as a voltage (1 V a pH unit): 4 until 27 us, 7 until 50 us, then 10
+vph ph 0 PWL(0 4 27u 4 27.01u 7 50u 7 50.01u 10)
 bel vel 0 v = {vg7} + 1.98416e-4 * (temper + 273.15) * (v(ph) - 7)
 rel vel vsg 1meg
-* gates: 6 to 26 us, 33 to 53 us, 60 to 80 us
-vgate gate 0 PWL(0 0 6u 0 6.0001u {vdd} 26u {vdd} 26.0001u 0 33u 0 33.0001u {vdd} 53u {vdd} 53.0001u 0
-+ 60u 0 60.0001u {vdd} 80u {vdd} 80.0001u 0)
+* gates: 6 to 26 us, 29 to 49 us, 52 to 72 us
+vgate gate 0 PWL(0 0 6u 0 6.0001u {vdd} 26u {vdd} 26.0001u 0 29u 0 29.0001u {vdd} 49u {vdd} 49.0001u 0
++ 52u 0 52.0001u {vdd} 72u {vdd} 72.0001u 0)
 vrst rst_n 0 PWL(0 0 1u 0 1.0001u {vdd})
 vo6 o6 0 {vdd}
 vo5 o5 0 0
@@ -34,7 +35,7 @@ xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_anal
 .control
 set num_threads=1
 save v(ring) v(fout) v(cnt) v(done) v(vdd)
-tran 1n 81u
+tran 1n 73u
 let vth = v(vdd)[0] / 2
 let n = length(time)
 let tt = time[1,n-1]
@@ -50,10 +51,10 @@ foreach w 4 7 10
     let t0 = 6u
   end
   if $w = 7
-    let t0 = 33u
+    let t0 = 29u
   end
   if $w = 10
-    let t0 = 60u
+    let t0 = 52u
   end
   let t1 = t0 + 20u
 * ring frequency over the gate

@@ -19,7 +19,11 @@ V_G7 = 1.1
 R_EL = "1meg"
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19
+# settling after a step: the settle bench (a 355 mV electrode step through R_EL) reads f within
+# 0.2 % of its settled value 1 us after the step at ss_cold and within 0.01 % from 2 us; the
+# final pass steps by 59 mV, a sixth of that, and runs at the trimmed frequencies
 SETTLE_S = 1.5e-6
+SETTLE_FINAL_S = 1.0e-6
 PERIODS = 10
 
 
@@ -31,12 +35,12 @@ def code_bits(value, width):
     return [(value >> b) & 1 for b in reversed(range(width))]
 
 
-def point_time(f_guess_hz):
-    """Hold time of one point: settling plus 11 edges at 0.7 of the guessed frequency."""
-    return SETTLE_S + (PERIODS + 1) / (0.7 * f_guess_hz)
+def point_time(f_guess_hz, settle_s, margin):
+    """Hold time of one point: settling plus 11 edges at margin times the guessed frequency."""
+    return settle_s + (PERIODS + 1) / (margin * f_guess_hz)
 
 
-def deck(v_points, holds, offset, gain, vdd):
+def deck(v_points, holds, settle_s, offset, gain, vdd):
     times = [0.0]
     for h in holds:
         times.append(times[-1] + h)
@@ -63,7 +67,7 @@ def deck(v_points, holds, offset, gain, vdd):
     lines += [".control", "set num_threads=1", "save v(ring)", f"tran 1n {times[-1]:.9e}",
               f"let vth = {vdd / 2}"]
     for k in range(len(v_points)):
-        td = times[k] + SETTLE_S
+        td = times[k] + settle_s
         lines += [f"meas tran ta{k} when v(ring)=vth rise=1 td={td:.9e}",
                   f"meas tran tb{k} when v(ring)=vth rise={PERIODS + 1} td={td:.9e}",
                   f"let f{k} = {PERIODS} / (tb{k} - ta{k})",
@@ -76,10 +80,10 @@ POINT = re.compile(r"^point (\d+) tb = (\S+) end = (\S+) f = (\S+)$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|interrupted due to error|Timestep too small|failed!")
 
 
-def measure(tag, v_points, f_guess_hz, offset, gain, vdd):
-    holds = [point_time(f) for f in f_guess_hz]
+def measure(tag, v_points, f_guess_hz, offset, gain, vdd, settle_s=SETTLE_S, margin=0.7):
+    holds = [point_time(f, settle_s, margin) for f in f_guess_hz]
     path = Path(os.environ["SIGNOFF_DIR"]) / f"{tag}.sp"
-    path.write_text(deck(v_points, holds, offset, gain, vdd))
+    path.write_text(deck(v_points, holds, settle_s, offset, gain, vdd))
     run = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (path.parent / f"{tag}.log").write_text(log)
@@ -132,7 +136,9 @@ def main():
 
     # final: seven points at the final codes
     phs = list(range(4, 11))
-    ff = measure("final", [vsg[p] for p in phs], [target(p) / design.GATE_S for p in phs], o, g, vdd)
+    # at the final codes the frequencies lie within a few % of their targets
+    ff = measure("final", [vsg[p] for p in phs], [target(p) / design.GATE_S for p in phs], o, g, vdd,
+                 settle_s=SETTLE_FINAL_S, margin=0.85)
     nf = counts(ff)
     err_after = max(abs(n - target(p)) for n, p in zip(nf, phs)) / design.SPAN_TARGET_COUNTS * 100
     err_before = max(abs(n1[0] - target(4)), abs(n1[1] - target(10))) / design.SPAN_TARGET_COUNTS * 100

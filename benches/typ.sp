@@ -1,6 +1,7 @@
 phosc typ: the whole macro at typical, pH 4 to 10 as gate steps, 20 us gates
 * row typical_function reads err_counts; `make typ` prints count_phN and f_mhz_phN.
-* Trim codes of the trim bench at tt (offset 66, gain 27), so a gate reads about 100 to 300 counts.
+* Trim codes of the trim bench at tt on the extracted core (offset 60, gain 31), so a gate reads
+* about 100 to 300 counts.
 .include spice/phosc_analog.spice
 .option trtol=1
 .param vg7=1.1
@@ -22,18 +23,18 @@ vgate gate 0 PWL(0 0 3.0u 0 3.0001u {vdd} 23.0u {vdd} 23.0001u 0
 + 147.0u 0 147.0001u {vdd} 167.0u {vdd} 167.0001u 0)
 vrst rst_n 0 PWL(0 0 1u 0 1.0001u {vdd})
 
-* offset 66 = 1000010, gain 27 = 011011
-vo6 o6 0 {vdd}
-vo5 o5 0 0
-vo4 o4 0 0
-vo3 o3 0 0
-vo2 o2 0 0
-vo1 o1 0 {vdd}
+* offset 60 = 0111100, gain 31 = 011111
+vo6 o6 0 0
+vo5 o5 0 {vdd}
+vo4 o4 0 {vdd}
+vo3 o3 0 {vdd}
+vo2 o2 0 {vdd}
+vo1 o1 0 0
 vo0 o0 0 0
 vg5 g5 0 0
 vg4 g4 0 {vdd}
 vg3 g3 0 {vdd}
-vg2 g2 0 0
+vg2 g2 0 {vdd}
 vg1 g1 0 {vdd}
 vg0 g0 0 {vdd}
 

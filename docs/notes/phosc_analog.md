@@ -26,3 +26,15 @@ script since replaced by `signoff sim`.
 - Symptom: the transfer run at ss_cold was void: a point's 11th edge fell past its end.
 - Cause: hold times set for tt frequencies.
 - Fix: holds of 1.5 us plus 11 edges at 0.85 of the ss_cold frequency (5.2 to 2.5 us).
+
+## 4. The gate settles in 0.14 us, not 0.6 us
+- Symptom: the count bench opened its windows 6 us after each step, for 10 R_EL*C_G with C_G
+  taken as 0.6 pF, and took 668 s at ss_hot.
+- Cause: C_G was M_IS's whole gate capacitance; with the source following the gate through R_S
+  the gate loads R_EL with far less. The settle bench (`signoff sim signoff/phosc.toml settle
+  --corner tt`, and `--corner ss_cold`), a 355 mV electrode step, reads the gate 0.25 mV behind
+  the electrode 1 us after the step (tt; 0.23 mV at ss_cold) and 0.002 mV after 2 us, so
+  R_EL*C_G is about 0.14 us. f over 10 periods from 1 us after the step is 0.06 % (tt) and 0.19 %
+  (ss_cold) under its settled value, and within 0.01 % from 2 us.
+- Fix: the count bench opens its windows 2 us after each step (73 us in place of 81 us); the
+  trim bench's final pass, whose steps are 59 mV, measures from 1 us after each step (docs/notes/trim.md).
