@@ -1,17 +1,6 @@
 bridge: phosc_counter by d_cosim on Icarus, read through XSPICE bridges
-* Measures COUNT through the analog-digital bridges (R7): ideal FOUT pulses
-* at 1, 5, 20 and 47 MHz, six GATE phases each ((2j+1)/12 of a FOUT period,
-* j = 0..5), 20 us windows (f*T = 20, 100, 400, 940), then two 20 us windows
-* with FOUT held low and held high (f*T = 0). COUNT and OVF are read when
-* DONE has risen after each window's close.
-* Prints one `case` line per window, then the figures: double_counts (windows
-* whose COUNT is above ceil(f*T), the R7 failure), missed_counts (below
-* floor(f*T)), err_max_counts (largest |COUNT - f*T|), done_errors (DONE not
-* falling at GATE's rise, rising before GATE's fall or not within three FOUT
-* periods after it, or not measured), ovf_errors (OVF high).
-* The counter is compiled to $ROOT/build/rtl/phosc_counter.vvp by
-* benches/logic.sh or benches/bridge.sh, which then write the stamp
-* phosc_counter_built.sp included below; $ROOT is the project root.
+* the counter through the d_cosim bridges at 1 to 47 MHz, six GATE phases (R7); row bridge_double_counts.
+* what it prints: docs/notes/benches.md
 
 * Bridges: in_low = in_high, so no unknown band (an unknown FOUT would give
 * Icarus two posedges per edge: 0->x and x->1); delays set to 10 ps (XSPICE's

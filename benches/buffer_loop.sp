@@ -1,8 +1,5 @@
 phosc buffer_loop bench: loop gain of the buffer's self-biased inverter, R_F's loop broken at its input
-* Row buffer_phase_margin reads pm_deg. The loop runs from the inverter's gate g through y and R_F
-* back to x; vinj sits in series between x and g, so the loop keeps its own operating point and
-* T = -v(x)/v(g). The gate is a far higher impedance than x (R_F with C_0), so the break costs
-* well under 1 %. IN is held low, then high; pm_deg is the smaller margin, ugf_mhz its unity gain.
+* row buffer_phase_margin: T = -v(x)/v(g) with vinj in series at the inverter's gate, IN low and high.
 vdd vdd 0 {vdd}
 vin in 0 {vdd*in_high}
 .param in_high=0

@@ -1,9 +1,8 @@
 phosc core bench: frequency of the drawn core against gate voltage over the 410 mV span
-* Row core_nonlinearity reads nl_pct (end-point fit, % of the run's span). phosc_core at gain
-* code 42, fed by the schematics of bias (VCAS) and offset_dac at code 64 (D), which track the
-* corner as in the macro; A carries the buffer's input.
-* f from A (rising through vdd/2) over 10 periods after 1.5 us of settling in each point.
+* row core_nonlinearity (phosc_core.toml): the core at gain 42 fed by bias and offset_dac at 64.
 .option trtol=1
+* klu: the sparse solver, the same figures in less time (not for .noise)
+.option klu
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u

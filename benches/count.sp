@@ -4,6 +4,8 @@ phosc count bench: whole macro with its counter, pH 4, 7 and 10, 20 us gates
 * (0.14 us on the settle bench).
 .include spice/phosc_analog.spice
 .option trtol=1
+* klu: the sparse solver, the same figures in less time (not for .noise)
+.option klu
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u

@@ -1,9 +1,6 @@
 * phosc_counter run by d_cosim on Icarus, for the whole-macro decks (count, typ, startup).
-* Included by a deck that has nets fout, gate and rst_n; gives cnt (COUNT as a voltage, 1 V a
-* count), done and ovf. The counter is $ROOT/build/rtl/phosc_counter.vvp (`make rtl`, which writes
-* the stamp included first: a missing .vvp hangs d_cosim, a missing stamp stops ngspice).
-* Bridges: no unknown band (in_low = in_high = vdd/2) and 10 ps delays (XSPICE's default is
-* 1 ns), so no FOUT edge is seen twice (R7); one input and one output vector.
+* included by count, typ and startup: gives cnt (1 V a count), done and ovf from fout, gate, rst_n.
+* bridges with no unknown band and 10 ps delays (R7); see docs/notes/benches.md
 .include $ROOT/build/rtl/phosc_counter_built.sp
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model d2a dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p

@@ -1,12 +1,9 @@
 phosc fmax bench: the highest frequency, offset 0 and gain 63 at the top of the span
-* Row: fmax (the project's own, R3) reads fmax.f_mhz: at most 60 MHz, the range of the buffer
-* and the counter, at ff_hot.
-* The whole analog macro (phosc_analog) at the top of the 410 mV span (electrode at V_G7 + 205 mV
-* through R_EL = 1 Mohm), offset code 0 (least offset current) and gain code 63 (most gain).
-* A transient; after 4 us of settling, f is taken over 20 periods of RING (rising edges through
-* vdd/2) and of FOUT; f_mhz is RING's, f_fout_mhz FOUT's (equal when the buffer follows).
+* row fmax (R3): offset 0, gain 63, top of the span; f from RING and FOUT over 20 periods.
 .include spice/phosc_analog.spice
 .option trtol=1
+* klu: the sparse solver, the same figures in less time (not for .noise)
+.option klu
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u

@@ -1,13 +1,5 @@
 phosc noise bench: input-referred noise of the sensing branch and mirrors, 1 Hz to 500 Hz
-* Row: noise reads noise.vn_uv (tt).
-* .noise of the current out of the starving mirror's first output S1, referred to the electrode
-* source (V_SG through R_EL = 1 Mohm), integrated from 1 Hz to 500 Hz. The ring is replaced by
-* fixed voltages of 0.7 V on S1..S3 (a level S has while its stage conducts, with the keepers
-* off), so the ring's own devices are excluded.
-* Cells: bias, sense, offset_dac, gain_dac, starve_mirror; IBIAS 2 uA ideal (noiseless).
-* Operating point: top of the 410 mV span (V_G7 + 205 mV), where I_M, and so the mirrors'
-* share, is largest; reset codes (offset 64, gain 42).
-* Printed: vn_uv (rms, 1 Hz to 500 Hz), vn_1hz_uv_rthz and vn_100hz_nv_rthz (density).
+* .noise of S1's current referred to the electrode, ring replaced by 0.7 V on S1..S3; row noise.
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u

@@ -1,31 +1,5 @@
 * ring: design bench for the current-starved ring alone, f against I_R and its bow (R5)
-* Measures: the ring cell with ideal starving currents into S1, S2, S3, at I_R = 1, 2, 3, 4,
-*   6, 8, 9, 10 uA (the span is 2 to 9 uA) and 20 uA (the ff_hot extreme: f at most 60 MHz),
-*   one transient each, started from a supply ramp so start-up is tested at every point.
-*   Each sink is I_R while V(Sk) > 0.1 V and falls linearly to 0 toward 0 V, like a mirror
-*   output, not an ideal source. Runs at the corner, temperature and {vdd} the runner sets.
-* f: from the rising crossings of A through vdd/2, the 6th to the 21st (15 periods, the first
-*   five edges are start-up). Simulated for 30 us/I_R[uA], at least 30 periods while
-*   K_R >= 1 MHz/uA, in steps of at most 1 ns. reltol 1e-4: coarser steps move f by 0.1 % and
-*   the bow by 0.3 points.
-* Figures:
-*   f_<n>ua_mhz         f at I_R = n uA (n = 1 2 3 4 6 8 9 10 20)
-*   k_r_2ua_mhz_per_ua  K_R = f/I_R at the low end of the span (2 uA)
-*   k_r_9ua_mhz_per_ua  K_R at the top of the span (9 uA)
-*   bow_pct             end-point nonlinearity over 2 to 9 uA: the deviation of f at 3, 4, 6 and
-*                       8 uA from the straight line through f(2) and f(9), the one largest in
-*                       magnitude, signed, in % of f(9) - f(2); positive when f lies above the
-*                       line (concave, K_R falling as I_R rises), negative when convex
-*   t0_ns               estimate of the unstarved edge delay T0: least-squares fit over the
-*                       eight points 1 to 10 uA of the stage delay 1/(3f) = a/I_R +
-*                       b*ln(I_R)/I_R + t0, i.e. charge per stage Q = C*dV_eff + T0*I_R with
-*                       dV_eff = dV0 + n*U_T*ln(I_R) (the next stage's pfet trips where it
-*                       carries I_R, in weak to moderate inversion); t0 is the part of the
-*                       stage delay that neither scales with 1/I_R nor grows with the trip
-*   t0_fit_rms_ns       rms residual of that fit (a few 10 ps when the model holds)
-*   i_ring_9ua_ua       average VDD current of the ring at 9 uA over the same 15 periods
-*   monotonic           1 when f rises strictly from each point to the next, 1 to 20 uA, else 0
-* A point where the ring does not oscillate fails its measurement and voids the run.
+* ideal starving sinks, I_R 1 to 20 uA: f, K_R, bow and T0 (R5); figures: docs/notes/benches.md
 
 xdut vdd 0 s1 s2 s3 a ring
 vdd vdd 0 pwl(0 0 5n {vdd})

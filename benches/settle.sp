@@ -3,6 +3,8 @@ phosc settle bench: how long V_SG and f take to follow an electrode step (R_EL =
 * v(vel) - v(vsg) and f over 10 periods from a given time after the step, for the benches' holds.
 .include spice/phosc_analog.spice
 .option trtol=1
+* klu: the sparse solver, the same figures in less time (not for .noise)
+.option klu
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u

@@ -1,20 +1,5 @@
 phosc stack bench: DC of bias, sense, offset_dac, gain_dac and starve_mirror
-* Design bench `stack` (no row): run at ss_cold and tt (R3, R9, R11), before the ring is added.
-* The front end without the ring: S1..S3 are held at 0.7 V, a level S has while its ring stage conducts
-* (the keepers are then off).
-* V_SG at the span ends V_G7 -/+ 205 mV; V_G7 = 1.1 V is the macro's one design constant.
-* Codes: reset (offset 64, gain 42); offset 127 at the low end; offset 0, gain 63 at the top.
-* Figures, at the corner of the run:
-*   is_lo_ua, is_hi_ua   I_S at the span ends, reset codes
-*   im_lo_min_ua         I_M at the low end, offset 127, gain 42 (R3: at least 1 uA, so the ring never stops)
-*   ir_hi_max_ua         I_R into the starving mirror at the top, offset 0, gain 63 (highest frequency)
-*   vsg_diode_v          gain_dac diode V_SG at the top, offset 0, gain 63 (budget: at most 0.9 V)
-*   vs_hi_v              V(S) of M_IS at the top, reset codes (budget: at most 0.47 V)
-*   vds_spare_mv         V_DS of M_IS at the top (offset 0, gain 63) less the drain voltage at which a
-*                        copy of sense at the same V_SG loses 1 % of its current (budget: at least 100 mV)
-*   ip_ua, iu_na         pedestal I_P (offset 0) and one code's step I_U (offset 1 less offset 0) into D
-*   nref_ua              current of the NREF line, read as the current of a copy of MN_R (W/L 1/20)
-*   vcas_v, vx_hi_mv     VCAS, and the bottom V_DS of the starving mirror's first output at I_R max
+* DC of the front end without the ring, S1..S3 at 0.7 V (R3, R9, R11); figures: docs/notes/benches.md
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u

@@ -3,6 +3,8 @@ phosc start-up: the whole macro and its counter from VDD = 0, no initial conditi
 * low end of the span (slowest ring), one 10 us gate from 8 us.
 .include spice/phosc_analog.spice
 .option trtol=1
+* klu: the sparse solver, the same figures in less time (not for .noise)
+.option klu
 .param vg7=1.1
 vdd vdd 0 PWL(0 0 2u {vdd})
 ib vdd ibias PWL(0 0 2u 2u)

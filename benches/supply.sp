@@ -1,12 +1,9 @@
 phosc supply bench: supply current at full scale
-* Row: supply_current reads supply.idd_ua (tt, 1.8 V, 27 C).
-* The whole analog macro (phosc_analog) at the top of the 410 mV span (electrode at V_G7 + 205 mV
-* through R_EL = 1 Mohm), reset codes (offset 64, gain 42). A transient; after 4 us of settling,
-* the current of the VDD pin is averaged over 20 whole periods of RING (rising edge to rising edge).
-* idd_ua adds the bench's IBIAS (2 uA, fed from its own 1.8 V source) to the VDD pin's current, so
-* the whole of the macro's draw is counted; idd_pin_ua is the VDD pin alone; f_mhz the frequency.
+* row supply_current: VDD pin plus IBIAS, averaged over 20 RING periods at the top of the span.
 .include spice/phosc_analog.spice
 .option trtol=1
+* klu: the sparse solver, the same figures in less time (not for .noise)
+.option klu
 .param vg7=1.1
 vdd vdd 0 {vdd}
 vbias vb 0 {vdd}

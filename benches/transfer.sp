@@ -1,19 +1,11 @@
 phosc transfer bench: frequency against gate voltage over the 410 mV span, reset codes
-* Rows: nonlinearity reads transfer.nl_pct, zero_scale reads transfer.f_zero_mhz,
-* span reads transfer.f_span_mhz (signoff/phosc.limits.toml).
-* The whole analog macro (phosc_analog) at reset codes (offset 64, gain 42), IBIAS 2 uA.
-* The sensor's electrode drives VSG through R_EL = 1 Mohm. One transient: the electrode is
-* stepped by PWL over 9 points, V_G7 - 205 mV to V_G7 + 205 mV in 51.25 mV steps (V_G7 = 1.1 V).
-* Each point is held t_k; f_k is taken from RING (the ring node before C_0, rising through
-* vdd/2) as 10 periods from the first rising edge after t_settle = 1.5 us into the point;
-* a point whose 11th edge falls past its end voids the run (no figure is printed).
-* Printed: f_mhz_pt0 .. f_mhz_pt8; f_zero_mhz = f_0; f_span_mhz = f_8 - f_0;
-* nl_pct = largest |f_k - end-point line| as % of f_span; nl_signed_pct, that deviation with its
-* sign (+: above the line, a concave transfer).
+* rows nonlinearity, zero_scale, span: f from RING at 9 gate levels over 410 mV, reset codes.
 .include spice/phosc_analog.spice
 * tighter truncation-error control: with the default trtol (7) the ring's period scattered by
 * +/-0.3 ns from period to period and the 10-period figures by +/-1 %
 .option trtol=1
+* klu: the sparse solver, the same figures in less time (not for .noise)
+.option klu
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u

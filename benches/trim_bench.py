@@ -63,6 +63,7 @@ def deck(v_points, holds, settle_s, offset, gain, vdd):
     lines.append(".ic v(ring)={2*vdd/3}")
     # the default trtol (7) with a 2 ns step put up to 2.3 % on a 10-period frequency
     lines.append(".option trtol=1")
+    lines.append(".option klu")
     lines.append("xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog")
     lines += [".control", "set num_threads=1", "save v(ring)", f"tran 1n {times[-1]:.9e}",
               f"let vth = {vdd / 2}"]

@@ -4,6 +4,8 @@ phosc typ: the whole macro at typical, pH 4 to 10 as gate steps, 20 us gates
 * about 100 to 300 counts.
 .include spice/phosc_analog.spice
 .option trtol=1
+* klu: the sparse solver, the same figures in less time (not for .noise)
+.option klu
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u

@@ -19,14 +19,14 @@ Cell: `xschem/offset_dac.sch`. Runs: the stack bench
 - Fix: sizes set again under hsa: MR 45 fingers (I_U = 20 nA at tt), MP 107 fingers (I_P = 2.15 uA).
 
 ## 3. 127 unit instances made every deck of the macro slower
-- Symptom: the sign-off's runs on the whole macro took 240 to 670 s each on the extracted core,
-  so the sign-off run came out over its 30-minute budget; 127 of the 632 devices of the macro's
+- Symptom: single runs of the macro's benches took 240 to 670 s each on the extracted core, which
+  put the sign-off run, by that estimate, over its 30-minute budget; 127 of the 632 devices of the
   netlist were the offset array's units, one instance each.
 - Cause: each unit instance is evaluated on its own at every time point, whether on or off.
 - Fix: group k is one instance of mult 2^k units. The kit divides each mismatch term by
   sqrt(l*w*mult), so a group's draw has the spread of the sum of its units. The stack bench at tt
-  (`signoff sim signoff/phosc.toml stack --corner tt`) reads I_U 20.06 nA and I_P 2.75 uA after
-  the change; with the sparse solver (KLU) set in the configuration, the count bench at ss_hot took
-  364 s against 668 s before (`signoff sim signoff/phosc.toml count --corner ss_hot`, two runs on
-  a machine shared with other runs, so the times are rough) and read the same counts (78, 183,
-  287) and 0.674 against 0.672 counts of error.
+  (`signoff sim signoff/phosc.toml stack --corner tt`) reads I_U 20.06 nA and I_P 2.75 uA after the
+  change; with the sparse solver (KLU, `.option klu` in the transient decks; ngspice has no .noise
+  under it), the count bench at ss_hot took 364 s against 668 s before (`signoff sim
+  signoff/phosc.toml count --corner ss_hot`, two runs on a machine shared with other runs, so the
+  times are rough) and read the same counts (78, 183, 287) and 0.674 against 0.672 counts of error.

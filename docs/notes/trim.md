@@ -104,13 +104,13 @@ wiring on each ring node, needed gain 42 at tt and ran out of range at ss
 
 - Symptom: 27 runs of the trim bench (three corners at 27 C and 1.8 V, four at their own
   conditions for error_before_trim, 20 mismatch samples) at 240 to 300 s each on the extracted
-  core put the sign-off run over its 30-minute budget.
+  core put the sign-off run, by that estimate, over its 30-minute budget.
 - Cause: 38 us of simulated time a run, of which 16.5 us was the 1.5 us of settling before each
   of the eleven points; the final pass's holds allowed for a frequency 30 % under its target.
 - Fix: the final pass measures from 1 us after each step (its steps are 59 mV, a sixth of the
   355 mV step after which the settle bench reads f 0.19 % low at ss_cold 1 us on:
   docs/notes/phosc_analog.md) and holds for 11 edges at 0.85 of the target frequency; the two
   passes keep 1.5 us and 0.7 of their guesses. A run now simulates about 33 us. With the offset
-  array's groups as single instances and the KLU solver (docs/notes/offset_dac.md), the run at
+  array's groups as single instances and `.option klu` (docs/notes/offset_dac.md), the run at
   tt (`signoff sim signoff/phosc.toml trim --corner tt --samples 0 --at temp=27 --at vdd=1.8`)
   took 157 s and read the same codes (offset 60, gain 31) and 0.88 against 0.91 % FS.

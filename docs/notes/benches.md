@@ -1,0 +1,157 @@
+# Benches: what each deck measures and prints
+
+The decks open with their title and a line or two; what they measure, and how, is here. The
+text is the decks' former opening comments.
+
+## bridge (`benches/bridge.sp`)
+
+```
+Measures COUNT through the analog-digital bridges (R7): ideal FOUT pulses
+at 1, 5, 20 and 47 MHz, six GATE phases each ((2j+1)/12 of a FOUT period,
+j = 0..5), 20 us windows (f*T = 20, 100, 400, 940), then two 20 us windows
+with FOUT held low and held high (f*T = 0). COUNT and OVF are read when
+DONE has risen after each window's close.
+Prints one `case` line per window, then the figures: double_counts (windows
+whose COUNT is above ceil(f*T), the R7 failure), missed_counts (below
+floor(f*T)), err_max_counts (largest |COUNT - f*T|), done_errors (DONE not
+falling at GATE's rise, rising before GATE's fall or not within three FOUT
+periods after it, or not measured), ovf_errors (OVF high).
+The counter is compiled to $ROOT/build/rtl/phosc_counter.vvp by
+benches/logic.sh or benches/bridge.sh, which then write the stamp
+phosc_counter_built.sp included below; $ROOT is the project root.
+```
+
+## noise (`benches/noise.sp`)
+
+```
+Row: noise reads noise.vn_uv (tt).
+.noise of the current out of the starving mirror's first output S1, referred to the electrode
+source (V_SG through R_EL = 1 Mohm), integrated from 1 Hz to 500 Hz. The ring is replaced by
+fixed voltages of 0.7 V on S1..S3 (a level S has while its stage conducts, with the keepers
+off), so the ring's own devices are excluded.
+Cells: bias, sense, offset_dac, gain_dac, starve_mirror; IBIAS 2 uA ideal (noiseless).
+Operating point: top of the 410 mV span (V_G7 + 205 mV), where I_M, and so the mirrors'
+share, is largest; reset codes (offset 64, gain 42).
+Printed: vn_uv (rms, 1 Hz to 500 Hz), vn_1hz_uv_rthz and vn_100hz_nv_rthz (density).
+```
+
+## ring (`benches/ring.sp`)
+
+```
+ring: design bench for the current-starved ring alone, f against I_R and its bow (R5)
+Measures: the ring cell with ideal starving currents into S1, S2, S3, at I_R = 1, 2, 3, 4,
+  6, 8, 9, 10 uA (the span is 2 to 9 uA) and 20 uA (the ff_hot extreme: f at most 60 MHz),
+  one transient each, started from a supply ramp so start-up is tested at every point.
+  Each sink is I_R while V(Sk) > 0.1 V and falls linearly to 0 toward 0 V, like a mirror
+  output, not an ideal source. Runs at the corner, temperature and {vdd} the runner sets.
+f: from the rising crossings of A through vdd/2, the 6th to the 21st (15 periods, the first
+  five edges are start-up). Simulated for 30 us/I_R[uA], at least 30 periods while
+  K_R >= 1 MHz/uA, in steps of at most 1 ns. reltol 1e-4: coarser steps move f by 0.1 % and
+  the bow by 0.3 points.
+Figures:
+  f_<n>ua_mhz         f at I_R = n uA (n = 1 2 3 4 6 8 9 10 20)
+  k_r_2ua_mhz_per_ua  K_R = f/I_R at the low end of the span (2 uA)
+  k_r_9ua_mhz_per_ua  K_R at the top of the span (9 uA)
+  bow_pct             end-point nonlinearity over 2 to 9 uA: the deviation of f at 3, 4, 6 and
+                      8 uA from the straight line through f(2) and f(9), the one largest in
+                      magnitude, signed, in % of f(9) - f(2); positive when f lies above the
+                      line (concave, K_R falling as I_R rises), negative when convex
+  t0_ns               estimate of the unstarved edge delay T0: least-squares fit over the
+                      eight points 1 to 10 uA of the stage delay 1/(3f) = a/I_R +
+                      b*ln(I_R)/I_R + t0, i.e. charge per stage Q = C*dV_eff + T0*I_R with
+                      dV_eff = dV0 + n*U_T*ln(I_R) (the next stage's pfet trips where it
+                      carries I_R, in weak to moderate inversion); t0 is the part of the
+                      stage delay that neither scales with 1/I_R nor grows with the trip
+  t0_fit_rms_ns       rms residual of that fit (a few 10 ps when the model holds)
+  i_ring_9ua_ua       average VDD current of the ring at 9 uA over the same 15 periods
+  monotonic           1 when f rises strictly from each point to the next, 1 to 20 uA, else 0
+A point where the ring does not oscillate fails its measurement and voids the run.
+```
+
+## stack (`benches/stack.sp`)
+
+```
+Design bench `stack` (no row): run at ss_cold and tt (R3, R9, R11), before the ring is added.
+The front end without the ring: S1..S3 are held at 0.7 V, a level S has while its ring stage conducts
+(the keepers are then off).
+V_SG at the span ends V_G7 -/+ 205 mV; V_G7 = 1.1 V is the macro's one design constant.
+Codes: reset (offset 64, gain 42); offset 127 at the low end; offset 0, gain 63 at the top.
+Figures, at the corner of the run:
+  is_lo_ua, is_hi_ua   I_S at the span ends, reset codes
+  im_lo_min_ua         I_M at the low end, offset 127, gain 42 (R3: at least 1 uA, so the ring never stops)
+  ir_hi_max_ua         I_R into the starving mirror at the top, offset 0, gain 63 (highest frequency)
+  vsg_diode_v          gain_dac diode V_SG at the top, offset 0, gain 63 (budget: at most 0.9 V)
+  vs_hi_v              V(S) of M_IS at the top, reset codes (budget: at most 0.47 V)
+  vds_spare_mv         V_DS of M_IS at the top (offset 0, gain 63) less the drain voltage at which a
+                       copy of sense at the same V_SG loses 1 % of its current (budget: at least 100 mV)
+  ip_ua, iu_na         pedestal I_P (offset 0) and one code's step I_U (offset 1 less offset 0) into D
+  nref_ua              current of the NREF line, read as the current of a copy of MN_R (W/L 1/20)
+  vcas_v, vx_hi_mv     VCAS, and the bottom V_DS of the starving mirror's first output at I_R max
+```
+
+## transfer (`benches/transfer.sp`)
+
+```
+Rows: nonlinearity reads transfer.nl_pct, zero_scale reads transfer.f_zero_mhz,
+span reads transfer.f_span_mhz (signoff/phosc.limits.toml).
+The whole analog macro (phosc_analog) at reset codes (offset 64, gain 42), IBIAS 2 uA.
+The sensor's electrode drives VSG through R_EL = 1 Mohm. One transient: the electrode is
+stepped by PWL over 9 points, V_G7 - 205 mV to V_G7 + 205 mV in 51.25 mV steps (V_G7 = 1.1 V).
+Each point is held t_k; f_k is taken from RING (the ring node before C_0, rising through
+vdd/2) as 10 periods from the first rising edge after t_settle = 1.5 us into the point;
+a point whose 11th edge falls past its end voids the run (no figure is printed).
+Printed: f_mhz_pt0 .. f_mhz_pt8; f_zero_mhz = f_0; f_span_mhz = f_8 - f_0;
+nl_pct = largest |f_k - end-point line| as % of f_span; nl_signed_pct, that deviation with its
+sign (+: above the line, a concave transfer).
+```
+
+## fmax (`benches/fmax.sp`)
+
+```
+Row: fmax (the project's own, R3) reads fmax.f_mhz: at most 60 MHz, the range of the buffer
+and the counter, at ff_hot.
+The whole analog macro (phosc_analog) at the top of the 410 mV span (electrode at V_G7 + 205 mV
+through R_EL = 1 Mohm), offset code 0 (least offset current) and gain code 63 (most gain).
+A transient; after 4 us of settling, f is taken over 20 periods of RING (rising edges through
+vdd/2) and of FOUT; f_mhz is RING's, f_fout_mhz FOUT's (equal when the buffer follows).
+```
+
+## supply (`benches/supply.sp`)
+
+```
+Row: supply_current reads supply.idd_ua (tt, 1.8 V, 27 C).
+The whole analog macro (phosc_analog) at the top of the 410 mV span (electrode at V_G7 + 205 mV
+through R_EL = 1 Mohm), reset codes (offset 64, gain 42). A transient; after 4 us of settling,
+the current of the VDD pin is averaged over 20 whole periods of RING (rising edge to rising edge).
+idd_ua adds the bench's IBIAS (2 uA, fed from its own 1.8 V source) to the VDD pin's current, so
+the whole of the macro's draw is counted; idd_pin_ua is the VDD pin alone; f_mhz the frequency.
+```
+
+## counter_bridges (`benches/counter_bridges.sp`)
+
+```
+phosc_counter run by d_cosim on Icarus, for the whole-macro decks (count, typ, startup).
+Included by a deck that has nets fout, gate and rst_n; gives cnt (COUNT as a voltage, 1 V a
+count), done and ovf. The counter is $ROOT/build/rtl/phosc_counter.vvp (`make rtl`, which writes
+the stamp included first: a missing .vvp hangs d_cosim, a missing stamp stops ngspice).
+Bridges: no unknown band (in_low = in_high = vdd/2) and 10 ps delays (XSPICE's default is
+1 ns), so no FOUT edge is seen twice (R7); one input and one output vector.
+```
+
+## buffer_loop (`benches/buffer_loop.sp`)
+
+```
+Row buffer_phase_margin reads pm_deg. The loop runs from the inverter's gate g through y and R_F
+back to x; vinj sits in series between x and g, so the loop keeps its own operating point and
+T = -v(x)/v(g). The gate is a far higher impedance than x (R_F with C_0), so the break costs
+well under 1 %. IN is held low, then high; pm_deg is the smaller margin, ugf_mhz its unity gain.
+```
+
+## core (`benches/core.sp`)
+
+```
+Row core_nonlinearity reads nl_pct (end-point fit, % of the run's span). phosc_core at gain
+code 42, fed by the schematics of bias (VCAS) and offset_dac at code 64 (D), which track the
+corner as in the macro; A carries the buffer's input.
+f from A (rising through vdd/2) over 10 periods after 1.5 us of settling in each point.
+```
