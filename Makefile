@@ -79,18 +79,27 @@ layout:
 	@grep -E '^phosc_core: DRC errors|^  [0-9]+ x ' build/layout/magic.log
 	@test -s build/layout/phosc_core.gds || { echo "make layout: no GDS written (see build/layout/magic.log)" >&2; exit 1; }
 
-# One sign-off run of the benches that carry corner rows, each at its rows' corners (the trim's
-# rows at 27 C and 1.8 V). signoff exits 1 on a missed row too, so its status is kept for the
-# table, which fails on a failed run or a missing figure.
+# The benches that carry corner rows through the sign-off, each at its rows' corners (the trim's
+# rows at 27 C and 1.8 V): the analog benches in one run, the trim in a second, which alone takes
+# the mismatch samples (signoff sim runs every bench it is given on them). signoff exits 1 on a
+# missed row too, so each run's status is kept for the table, which fails on a failed run or a
+# missing figure.
 MC ?= 0
 JOBS ?= $(shell nproc)
 CORNER_BENCHES ?= transfer count startup buffer_loop trim
+ANALOG_BENCHES := $(filter-out trim,$(CORNER_BENCHES))
+TRIM_BENCH := $(filter trim,$(CORNER_BENCHES))
+CORNER_RUNS := $(if $(ANALOG_BENCHES),build/corners/analog) $(if $(TRIM_BENCH),build/corners/trim)
 corners: netlist rtl layout
 	@rm -rf build/corners
-	@mkdir -p build/corners
-	signoff sim signoff/phosc.toml $(CORNER_BENCHES) --samples $(if $(filter 1,$(MC)),20,0) -j $(JOBS) \
-	  --out build/corners/run 2>&1 | tee build/corners/sim.log; echo $${PIPESTATUS[0]} > build/corners/sim.status
-	$(PYTHON) benches/corner_table.py build/corners $(if $(filter 1,$(MC)),--samples 20)
+	@mkdir -p $(CORNER_RUNS)
+	$(if $(ANALOG_BENCHES),signoff sim signoff/phosc.toml $(ANALOG_BENCHES) --samples 0 -j $(JOBS) \
+	  --out build/corners/analog/run 2>&1 | tee build/corners/analog/sim.log; \
+	  echo $${PIPESTATUS[0]} > build/corners/analog/sim.status)
+	$(if $(TRIM_BENCH),signoff sim signoff/phosc.toml trim --samples $(if $(filter 1,$(MC)),20,0) -j $(JOBS) \
+	  --out build/corners/trim/run 2>&1 | tee build/corners/trim/sim.log; \
+	  echo $${PIPESTATUS[0]} > build/corners/trim/sim.status)
+	$(PYTHON) benches/corner_table.py $(CORNER_RUNS) $(if $(and $(TRIM_BENCH),$(filter 1,$(MC))),--samples 20)
 
 model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1

@@ -95,7 +95,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - serious
      - pfet_01v8_lvt mirror devices at L of 1 um or more; stack budget
      - ``stack`` bench at ss_cold, top of span (schematic)
-     - @R9@
+     - V_DS spare of M_IS at the top: 314 mV at ss_cold, 375 to 651 mV at the other corners, 278 mV at the worst crossing (schematic; docs/notes/sense.md, docs/notes/corners.md)
    * - R10
      - simulating 1 ms gates for the trim would take hundreds of CPU-hours
      - moderate
@@ -109,7 +109,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - a ``bias`` cell is the only load on IBIAS and hands out NREF and VCAS
      - ``stack`` bench prints the NREF current and VCAS at each corner
        (schematic)
-     - @R11@
+     - NREF 0.852 to 0.943 uA, VCAS 1.032 to 1.115 V over the four corners (schematic; docs/notes/sense.md)
    * - R12
      - a dead, saturated or out-of-range counts file gives codes with exit
        status 0
@@ -159,7 +159,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - every deck of ``signoff/phosc.toml`` includes only
        ``spice/phosc_analog.spice``; sim output names only bias,
        offset_dac and the buffer's leaves as schematics
-     - @R17@
+     - every ``signoff sim`` run of a macro bench names only bias, offset_dac, buffer_coupling and buffer_inverters as schematics; the core comes from its extraction
    * - R18
      - the start-up row passed a ring that never starts (empty window, f =
        1 Hz, COUNT 0)
