@@ -78,6 +78,11 @@ layout:
 	  </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
 	@grep -E '^phosc_core: DRC errors|^  [0-9]+ x ' build/layout/magic.log
 	@test -s build/layout/phosc_core.gds || { echo "make layout: no GDS written (see build/layout/magic.log)" >&2; exit 1; }
+	@rm -rf build/layout/ext build/layout/phosc_core_merged.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl \
+	  </dev/null > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log >&2; exit 1; }
+	$(PYTHON) layout/netlist.py build/layout/ext/phosc_core_flat.spice spice/phosc_core.spice \
+	  build/layout/phosc_core_merged.spice
 
 # The benches that carry corner rows through the sign-off, each at its rows' corners (the trim's
 # rows at 27 C and 1.8 V): the analog benches in one run, the trim in a second, which alone takes

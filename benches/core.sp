@@ -1,21 +1,16 @@
 phosc core bench: frequency of the drawn core against gate voltage over the 410 mV span
-* row core_nonlinearity (phosc_core.toml): the core at gain 42 fed by bias and offset_dac at 64.
+* row core_nonlinearity (phosc_core.toml): the core alone at gain 42, bench sources at its ports.
 .option trtol=1
 * klu: the sparse solver, the same figures in less time (not for .noise)
 .option klu
 .param vg7=1.1
 vdd vdd 0 {vdd}
-ib vdd ibias 2u
-xbias vdd 0 ibias nref vcas bias
-* offset code 64 = 1000000
-xoffset vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac
-vo6 o6 0 {vdd}
-vo5 o5 0 0
-vo4 o4 0 0
-vo3 o3 0 0
-vo2 o2 0 0
-vo1 o1 0 0
-vo0 o0 0 0
+* bench sources at the core's ports: VCAS as the bias cell gives it (1.03 to 1.12 V over the
+* corners, stack bench) through a bias line's impedance, and the offset DAC's current at code 64
+* into D (I_P + 64 I_U: 4.0 uA at tt, 3.7 to 4.4 uA over the corners, stack bench)
+vcas0 vcas0 0 1.05
+rcas vcas0 vcas 100k
+ioff vdd d 4u
 * electrode: 9 levels over V_G7 +/- 205 mV, each held 1.5 us plus 11 edges at 0.7 of the ss_cold
 * schematic frequency, 10 ns ramps
 vel vel 0 PWL(0 {vg7-0.205}

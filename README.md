@@ -7,8 +7,9 @@ nfet sources of a three-stage current-starved ring; a buffer squares the ring's 
 counter counts them. Supply 1.71 to 1.89 V, 0 to 70 C. Production trims offset and gain from
 1 ms counts in pH 4 and pH 10 buffers (two passes).
 
-This is the first cut (transistor level, schematics; no layout yet). What is not built or not met
-is listed in `signoff/pending`.
+The core (sensing branch, gain array, starving mirror and ring) is drawn; bias, offset DAC and
+buffer are schematics, the counter RTL. The model, the trim register with its digital flow, and
+the datasheet are not built yet: they, and anything not met, are listed in `signoff/pending`.
 
 ```
  electrode --R_EL 1M-- VSG                VDD                  VDD
@@ -22,52 +23,63 @@ is listed in `signoff/pending`.
                                            buffer: inverter, C_0, self-biased inverter (R_F),
                                                    restoring stages -> FOUT
   GATE -> phosc_counter (clocked by FOUT): COUNT[15:0], DONE, OVF
+  phosc_core (drawn) = sense + gain_dac + starve_mirror + ring
 ```
 
 Leaf cells are xschem schematics (`xschem/`), the levels above hand-written SPICE (`spice/`), the
-counter SystemVerilog (`rtl/`), the trim Python (`trim/`), the benches plain ngspice decks
-(`benches/`). Design notes, one a block: `docs/notes/`. The review table: `docs/review.md`.
+drawn core a Magic script (`layout/core.tcl`), the counter SystemVerilog (`rtl/`), the trim
+Python (`trim/`), the benches plain ngspice decks (`benches/`, described in
+`docs/notes/benches.md`). Design notes, one a block: `docs/notes/`. The review table:
+`doc/design_review.rst`.
+
+![phosc_core layout](docs/layout_core.png)
+
+`phosc_core`, drawn by `layout/core.tcl` (`make layout`): the gain array below (common centroid
+with dummies), the starving mirror's bottom devices above it, then sense (M_IS between dummy
+fingers, R_S in matched segments) on the left, cascodes, keepers and the three ring stages with
+their MIM caps on the right; spines on the right edge. @AREA@ (docs/notes/layout.md).
 
 ## Results
 
-Figures from `signoff run signoff/phosc.toml` (schematics, no layout extracted yet), each at the
-corner named; tt is 1.80 V 27 C, ss_cold 1.71 V 0 C, ss_hot 1.71 V 70 C, ff_hot 1.89 V 70 C (kit
-process with resistors and capacitors at the corner's end). Met unless marked.
+Figures from CI's sign-off runs (`.ci/run`: `signoff run signoff/phosc.toml` and `signoff run
+signoff/phosc_core.toml`) unless the row says otherwise. tt is 1.80 V 27 C, ss_cold 1.71 V 0 C,
+ss_hot 1.71 V 70 C, ff_hot 1.89 V 70 C (kit process, with resistors and capacitors high at ss and
+low at ff). "Extracted" means the drawn core's extraction (phosc_core) with bias, offset DAC and
+buffer from their schematics; "schematic" means schematics throughout. Met unless marked.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
+|---|---|---|---|---|---|---|
+@TABLE4@
+
+| row | limit | ss_cold | tt | ff_hot | netlist |
 |---|---|---|---|---|---|
-| nonlinearity (% FS) | at most 2 % FS | 0.145 | 0.458 | 0.22 | 0.194 |
-| zero_scale (MHz) | at least 1 MHz | 4.98 | 2.87 | 3.85 | 8.93 |
-| span (MHz) | at least 8 MHz | 13.1 | 9.76 | 10.1 | 18 |
-| count_error (counts) | at most 1 count | 0.566 | 0.241 | 0.801 | 0.639 |
+@TABLE3@
 
-| row | limit | ss_cold | tt | ff_hot |
-|---|---|---|---|---|
-| trim_error (% FS), at 27 C, 1.8 V | at most 3 % FS | 1.07 | 1.13 | 0.947 |
-| trim_gain_code (code), at 27 C, 1.8 V | 3 to 60 | 56 | 27 | 4 |
-| trim_offset_code (code), at 27 C, 1.8 V | 8 to 119 | 35 | 66 | 96 |
+@BULLETS@
 
-- trim_error_mismatch, tt, 20 fixed-seed samples: 0.267 to 3.56 % FS; **not met**: 2 samples over 3 % (3.56 and 3.06), pending.
-- error_before_trim (printed, no limit): tt 23.5, ss_cold 33.6, ss_hot 11.3, ff_hot 128 % FS, at the corner's own supply and temperature.
-- noise, tt, 1 Hz to 500 Hz at the top of the span: 29.2 uV rms (at most 60).
-- supply_current, tt, 1.8 V, 27 C, top of the span: 64.3 uA (at most 80), IBIAS included.
-- logic_failures 0 (RTL bench, 4702 checks); bridge_double_counts 0 (d_cosim deck, 1 to 47 MHz).
-- dynamic_range and model_agreement: not built yet (the model comes later), pending.
-- The R4 fault (a stopped ring, tests/faults/ring_stopped.patch) fails count_error: caught.
-
-- fmax (the project's own row, R3): offset 0, gain 63, ff_hot, top of the span: 34.5 MHz (at most 60).
-
-Also run, outside the sign-off: `make typ` (tt, trim codes offset 66, gain 27) reads 99, 132, 165,
-198, 231, 263, 296 counts for pH 4 to 10 in 20 us gates.
+Also run, outside the sign-off, on a fresh clone: `make typ` (tt, extracted core, trim codes
+offset 60, gain 31) read 100, 134, 167, 201, 234, 268 and 302 counts for pH 4 to 10 in 20 us
+gates, within 0.59 counts of f * 20 us. `make corners MC=1` gave the same figures as the
+sign-off run for the rows it runs (docs/notes/corners.md); the crossings of the specification's
+ranges outside the four corners are in docs/notes/corners.md.
 
 ## Use
 
 Set up and run the macro at typical (pH 4 to 10 as gate steps, 20 us gates; prints each pH, the
-frequency and the count read back; about 12 minutes on one core, on a fresh clone):
+frequency and the count read back; about 12 minutes on one core):
 
     make typ
 
-Test (what CI runs: pytest, then the sign-off):
+Draw the core (Magic, batch; writes `build/layout/phosc_core.gds` and prints its DRC count):
+
+    make layout
+
+The corner rows through the sign-off, as a table (`MC=1` adds the trim's 20 mismatch samples;
+about 15 minutes on 8 cores without them, 35 with):
+
+    make corners MC=1
+
+Test (what CI runs: pytest, then both sign-off runs):
 
     make test
 
@@ -76,6 +88,6 @@ Trim codes from a counts file (CSV `die,pass,ph,offset,gain,count`; see `trim/__
     make trim COUNTS=lot.csv
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice,
-xschem, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`; `.ci/run` installs the Python
-packages (`requirements.txt`). `make test` ends with signoff's verdict: only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+xschem, Magic, Netgen, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`; `.ci/run` installs the
+Python packages (`requirements.txt`). `make test` ends with signoff's verdicts: only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

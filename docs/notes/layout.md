@@ -1,7 +1,10 @@
 # Layout of phosc_core
 
 `layout/core.tcl` (Magic, `make layout`) draws `phosc_core` from the kit's device
-generators and writes `build/layout/phosc_core.gds`. It sources `layout/gain_array.tcl`,
+generators and writes `build/layout/phosc_core.gds`. `layout/extract.tcl` then extracts the
+flattened GDS with its wiring capacitance and parallel devices merged, and `layout/netlist.py`
+writes it as the subcircuit `build/layout/phosc_core_merged.spice`, the netlist the sign-off
+simulates (the `extracted` key of the core in both configurations; see "Simulated netlist"). It sources `layout/gain_array.tcl`,
 places the cell `gain_dac` that `gain_array` draws, and reads that cell's size and port
 positions from its labels at run time. Placement and wiring are straight strips drawn by
 the script; there is no router. `layout/png.py` draws `docs/layout_core.png` from the GDS.
@@ -99,3 +102,19 @@ gives a span of 11.49 MHz on the extraction against 13.44 MHz on the schematics,
 now carry no wiring at all, and a zero scale of 4.14 against 5.08 MHz. C_N was cut for
 5 fF of wiring a node, so about 10 fF a node more than planned is to be taken out of
 C_N, and the trim's gain range on the extraction (row trim_gain_code, R21) checked.
+
+**Sign-off run over 30 minutes.** Symptom: CI's first run on the drawn core took 37.5
+minutes (`.ci/run`: the macro's sign-off run 1856 s for its rows and 380 s for its faults);
+typ alone ran 997 s, and count 579 s at ss_hot. Cause: the kit's extraction keeps each of the
+gain array's 283 units and 104 dummies as its own device, 450 devices in the core against 61
+distinct ones, and at the 1 ns step of every frequency bench the time goes into evaluating them.
+Fix: `layout/extract.tcl` extracts the flattened GDS with `ext2spice merge conservative`
+(parallel devices of equal W and L become one instance of M units: 389 merged), and
+`layout/netlist.py` gives each merged instance the kit's `mult` as well as `m`, since the kit
+divides its mismatch terms by sqrt(l*w*mult); a merged group thus keeps the spread of the sum of
+its units. The sign-off matches that netlist to the schematic (lvs: "168 devices and 12 ports
+match") and reads its wiring from it (1,739 fF, the same as its own extraction's). Single runs
+(`signoff sim ... --corner C`, four at a time) then took: count at ss_hot 84 s (579 s in CI
+before), trim at tt 37 s (157 to 195 s), core at tt 19 s (203 s), with the same counts (count
+error 0.675 against 0.674 counts) and trim codes (offset 60, gain 31; error 0.93 against 0.88 %
+FS).
