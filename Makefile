@@ -1,7 +1,7 @@
 # phosc: pH read-out hard macro on SKY130.
 #   make typ                 the whole macro at typical: pH 4 to 10 as gate steps, 20 us gates,
 #                            each pH, frequency and count read back
-#   make test                what CI runs: pytest and the sign-off runs (the core, then the macro)
+#   make test                what CI runs: pytest and both sign-off runs (core and macro, side by side)
 #   make trim COUNTS=file    7-bit offset and 6-bit gain codes from 1 ms counts (pH 4 and pH 10)
 #   make netlist rtl         the leaf cells' SPICE (xschem) and the counter for d_cosim (Icarus)
 #   make layout              the drawn core, build/layout/phosc_core.gds (Magic, layout/core.tcl)

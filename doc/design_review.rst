@@ -8,7 +8,8 @@ from the review of the first cut, R18 to R21 from the review of the revised
 plan, and cases 1 to 3 from the second review of the plan. "Sign-off run" is
 ``signoff run signoff/phosc.toml`` (or ``signoff/phosc_core.toml``) as
 ``.ci/run`` runs it; "sim" is ``signoff sim signoff/phosc.toml BENCH --corner
-C``. Unless a row says otherwise, its figures are on the extracted core.
+C``. Unless a row says otherwise, its figures are from CI's sign-off runs
+(``.ci/run``, 536 s on 8 cores) on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +30,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - ``logic`` bench (``benches/tb_phosc_counter.sv``): floor or ceil of
        f*T over FOUT period and GATE phase; planted fault
        ``counter_opening_zero``
-     - @R1@
+     - logic_failures 0 (sign-off run); the planted fault fails it with 870 checks: caught
    * - R2
      - the reset span needs 0.63 of the reset gain at ff, beyond a
        symmetric range
@@ -38,7 +39,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
        steps of 1 %
      - ``trim`` bench at ss_cold, tt, ff_hot (27 C, 1.8 V); row
        trim_gain_code (codes 3 to 60)
-     - @R2@
+     - gain codes 54 (ss_cold), 31 (tt), 10 (ff_hot): met
    * - R3
      - code 127 sinks more than I_S at pH 4 at ss (the ring stops); code 0
        with gain 63 at ff_hot drives the ring to about 45 MHz
@@ -47,7 +48,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
        most 60 MHz at every code and corner
      - ``stack`` bench at the code ends; ``fmax`` deck (offset 0, gain 63,
        ff_hot, top of span); row trim_offset_code (codes 8 to 119)
-     - @R3@
+     - fmax 31.9 MHz at ff_hot (at most 60); offset codes 38, 60, 84 (8 to 119); I_M at offset 127 at least 1.64 uA (stack, schematic): met
    * - R4
      - the count bench could compare COUNT with f taken from FOUT, so a
        buffer that doubles edges or a dead ring passes
@@ -56,7 +57,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
        window; windows open 10 R_EL*C_G after the step
      - ``count`` bench, row count_error; planted fault
        ``ring_stopped_count``
-     - @R4@
+     - count_error 0.37 to 0.67 counts over the corners; the stopped ring scores 1200 counts: caught
    * - R5
      - the unstarved pull-up bows the ring concave by about 2 % FS and K_R
        falls 11 % over the span
@@ -64,7 +65,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - wide hvt pull-ups (W/L 24/0.35), signed bow budget, T0 at most 1 ns
      - ``ring`` bench with ideal sinks at four corners
        (docs/notes/ring.md); in situ, the ``transfer`` bench
-     - @R5@
+     - ring bow +1.44 to +1.69 % of span with ideal sinks (ring bench, docs/notes/ring.md); in situ, transfer nonlinearity 0.06 to 0.29 % FS: met
    * - R6
      - pass 2 toward mid-range cannot solve U when pass 1 ends at 64 or 65
      - serious
@@ -80,7 +81,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - bridges with no unknown band and 10 ps delays
      - ``bridge`` deck at 1, 5, 20 and 47 MHz, six GATE phases; row
        bridge_double_counts
-     - @R7@
+     - bridge_double_counts 0: met
    * - R8
      - with no FOUT edge the counter never clears nor raises DONE
      - moderate
@@ -88,7 +89,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
        0; the buffer parks at a defined level
      - ``logic`` bench with FOUT held; ``startup`` bench from VDD = 0 at
        every corner
-     - @R8@
+     - logic_failures 0 with FOUT held in the RTL bench; startup 0.15 to 0.63 counts at every corner: met
    * - R9
      - a pfet_01v8 diode at D leaves M_IS in triode at ss_cold, 1.71 V, top
        of span
@@ -102,7 +103,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - counts as floor(f * 1 ms) from f over 10 periods after settling; one
        transient a pass; a CPU budget per bench
      - ``.ci/run`` prints each bench's time
-     - @R10@
+     - CI 536 s on 8 cores; bench CPU times printed (33 CPU-min for the macro)
    * - R11
      - one IBIAS pin feeding two references splits 2 uA by their sizes
      - serious
@@ -125,7 +126,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
        reads periods; a convergence run
      - rows trim_error and trim_error_mismatch; the convergence run in
        docs/notes/trim.md
-     - @R13@
+     - trim_error 0.15 to 0.93 % FS; all 20 mismatch samples 0.10 to 0.98 % FS; residual error of the 1 ns, trtol 1 setting 0.15 % of f: met
    * - R14
      - ``make typ`` ran through a script that copied the sign-off's model
        header, so the two could disagree silently
@@ -133,7 +134,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - ``typ`` is a bench of the configuration and ``make typ`` runs
        ``signoff sim`` on it; the script is removed
      - row typical_function
-     - @R14@
+     - typical_function 0.64 counts (at most 1): met
    * - R15
      - start-up, the buffer loop's stability, the main function at typical
        and the counter's bench had no row
@@ -141,7 +142,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - locked rows startup, buffer_phase_margin, typical_function and
        logic_failures
      - those rows
-     - @R15@
+     - startup, buffer_phase_margin (78.9 to 81.2 deg), typical_function and logic_failures met
    * - R16
      - the counter landed without its planted fault; the layout fault and
        the model's circuit fault were not listed
@@ -149,7 +150,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - counter fault now; pending keys for the model's fault until its part
        lands
      - sign-off run, faults
-     - @R16@
+     - counter fault caught (870 checks); ``model_fault`` pending with the model
    * - R17
      - once drawn, ``phosc_core`` would exist twice in a deck and the include
        order would decide which one runs
@@ -167,7 +168,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - a gate with fewer than 10 RING edges, or RING and FOUT edges unequal,
        scores 1200 counts, in ``startup`` and ``typ``
      - planted fault ``ring_stopped_startup``
-     - @R18@
+     - the stopped ring scores 1200 counts at every corner: caught
    * - R19
      - faults planted in the core's SPICE stop reaching the rows once the
        core is drawn
@@ -176,7 +177,7 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
        layout fault patches the layout script
      - planted faults ``ring_stopped_count``, ``ring_stopped_startup`` and
        the layout fault in ``signoff/phosc_core.toml``
-     - @R19@
+     - both stopped-ring faults caught (1200 counts); the layout fault caught by LVS (wrong gain unit sizes)
    * - R20
      - with ``phosc_core`` listed, the noise bench's cells would be undefined
        and the extraction holds the ring's devices
@@ -184,14 +185,14 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - sense, gain_dac and starve_mirror stay listed as schematics for the
        noise bench; its figure is a schematic's
      - row noise
-     - @R20@
+     - noise 29.2 uV rms on the schematic cells (at most 60): met
    * - R21
      - 2.9 fF of wiring a ring node would push the ss die off the gain range
      - serious
      - C_N cut for the wiring; on the extraction the trim's codes keep at
        least 3 codes from each end
      - rows trim_gain_code and trim_offset_code on the extracted core
-     - @R21@
+     - on the extracted core: gain codes 54 and 10 at ss_cold and ff_hot (3 to 60), offset codes 38 and 84 (8 to 119): met
    * - case 1
      - pass 2 moved 16 codes toward 64 lands on pass 1's offset from 80
        (U is 0/0)
@@ -213,4 +214,4 @@ C``. Unless a row says otherwise, its figures are on the extracted core.
      - serious
      - reset gain code 42, G(g) = 58 + g units, one code 1 % of G(42)
      - row trim_gain_code at ss_cold, tt, ff_hot
-     - @case3@
+     - gain code 10 at ff_hot, 54 at ss_cold: met

@@ -37,7 +37,8 @@ Python (`trim/`), the benches plain ngspice decks (`benches/`, described in
 `phosc_core`, drawn by `layout/core.tcl` (`make layout`): the gain array below (common centroid
 with dummies), the starving mirror's bottom devices above it, then sense (M_IS between dummy
 fingers, R_S in matched segments) on the left, cascodes, keepers and the three ring stages with
-their MIM caps on the right; spines on the right edge. @AREA@ (docs/notes/layout.md).
+their MIM caps on the right; spines on the right edge. 86.5 x 123.2 um, 10,652 um2
+(docs/notes/layout.md).
 
 ## Results
 
@@ -49,33 +50,76 @@ buffer from their schematics; "schematic" means schematics throughout. Met unles
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-@TABLE4@
+| nonlinearity (% FS) | at most 2 | 0.146 | 0.057 | 0.152 | 0.288 | extracted |
+| zero_scale (MHz) | at least 1 | 4.66 | 2.93 | 3.91 | 7.85 | extracted |
+| span (MHz) | at least 8 | 12.9 | 10.2 | 10.5 | 16.9 | extracted |
+| count_error (counts) | at most 1 | 0.561 | 0.518 | 0.675 | 0.374 | extracted |
+| startup (counts) | at most 1 | 0.626 | 0.250 | 0.145 | 0.492 | extracted |
+| buffer_phase_margin (deg) | at least 45 | 78.9 | 80.2 | 81.2 | 79.4 | schematic (buffer alone) |
+| error_before_trim (% FS), printed | no limit | 17.1 | 29.5 | 10.7 | 97.4 | extracted |
+| core_nonlinearity (% FS), `phosc_core.toml` | at most 2 | 0.337 | 0.381 | 0.272 | 0.985 | extracted core alone |
 
 | row | limit | ss_cold | tt | ff_hot | netlist |
 |---|---|---|---|---|---|
-@TABLE3@
+| trim_error (% FS) | at most 3 | 0.15 | 0.93 | 0.20 | extracted |
+| trim_gain_code (code) | 3 to 60 | 54 | 31 | 10 | extracted |
+| trim_offset_code (code) | 8 to 119 | 38 | 60 | 84 | extracted |
 
-@BULLETS@
+The trim rows are at 27 C and 1.8 V; error_before_trim at each corner's own supply and
+temperature.
+
+- trim_error_mismatch, tt, 27 C, 1.8 V, 20 fixed-seed samples (extracted): 0.10 to 0.98 % FS
+  (at most 3): every sample met. By sample, 1 to 20: 0.55, 0.35, 0.10, 0.79, 0.28, 0.42, 0.53,
+  0.79, 0.71, 0.24, 0.54, 0.98, 0.18, 0.79, 0.85, 0.15, 0.45, 0.50, 0.41, 0.83.
+- typical_function, tt (extracted): 0.642 counts (at most 1).
+- supply_current, tt, full scale (extracted): 61.0 uA (at most 80), IBIAS included.
+- noise, tt, 1 Hz to 500 Hz (schematic: sense, gain_dac, starve_mirror alone, R20): 29.2 uV rms
+  (at most 60).
+- fmax, the project's own row (R3), offset 0, gain 63, ff_hot, top of the span (extracted):
+  31.9 MHz (at most 60).
+- logic_failures 0 (RTL bench on Icarus); bridge_double_counts 0 (d_cosim deck, 1 to 47 MHz).
+- phosc_core (`signoff run signoff/phosc_core.toml`): DRC 0 errors (Magic full rules and the
+  kit's KLayout deck), LVS match, 10,652 um2, 1,739 fF of wiring; SIGNOFF PASS.
+- Planted faults, each caught: the stopped ring (VCAS tied to VSS in `spice/phosc_analog.spice`)
+  by count_error and by startup (1200 counts); the counter's opening edge counted zero by
+  logic_failures (870 failed checks); a gain unit's gate on the wrong group line in the layout
+  script by LVS.
+- Not built yet (`signoff/pending`): dynamic_range and model_agreement (the model),
+  reset_unknowns, route_violations, slack_slow and slack_fast (the trim register and its flow),
+  drift (stretch).
+- CI (`.ci/run`, fresh clone, empty HOME) took 536 s on 8 cores: the macro's rows 431 s and its
+  faults 91 s, the core's run beside them; verdicts SIGNOFF OPEN for the macro (what failed is
+  the pending rows above) and SIGNOFF PASS for the core. Each bench's CPU time is printed at the
+  end of the run.
+
+"Extracted" is the drawn core's netlist (Magic's extraction, parallel devices merged:
+docs/notes/layout.md) with bias, the offset DAC and the buffer from their schematics, which are
+not drawn; the sign-off reports such rows as "met on the schematic", since not every cell in them
+is extracted.
 
 Also run, outside the sign-off, on a fresh clone: `make typ` (tt, extracted core, trim codes
 offset 60, gain 31) read 100, 134, 167, 201, 234, 268 and 302 counts for pH 4 to 10 in 20 us
-gates, within 0.59 counts of f * 20 us. `make corners MC=1` gave the same figures as the
-sign-off run for the rows it runs (docs/notes/corners.md); the crossings of the specification's
-ranges outside the four corners are in docs/notes/corners.md.
+gates, within 0.642 counts of f * 20 us, in 229 s. `make corners MC=1` (272 s on 8 cores) met
+every row it runs, all 20 mismatch samples among them (0.98 % FS at worst); its figures differ
+from CI's in the scatter of a reading over periods (nonlinearity at tt 0.104 against 0.146 % FS,
+count_error at tt 0.491 against 0.561 counts), since Magic writes the extraction's capacitors in
+another order each time. The crossings of the specification's ranges outside the four corners
+are in docs/notes/corners.md.
 
 ## Use
 
 Set up and run the macro at typical (pH 4 to 10 as gate steps, 20 us gates; prints each pH, the
-frequency and the count read back; about 12 minutes on one core):
+frequency and the count read back; about 4 minutes on one core):
 
     make typ
 
-Draw the core (Magic, batch; writes `build/layout/phosc_core.gds` and prints its DRC count):
+Draw the core (Magic, batch; writes `build/layout/phosc_core.gds`, prints its DRC count, and
+writes the merged extraction that the sign-off simulates, `build/layout/phosc_core_merged.spice`):
 
     make layout
 
 The corner rows through the sign-off, as a table (`MC=1` adds the trim's 20 mismatch samples;
-about 15 minutes on 8 cores without them, 35 with):
+about 5 minutes on 8 cores with them):
 
     make corners MC=1
 

@@ -3,7 +3,8 @@
 The four corners pair slow process with resistors and capacitors high and low supply, and fast
 process with them low and high supply. The specification's ranges also allow the crossings below.
 Each block's shortest bench was run once at each of them, outside CI. The transfer and startup
-benches simulate the extraction of the drawn core (ring MIM 6.57 x 5.4 um); stack, ring, buffer
+benches simulate the extraction of the drawn core (ring MIM 6.57 x 5.4 um; the sign-off's own
+extraction, before the merged netlist of docs/notes/layout.md); stack, ring, buffer
 and buffer_loop simulate their leaf schematics (the ring alone carries no wiring). No block
 stopped working and no row was missed.
 

@@ -61,10 +61,13 @@ per net.
 | check | command | result |
 |---|---|---|
 | Magic DRC, full rules | `make layout` | 0 errors |
-| DRC, LVS, extraction | `signoff run signoff/phosc_core.toml --only drc,lvs,pex` | pass; area 10,652 um2, wiring 1,742 fF |
-| planted fault | `signoff run signoff/phosc_core.toml --only lvs,faults` | caught by lvs |
-| row core_nonlinearity, tt only | `signoff sim signoff/phosc_core.toml core --corner tt` | 0.20 % FS; f 4.14 to 15.64 MHz |
-| the same on the schematics | the same with `--schematic` | 0.23 % FS; f 5.08 to 18.53 MHz |
+| DRC, LVS, extraction, row, fault | `signoff run signoff/phosc_core.toml` (CI, `.ci/run`) | SIGNOFF PASS; area 10,652 um2, wiring 1,739 fF |
+| row core_nonlinearity | the same run | tt 0.337, ss_cold 0.381, ss_hot 0.272, ff_hot 0.985 % FS (at most 2) |
+| planted fault (a gain unit's gate on the wrong group line) | the same run | caught by lvs: group 4 and 5 unit widths differ from the schematic |
+
+The core bench feeds the core alone from bench sources at its ports (VCAS 1.05 V through
+100 kohm, 4 uA into D), so its figures differ from the macro's transfer row, which has the bias
+cell and the offset DAC around the core (0.06 to 0.29 % FS in the same CI run).
 
 Extracted wiring on the ring's nodes (the sign-off's netlist, all coupling capacitors
 to the node added): n1 14.3 fF, n2 14.4 fF, A 16.5 fF; S1 to S3 2.7 to 2.8 fF. About
@@ -101,7 +104,9 @@ row and A 1 um away: 14.3 to 16.5 fF. The rest stays open. The core bench at tt
 gives a span of 11.49 MHz on the extraction against 13.44 MHz on the schematics, which
 now carry no wiring at all, and a zero scale of 4.14 against 5.08 MHz. C_N was cut for
 5 fF of wiring a node, so about 10 fF a node more than planned is to be taken out of
-C_N, and the trim's gain range on the extraction (row trim_gain_code, R21) checked.
+C_N, and the trim's gain range on the extraction (row trim_gain_code, R21) checked. That was
+done: C_N is now 5.4 x 6.57 um (docs/notes/ring.md, item 8), and on the extraction the trim's
+gain codes are 54 at ss_cold and 10 at ff_hot (CI's sign-off run; range 3 to 60).
 
 **Sign-off run over 30 minutes.** Symptom: CI's first run on the drawn core took 37.5
 minutes (`.ci/run`: the macro's sign-off run 1856 s for its rows and 380 s for its faults);
