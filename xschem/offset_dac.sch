@@ -13,7 +13,7 @@ spread of the needed offset (1.1 uA at the trim bench) with spare for mismatch. 
 off, VDD through a pfet pull-up.} -200 -400 0 0 0.3 0.3 {}
 T {unit W/L=0.5/8 lvt: L of 1 um or more (R9); long L for matching of the binary steps; W of 0.5 keeps W/nf inside a model bin} -200 120 0 0 0.2 0.2 {}
 T {MN_R W/L=1/20: same as bias's NREF diode, a 1:1 copy; long L for low 1/f noise (docs/notes/bias.md)} -200 160 0 0 0.2 0.2 {}
-T {MP (pedestal) and MR (diode): one device each, with fingers as wide as a unit; group k is one instance of mult 2^k units (the kit scales its mismatch by 1/sqrt(mult))} -200 200 0 0 0.2 0.2 {}
+T {MP (pedestal) and MR (diode): one device each, with fingers as wide as a unit; the 7 groups are separate unit instances} -200 200 0 0 0.2 0.2 {}
 T {switches and the code inverters (MIN, MIP, MS, MU) W/L=0.42/0.15: minimum size; they carry no current (static code levels and gate lines)} -200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN_R W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lMN_Rd lab=PREF}
@@ -35,32 +35,32 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=lo0d lab=D}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lo0g lab=PG0}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=lo0s lab=VDD}
 C {devices/lab_pin.sym} 620 0 0 1 {name=lo0b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MO1 W=0.5 L=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MO1[1:0] W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 30 0 1 {name=lo1d lab=D}
 C {devices/lab_pin.sym} 780 0 0 0 {name=lo1g lab=PG1}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=lo1s lab=VDD}
 C {devices/lab_pin.sym} 820 0 0 1 {name=lo1b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MO2 W=0.5 L=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MO2[3:0] W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=lo2d lab=D}
 C {devices/lab_pin.sym} 980 0 0 0 {name=lo2g lab=PG2}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=lo2s lab=VDD}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=lo2b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MO3 W=0.5 L=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MO3[7:0] W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=lo3d lab=D}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=lo3g lab=PG3}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=lo3s lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=lo3b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MO4 W=0.5 L=8 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MO4[15:0] W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=lo4d lab=D}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=lo4g lab=PG4}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=lo4s lab=VDD}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=lo4b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MO5 W=0.5 L=8 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MO5[31:0] W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=lo5d lab=D}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=lo5g lab=PG5}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=lo5s lab=VDD}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=lo5b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MO6 W=0.5 L=8 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MO6[63:0] W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=lo6d lab=D}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=lo6g lab=PG6}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=lo6s lab=VDD}

@@ -91,10 +91,16 @@ clear of the knee.
 at its rows' corners (the four corners), and `trim` in a second, at its rows: 27 C and 1.8 V on
 ss_cold, tt and ff_hot, and its printed error before trim at each corner's own supply and
 temperature. `MC=1` gives the second run the 20 fixed-seed mismatch samples of
-trim_error_mismatch at tt. Two runs, since `signoff sim --samples 20` runs every bench it is given
-on every sample: a first `make corners MC=1` on a fresh clone, one run for all five benches, also
-simulated transfer, count and startup on the 20 samples, with no row to read them, and took about
-50 minutes on 8 cores. The figures are printed as a table from each run's `spec/values.csv` by
+trim_error_mismatch at tt.
+
+- Symptom: the first `make corners MC=1` on a fresh clone, one `signoff sim` of all five
+  benches with `--samples 20`, took about 50 minutes on 8 cores.
+- Cause: `signoff sim --samples 20` runs every bench it is given on every sample, so transfer,
+  count and startup were also simulated on the 20 samples, with no row to read them.
+- Fix: the analog benches run with `--samples 0` and the trim alone takes the samples, as two
+  runs whose tables `benches/corner_table.py` reads together.
+
+The figures are printed as a table from each run's `spec/values.csv` by
 `benches/corner_table.py`, which exits 1 with the reason on a failed run, a row without a figure,
 a short count of samples, or a row that the sign-off reports missed. `CORNER_BENCHES` and `JOBS`
 narrow the runs.

@@ -23,10 +23,12 @@ Cell: `xschem/offset_dac.sch`. Runs: the stack bench
   put the sign-off run, by that estimate, over its 30-minute budget; 127 of the 632 devices of the
   netlist were the offset array's units, one instance each.
 - Cause: each unit instance is evaluated on its own at every time point, whether on or off.
-- Fix: group k is one instance of mult 2^k units. The kit divides each mismatch term by
-  sqrt(l*w*mult), so a group's draw has the spread of the sum of its units. The stack bench at tt
-  (`signoff sim signoff/phosc.toml stack --corner tt`) reads I_U 20.06 nA and I_P 2.75 uA after the
-  change; with the sparse solver (KLU, `.option klu` in the transient decks; ngspice has no .noise
-  under it), the count bench at ss_hot took 364 s against 668 s before (`signoff sim
-  signoff/phosc.toml count --corner ss_hot`, two runs on a machine shared with other runs, so the
-  times are rough) and read the same counts (78, 183, 287) and 0.674 against 0.672 counts of error.
+- First fix, since undone: group k as one instance of mult 2^k units. The stack bench at tt
+  (`signoff sim signoff/phosc.toml stack --corner tt`) read the same I_U (20.06 nA) and I_P
+  (2.75 uA), and with `.option klu` in the transient decks the count bench at ss_hot took 364 s
+  against 668 s (`signoff sim signoff/phosc.toml count --corner ss_hot`, two runs on a shared
+  machine, so the times are rough), with the same counts (78, 183, 287).
+- Fix: the array stays one instance a unit, as the gain array's schematic is, so that each unit
+  draws its own mismatch; the design review refuses arrays built with mult. The time was won where
+  most of it went, in the drawn core's netlist, whose 450 devices the merged extraction brings to
+  61 (docs/notes/layout.md). CI then took the time given in the README.

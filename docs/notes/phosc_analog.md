@@ -38,3 +38,14 @@ script since replaced by `signoff sim`.
   (ss_cold) under its settled value, and within 0.01 % from 2 us.
 - Fix: the count bench opens its windows 2 us after each step (73 us in place of 81 us); the
   trim bench's final pass, whose steps are 59 mV, measures from 1 us after each step (docs/notes/trim.md).
+
+## 5. The noise bench stopped under KLU
+- Symptom: with `options = "klu"` in the configuration's [spice] table, the noise bench
+  (`signoff sim signoff/phosc.toml noise --corner tt`) gave no value: "Noise simulation is not
+  (yet) supported with 'option KLU'".
+- Cause: ngspice's KLU solver serves transient, DC and AC, not .noise.
+- Fix: `.option klu` in each transient deck (and in the trim bench's decks), none in the
+  configuration; the noise bench then read 29.18 uV rms as before. The settle bench at tt read the
+  same figures with KLU in 97 s against 114 s without. `.option bypass=1` was tried on the same
+  bench for more speed and refused: it cut the run to 70 s but let the gate wander by up to
+  1.25 mV (0.002 mV without).

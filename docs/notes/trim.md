@@ -113,7 +113,9 @@ wiring on each ring node, needed gain 42 at tt and ran out of range at ss
 - Fix: the final pass measures from 1 us after each step (its steps are 59 mV, a sixth of the
   355 mV step after which the settle bench reads f 0.19 % low at ss_cold 1 us on:
   docs/notes/phosc_analog.md) and holds for 11 edges at 0.85 of the target frequency; the two
-  passes keep 1.5 us and 0.7 of their guesses. A run now simulates about 33 us. With the offset
-  array's groups as single instances and `.option klu` (docs/notes/offset_dac.md), the run at
-  tt (`signoff sim signoff/phosc.toml trim --corner tt --samples 0 --at temp=27 --at vdd=1.8`)
-  took 157 s and read the same codes (offset 60, gain 31) and 0.88 against 0.91 % FS.
+  passes keep 1.5 us and 0.7 of their guesses. A run now simulates about 33 us. With `.option klu`
+  and the offset array's groups then as single instances (since undone: docs/notes/offset_dac.md),
+  the run at tt (`signoff sim signoff/phosc.toml trim --corner tt --samples 0 --at temp=27 --at
+  vdd=1.8`) took 157 s and read the same codes (offset 60, gain 31) and 0.88 against 0.91 % FS.
+  Most of the time went in the drawn core's netlist, which the merged extraction cut from 450
+  devices to 61 (docs/notes/layout.md).
