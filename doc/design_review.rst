@@ -9,7 +9,7 @@ plan, and cases 1 to 3 from the second review of the plan. "Sign-off run" is
 ``signoff run signoff/phosc.toml`` (or ``signoff/phosc_core.toml``) as
 ``.ci/run`` runs it; "sim" is ``signoff sim signoff/phosc.toml BENCH --corner
 C``. Unless a row says otherwise, its figures are from CI's sign-off runs
-(``.ci/run``, 536 s on 8 cores) on the extracted core.
+(``.ci/run``, 1107 s on 8 cores) on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ C``. Unless a row says otherwise, its figures are from CI's sign-off runs
      - wide hvt pull-ups (W/L 24/0.35), signed bow budget, T0 at most 1 ns
      - ``ring`` bench with ideal sinks at four corners
        (docs/notes/ring.md); in situ, the ``transfer`` bench
-     - ring bow +1.44 to +1.69 % of span with ideal sinks (ring bench, docs/notes/ring.md); in situ, transfer nonlinearity 0.06 to 0.29 % FS: met
+     - ring bow +1.44 to +1.69 % of span with ideal sinks (ring bench, docs/notes/ring.md); in situ, transfer nonlinearity 0.07 to 0.34 % FS: met
    * - R6
      - pass 2 toward mid-range cannot solve U when pass 1 ends at 64 or 65
      - serious
@@ -103,7 +103,7 @@ C``. Unless a row says otherwise, its figures are from CI's sign-off runs
      - counts as floor(f * 1 ms) from f over 10 periods after settling; one
        transient a pass; a CPU budget per bench
      - ``.ci/run`` prints each bench's time
-     - CI 536 s on 8 cores; bench CPU times printed (33 CPU-min for the macro)
+     - CI 1107 s on 8 cores; bench CPU times printed (72 CPU-min for the macro)
    * - R11
      - one IBIAS pin feeding two references splits 2 uA by their sizes
      - serious
@@ -126,7 +126,7 @@ C``. Unless a row says otherwise, its figures are from CI's sign-off runs
        reads periods; a convergence run
      - rows trim_error and trim_error_mismatch; the convergence run in
        docs/notes/trim.md
-     - trim_error 0.15 to 0.93 % FS; all 20 mismatch samples 0.10 to 0.98 % FS; residual error of the 1 ns, trtol 1 setting 0.15 % of f: met
+     - trim_error 0.18 to 0.92 % FS; all 20 mismatch samples 0.11 to 1.16 % FS; residual error of the 1 ns, trtol 1 setting 0.15 % of f: met
    * - R14
      - ``make typ`` ran through a script that copied the sign-off's model
        header, so the two could disagree silently

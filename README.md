@@ -50,28 +50,28 @@ buffer from their schematics; "schematic" means schematics throughout. Met unles
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| nonlinearity (% FS) | at most 2 | 0.146 | 0.057 | 0.152 | 0.288 | extracted |
+| nonlinearity (% FS) | at most 2 | 0.141 | 0.071 | 0.161 | 0.339 | extracted |
 | zero_scale (MHz) | at least 1 | 4.66 | 2.93 | 3.91 | 7.85 | extracted |
 | span (MHz) | at least 8 | 12.9 | 10.2 | 10.5 | 16.9 | extracted |
-| count_error (counts) | at most 1 | 0.561 | 0.518 | 0.675 | 0.374 | extracted |
-| startup (counts) | at most 1 | 0.626 | 0.250 | 0.145 | 0.492 | extracted |
+| count_error (counts) | at most 1 | 0.489 | 0.518 | 0.675 | 0.374 | extracted |
+| startup (counts) | at most 1 | 0.627 | 0.250 | 0.146 | 0.493 | extracted |
 | buffer_phase_margin (deg) | at least 45 | 78.9 | 80.2 | 81.2 | 79.4 | schematic (buffer alone) |
-| error_before_trim (% FS), printed | no limit | 17.1 | 29.5 | 10.7 | 97.4 | extracted |
-| core_nonlinearity (% FS), `phosc_core.toml` | at most 2 | 0.337 | 0.381 | 0.272 | 0.985 | extracted core alone |
+| error_before_trim (% FS), printed | no limit | 17.2 | 29.6 | 10.7 | 97.0 | extracted |
+| core_nonlinearity (% FS), `phosc_core.toml` | at most 2 | 0.389 | 0.382 | 0.294 | 1.006 | extracted core alone |
 
 | row | limit | ss_cold | tt | ff_hot | netlist |
 |---|---|---|---|---|---|
-| trim_error (% FS) | at most 3 | 0.15 | 0.93 | 0.20 | extracted |
+| trim_error (% FS) | at most 3 | 0.18 | 0.92 | 0.19 | extracted |
 | trim_gain_code (code) | 3 to 60 | 54 | 31 | 10 | extracted |
 | trim_offset_code (code) | 8 to 119 | 38 | 60 | 84 | extracted |
 
 The trim rows are at 27 C and 1.8 V; error_before_trim at each corner's own supply and
 temperature.
 
-- trim_error_mismatch, tt, 27 C, 1.8 V, 20 fixed-seed samples (extracted): 0.10 to 0.98 % FS
-  (at most 3): every sample met. By sample, 1 to 20: 0.55, 0.35, 0.10, 0.79, 0.28, 0.42, 0.53,
-  0.79, 0.71, 0.24, 0.54, 0.98, 0.18, 0.79, 0.85, 0.15, 0.45, 0.50, 0.41, 0.83.
-- typical_function, tt (extracted): 0.642 counts (at most 1).
+- trim_error_mismatch, tt, 27 C, 1.8 V, 20 fixed-seed samples (extracted): 0.11 to 1.16 % FS
+  (at most 3): every sample met. By sample, 1 to 20: 0.53, 0.83, 0.30, 0.55, 1.16, 0.18, 1.13,
+  0.38, 0.11, 0.22, 0.36, 0.23, 1.06, 0.56, 1.08, 0.11, 0.78, 0.73, 0.64, 0.15.
+- typical_function, tt (extracted): 0.638 counts (at most 1).
 - supply_current, tt, full scale (extracted): 61.0 uA (at most 80), IBIAS included.
 - noise, tt, 1 Hz to 500 Hz (schematic: sense, gain_dac, starve_mirror alone, R20): 29.2 uV rms
   (at most 60).
@@ -87,8 +87,8 @@ temperature.
 - Not built yet (`signoff/pending`): dynamic_range and model_agreement (the model),
   reset_unknowns, route_violations, slack_slow and slack_fast (the trim register and its flow),
   drift (stretch).
-- CI (`.ci/run`, fresh clone, empty HOME) took 536 s on 8 cores: the macro's rows 431 s and its
-  faults 91 s, the core's run beside them; verdicts SIGNOFF OPEN for the macro (what failed is
+- CI (`.ci/run`, fresh clone, empty HOME) took 1107 s on 8 cores: the macro's rows 919 s and its
+  faults 173 s, the core's run beside them; verdicts SIGNOFF OPEN for the macro (what failed is
   the pending rows above) and SIGNOFF PASS for the core. Each bench's CPU time is printed at the
   end of the run.
 
@@ -100,16 +100,18 @@ is extracted.
 Also run, outside the sign-off, on a fresh clone: `make typ` (tt, extracted core, trim codes
 offset 60, gain 31) read 100, 134, 167, 201, 234, 268 and 302 counts for pH 4 to 10 in 20 us
 gates, within 0.642 counts of f * 20 us, in 229 s. `make corners MC=1` (272 s on 8 cores) met
-every row it runs, all 20 mismatch samples among them (0.98 % FS at worst); its figures differ
-from CI's in the scatter of a reading over periods (nonlinearity at tt 0.104 against 0.146 % FS,
-count_error at tt 0.491 against 0.561 counts), since Magic writes the extraction's capacitors in
-another order each time. The crossings of the specification's ranges outside the four corners
+every row it runs, all 20 mismatch samples among them (0.98 % FS at worst). Both ran on an
+earlier commit, whose offset DAC simulated its binary groups as single instances of mult 2^k
+(docs/notes/offset_dac.md); the mismatch samples and the tt figures of CI's run above are on the
+offset array as one instance a unit. Figures of one commit also differ from run to run in the
+scatter of a reading over periods, since Magic writes the extraction's capacitors in another
+order each time (docs/notes/layout.md). The crossings of the specification's ranges outside the four corners
 are in docs/notes/corners.md.
 
 ## Use
 
 Set up and run the macro at typical (pH 4 to 10 as gate steps, 20 us gates; prints each pH, the
-frequency and the count read back; about 4 minutes on one core):
+frequency and the count read back; 4 to 8 minutes on one core):
 
     make typ
 
@@ -119,7 +121,7 @@ writes the merged extraction that the sign-off simulates, `build/layout/phosc_co
     make layout
 
 The corner rows through the sign-off, as a table (`MC=1` adds the trim's 20 mismatch samples;
-about 5 minutes on 8 cores with them):
+5 to 10 minutes on 8 cores with them):
 
     make corners MC=1
 

@@ -62,12 +62,12 @@ per net.
 |---|---|---|
 | Magic DRC, full rules | `make layout` | 0 errors |
 | DRC, LVS, extraction, row, fault | `signoff run signoff/phosc_core.toml` (CI, `.ci/run`) | SIGNOFF PASS; area 10,652 um2, wiring 1,739 fF |
-| row core_nonlinearity | the same run | tt 0.337, ss_cold 0.381, ss_hot 0.272, ff_hot 0.985 % FS (at most 2) |
+| row core_nonlinearity | the same run | tt 0.389, ss_cold 0.382, ss_hot 0.294, ff_hot 1.006 % FS (at most 2) |
 | planted fault (a gain unit's gate on the wrong group line) | the same run | caught by lvs: group 4 and 5 unit widths differ from the schematic |
 
 The core bench feeds the core alone from bench sources at its ports (VCAS 1.05 V through
 100 kohm, 4 uA into D), so its figures differ from the macro's transfer row, which has the bias
-cell and the offset DAC around the core (0.06 to 0.29 % FS in the same CI run).
+cell and the offset DAC around the core (0.07 to 0.34 % FS in the same CI run).
 
 Extracted wiring on the ring's nodes (the sign-off's netlist, all coupling capacitors
 to the node added): n1 14.3 fF, n2 14.4 fF, A 16.5 fF; S1 to S3 2.7 to 2.8 fF. About
@@ -124,6 +124,8 @@ match") and reads its wiring from it (1,739 fF, the same as its own extraction's
 before), trim at tt 37 s (157 to 195 s), core at tt 19 s (203 s), with the same counts (count
 error 0.675 against 0.674 counts) and trim codes (offset 60, gain 31; error 0.93 against 0.88 %
 FS).
+CI (`.ci/run`) then took 536 s, and 1107 s once the offset DAC's units were back to one
+instance each (docs/notes/offset_dac.md).
 
 **Core row refused with the bias and offset DAC schematics.** Symptom: in CI,
 `signoff run signoff/phosc_core.toml` failed core_nonlinearity with "bias, offset_dac has no

@@ -97,8 +97,8 @@ with `--at temp=27 --at vdd=1.8`:
 The gain codes at ss and ff keep at least 3 codes from each end of the range
 3 to 60 (R21).
 CI's sign-off run (`.ci/run`), on the core's merged extraction (docs/notes/layout.md), read the
-same codes and 0.15 (ss_cold), 0.93 (tt) and 0.20 (ff_hot) % FS; trim_error_mismatch, 20
-fixed-seed samples at tt: 0.10 to 0.98 % FS, every sample met.
+same codes and 0.18 (ss_cold), 0.92 (tt) and 0.19 (ff_hot) % FS; trim_error_mismatch, 20
+fixed-seed samples at tt: 0.11 to 1.16 % FS, every sample met.
 An earlier extraction, with the MIM still 6.57 x 6.57 um and 14 to 16 fF of
 wiring on each ring node, needed gain 42 at tt and ran out of range at ss
 (pass 2 at gain 63 still 4.6 % short of the span).
