@@ -97,16 +97,14 @@ docs/notes/layout.md) with bias, the offset DAC and the buffer from their schema
 not drawn; the sign-off reports such rows as "met on the schematic", since not every cell in them
 is extracted.
 
-Also run, outside the sign-off, on a fresh clone: `make typ` (tt, extracted core, trim codes
-offset 60, gain 31) read 100, 134, 167, 201, 234, 268 and 302 counts for pH 4 to 10 in 20 us
-gates, within 0.642 counts of f * 20 us, in 229 s. `make corners MC=1` (272 s on 8 cores) met
-every row it runs, all 20 mismatch samples among them (0.98 % FS at worst). Both ran on an
-earlier commit, whose offset DAC simulated its binary groups as single instances of mult 2^k
-(docs/notes/offset_dac.md); the mismatch samples and the tt figures of CI's run above are on the
-offset array as one instance a unit. Figures of one commit also differ from run to run in the
-scatter of a reading over periods, since Magic writes the extraction's capacitors in another
-order each time (docs/notes/layout.md). The crossings of the specification's ranges outside the four corners
-are in docs/notes/corners.md.
+Also run, outside the sign-off, on a fresh clone of the commit that CI ran: `make typ` (tt,
+extracted core, trim codes offset 60, gain 31) read 100, 134, 167, 201, 234, 268 and 302 counts
+for pH 4 to 10 in 20 us gates, within 0.643 counts of f * 20 us, in 414 s. `make corners MC=1`
+(564 s on 8 cores) met every row it runs, all 20 mismatch samples among them (0.11 to 1.14 %
+FS). Its figures differ from CI's in the scatter of a reading over periods (nonlinearity at tt
+0.162 against 0.141 % FS), since Magic writes the extraction's capacitors in another order each
+time (docs/notes/layout.md). The crossings of the specification's ranges outside the four
+corners are in docs/notes/corners.md.
 
 ## Use
 
