@@ -106,7 +106,10 @@ corners: netlist rtl layout
 	  echo $${PIPESTATUS[0]} > build/corners/trim/sim.status)
 	$(PYTHON) benches/corner_table.py $(CORNER_RUNS) $(if $(and $(TRIM_BENCH),$(filter 1,$(MC))),--samples 20)
 
-model datasheet:
+model:
+	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:
