@@ -40,7 +40,7 @@ def point_time(f_guess_hz, settle_s, margin):
     return settle_s + (PERIODS + 1) / (margin * f_guess_hz)
 
 
-def deck(v_points, holds, settle_s, offset, gain, vdd):
+def deck(v_points, holds, settle_s, offset, gain, vdd, temp_c=None):
     times = [0.0]
     for h in holds:
         times.append(times[-1] + h)
@@ -51,8 +51,11 @@ def deck(v_points, holds, settle_s, offset, gain, vdd):
     lines = ["phosc trim bench transient",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {ROOT / 'spice/phosc_analog.spice'}",
-             "vdd vdd 0 {vdd}", "ib vdd ibias 2u",
+             f".include {ROOT / 'spice/phosc_analog.spice'}"]
+    # a later .temp overrides the header's
+    if temp_c is not None:
+        lines.append(f".temp {temp_c:g}")
+    lines += ["vdd vdd 0 {vdd}", "ib vdd ibias 2u",
              "vel vel 0 PWL(" + " ".join(pwl) + ")", f"rel vel vsg {R_EL}"]
     obits = code_bits(offset, 7)
     gbits = code_bits(gain, 6)
@@ -81,10 +84,10 @@ POINT = re.compile(r"^point (\d+) tb = (\S+) end = (\S+) f = (\S+)$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|interrupted due to error|Timestep too small|failed!")
 
 
-def measure(tag, v_points, f_guess_hz, offset, gain, vdd, settle_s=SETTLE_S, margin=0.7):
+def measure(tag, v_points, f_guess_hz, offset, gain, vdd, settle_s=SETTLE_S, margin=0.7, temp_c=None):
     holds = [point_time(f, settle_s, margin) for f in f_guess_hz]
     path = Path(os.environ["SIGNOFF_DIR"]) / f"{tag}.sp"
-    path.write_text(deck(v_points, holds, settle_s, offset, gain, vdd))
+    path.write_text(deck(v_points, holds, settle_s, offset, gain, vdd, temp_c))
     run = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (path.parent / f"{tag}.log").write_text(log)
