@@ -1,30 +1,6 @@
 `timescale 1ps/1ps
-// tb_phosc_counter: RTL bench of phosc_counter (Icarus, iverilog -g2012).
-// Measures COUNT, OVF and DONE of each window against the counter's contract
-// over FOUT periods (1, 5, 20, 47, 60 MHz and odd periods and duty cycles)
-// and GATE phases (48 steps of P/48 against FOUT, with window lengths whose
-// fraction of a period also steps), short windows, 1 ms windows, saturation
-// and OVF, FOUT held low or high through a window, FOUT starting inside a
-// window, FOUT stopping inside a window, and reset.
-// Prints a `FAIL ...` line for each of the first 40 failed checks, a line
-// per sweep (windows, how many read ceil and floor, failed checks), then
-// `checks = M` and last `failures = N` (the row reads failures; N > 0 on any
-// mismatch), and ends with $finish. No other line holds ` = `.
-//
-// The window compared: GATE's high time T = t_fall - t_rise. The bench
-// counts the FOUT rising edges it makes in (t_rise, t_fall]; that is the
-// number of edges at which the synchronised GATE is high (the same window
-// seen two FOUT edges later), so it is the exact expected COUNT (65535 and
-// OVF = 1 above 65535). Where FOUT runs with period P through the whole
-// window, COUNT is also checked to be floor(T/P) or ceil(T/P). GATE edges are
-// moved by 1 ps where they would fall on a FOUT rising edge, so the expected
-// count is unique. DONE: it must fall once, at t_rise, and rise once, at the
-// third FOUT rising edge after t_fall (FOUT running) or at t_fall (no FOUT
-// edge in the window); COUNT and OVF must not change while DONE is high, and
-// must read 0 just after t_rise (window start clears them).
-// Deterministic: no random numbers; all times are integer picoseconds.
 
-module tb_phosc_counter;
+module tb_phosc_digital;
 
   localparam int MAX_PRINT = 40;
   localparam longint US = 1_000_000;  // ps
@@ -36,13 +12,26 @@ module tb_phosc_counter;
   logic        done;
   logic        ovf;
 
-  phosc_counter dut (
+  logic        tclk = 1'b0;
+  logic        tdi = 1'b0;
+  logic        tload = 1'b0;
+  logic [6:0]  ofs;
+  logic [5:0]  gain;
+  logic        tdo;
+
+  phosc_digital dut (
       .fout (fout),
       .gate (gate),
       .rst_n(rst_n),
+      .tclk (tclk),
+      .tdi  (tdi),
+      .tload(tload),
       .count(count),
       .done (done),
-      .ovf  (ovf)
+      .ovf  (ovf),
+      .ofs  (ofs),
+      .gain (gain),
+      .tdo  (tdo)
   );
 
   int checks = 0;
@@ -251,6 +240,89 @@ module tb_phosc_counter;
           $sformatf("%s: done fell %0d and rose %0d times", tag, done_falls, done_rises));
   endtask
 
+
+  // trim register: reference model and bench side
+  localparam logic [12:0] RESET_WORD = {6'd42, 7'd64};
+  localparam longint TCLK_PERIOD = 100_000;  // ps, 10 MHz
+
+  logic [12:0] model_shift;  // the word in the shift register
+  logic [12:0] model_codes;  // the word driving ofs and gain
+  int          code_changes = 0;
+
+  always @(negedge rst_n) begin
+    model_shift = RESET_WORD;
+    model_codes = RESET_WORD;
+  end
+
+  // every change of the codes is checked, whatever the bench is doing
+  always @(ofs or gain) begin
+    code_changes++;
+    check({gain, ofs} === model_codes,
+          $sformatf("codes changed to ofs %0d gain %0d, model ofs %0d gain %0d", ofs, gain,
+                    model_codes[6:0], model_codes[12:7]));
+  end
+
+  // one tclk period from a falling edge: tdi and tload set, tdo read just before the rising edge,
+  // the model stepped at it
+  task automatic tclk_cycle(input bit d, input bit load, output bit out);
+    tdi   = d;
+    tload = load;
+    #(TCLK_PERIOD / 2 - 1);
+    out = tdo;
+    check(tdo === model_shift[0], $sformatf("tdo %b before a rising edge, model %b", tdo,
+                                            model_shift[0]));
+    #1;
+    tclk = 1'b1;
+    if (load) model_codes = model_shift;
+    else      model_shift = {d, model_shift[12:1]};
+    #(TCLK_PERIOD / 2);
+    tclk = 1'b0;
+  endtask
+
+  // n bits shifted in from bits[0] up, the bits read on tdo returned
+  task automatic shift_bits(input logic [31:0] bits, input int n, output logic [31:0] out);
+    bit b;
+    out = '0;
+    for (int i = 0; i < n; i++) begin
+      tclk_cycle(bits[i], 1'b0, b);
+      out[i] = b;
+    end
+  endtask
+
+  task automatic load(input int edges);
+    bit b;
+    for (int i = 0; i < edges; i++) tclk_cycle(i[0], 1'b1, b);
+    tload = 1'b0;
+    tdi   = 1'b0;
+  endtask
+
+  // codes written as the user does: ofs[0] first, gain[5] last, then a load. The 13 bits read
+  // back while shifting are the codes in use before
+  task automatic write_codes(input int ofs_code, input int gain_code, input string tag);
+    logic [31:0] word, out;
+    logic [6:0]  ofs_before;
+    logic [5:0]  gain_before;
+    ofs_before  = ofs;
+    gain_before = gain;
+    word = {19'd0, gain_code[5:0], ofs_code[6:0]};
+    shift_bits(word, 13, out);
+    check(out[6:0] === ofs_before && out[12:7] === gain_before,
+          $sformatf("%s: read back ofs %0d gain %0d, codes in use were %0d %0d", tag, out[6:0],
+                    out[12:7], ofs_before, gain_before));
+    check(ofs === ofs_before && gain === gain_before,
+          $sformatf("%s: codes ofs %0d gain %0d after the shift, before the load, expected %0d %0d",
+                    tag, ofs, gain, ofs_before, gain_before));
+    load(1);
+    check(ofs === ofs_code[6:0] && gain === gain_code[5:0],
+          $sformatf("%s: codes ofs %0d gain %0d after the load, expected %0d %0d", tag, ofs,
+                    gain, ofs_code, gain_code));
+  endtask
+
+  // codes as a 13-bit word, the offset in its low 7 bits
+  task automatic write_word(input logic [12:0] word, input string tag);
+    write_codes(word[6:0], word[12:7], tag);
+  endtask
+
   // Sweep: one FOUT period, 48 GATE phases, window T = t_base plus a
   // fraction of P that also steps, so both floor and ceil results occur.
   task automatic sweep(input longint p, input longint h, input longint t_base, input int n_ph,
@@ -288,6 +360,8 @@ module tb_phosc_counter;
     #(90);
     check(done === 1'b1 && count === 16'd0 && ovf === 1'b0,
           $sformatf("reset: done %b count %0d ovf %b", done, count, ovf));
+    check(ofs === 7'd64 && gain === 6'd42 && tdo === 1'b0,
+          $sformatf("reset: ofs %0d gain %0d tdo %b, expected 64 42 0", ofs, gain, tdo));
     fout_run($time + 1000, 50_000, 25_000, $time + US);
     rst_n = 1'b1;
     #(1000);
@@ -414,6 +488,116 @@ module tb_phosc_counter;
                       hold_errs));
     end
     win_run(50_000, 25_000, 33_333, 20 * US, "20 MHz after reset", c);
+
+    // trim register, from the codes the counter's reset left
+    begin : trim_register
+      logic [31:0] out;
+      logic [15:0] lfsr;
+      int          changes;
+
+      // read-back of the reset codes, then zeros loaded
+      check(ofs === 7'd64 && gain === 6'd42,
+            $sformatf("trim: ofs %0d gain %0d before the first shift", ofs, gain));
+      write_codes(0, 0, "zeros after reset");
+
+      // ends of both ranges and each field alone
+      write_codes(127, 63, "ones");
+      write_codes(1, 0, "ofs 1");
+      write_codes(0, 1, "gain 1");
+      write_codes(64, 0, "ofs 64");
+      write_codes(0, 32, "gain 32");
+      write_codes(127, 0, "ofs 127");
+      write_codes(0, 63, "gain 63");
+      write_codes(64, 42, "reset codes loaded");
+      for (int i = 0; i < 13; i++) write_word(13'd1 << i, $sformatf("walking one %0d", i));
+      for (int i = 0; i < 13; i++) write_word(~(13'd1 << i), $sformatf("walking zero %0d", i));
+      write_word(13'h1555, "0x1555");
+      write_word(13'h0aaa, "0x0aaa");
+      lfsr = 16'hace1;
+      for (int i = 0; i < 32; i++) begin
+        lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+        write_word(lfsr[12:0], $sformatf("pattern %0d", i));
+      end
+      write_codes(23, 51, "before tload held");
+
+      // tload held for five edges with tdi toggling: the codes load once, the shift register
+      // holds, so the read-back is still the word loaded
+      shift_bits(32'h0000_0b35, 13, out);
+      changes = code_changes;
+      load(5);
+      check(ofs === 7'h35 && gain === 6'h16 && code_changes == changes + 1,
+            $sformatf("tload held: ofs %0d gain %0d, codes changed %0d times", ofs, gain,
+                      code_changes - changes));
+      write_codes(99, 7, "after tload held");
+
+      // tload pulsed between rising edges does nothing
+      shift_bits(32'h0000_1fff, 13, out);
+      changes = code_changes;
+      #(TCLK_PERIOD / 4);
+      tload = 1'b1;
+      #(TCLK_PERIOD / 4);
+      tload = 1'b0;
+      #(TCLK_PERIOD);
+      check(ofs === 7'd99 && gain === 6'd7 && code_changes == changes,
+            $sformatf("tload without a tclk edge: ofs %0d gain %0d", ofs, gain));
+      load(1);
+      check(ofs === 7'd127 && gain === 6'd63,
+            $sformatf("load after a tload pulse: ofs %0d gain %0d", ofs, gain));
+
+      // short and long writes before a load, expected words worked by hand
+      shift_bits(32'h0000_0015, 5, out);
+      check(out[4:0] === 5'h1f, $sformatf("five bits out %05b, expected 11111", out[4:0]));
+      load(1);
+      check({gain, ofs} === 13'h15ff,
+            $sformatf("five bits shifted: ofs %0d gain %0d, expected 127 43", ofs, gain));
+      shift_bits(32'h000a_5c3b, 20, out);
+      check(out[19:0] === 20'h775ff,
+            $sformatf("twenty bits: out 0x%05h, expected 0x775ff", out[19:0]));
+      load(1);
+      check({gain, ofs} === 13'h14b8,
+            $sformatf("twenty bits shifted: ofs %0d gain %0d, expected 56 41", ofs, gain));
+
+      // shifting and loading while the counter counts: neither disturbs the other (each side is
+      // checked by its own model)
+      fork
+        win_run(50_000, 25_000, 17_000, 20 * US, "20 MHz with the trim register shifting", c);
+        begin
+          for (int i = 0; i < 10; i++) write_codes(10 * i + 3, 6 * i + 1, "while counting");
+        end
+      join
+      write_codes(77, 33, "before a reset");
+
+      // reset in the middle of a shift: the reset codes at once, without tclk; tclk running
+      // during the reset, with tdi and tload high, moves nothing
+      shift_bits(32'h0000_003f, 6, out);
+      #(TCLK_PERIOD / 4);
+      rst_n = 1'b0;
+      #1;
+      check(ofs === 7'd64 && gain === 6'd42 && tdo === 1'b0,
+            $sformatf("reset in a shift: ofs %0d gain %0d tdo %b", ofs, gain, tdo));
+      tdi   = 1'b1;
+      tload = 1'b1;
+      repeat (3) begin
+        #(TCLK_PERIOD / 2);
+        tclk = 1'b1;
+        #(TCLK_PERIOD / 2);
+        tclk = 1'b0;
+      end
+      tdi   = 1'b0;
+      tload = 1'b0;
+      check(ofs === 7'd64 && gain === 6'd42 && tdo === 1'b0,
+            $sformatf("tclk during the reset: ofs %0d gain %0d tdo %b", ofs, gain, tdo));
+      #(TCLK_PERIOD);
+      rst_n = 1'b1;
+      #(TCLK_PERIOD / 2);
+      write_codes(5, 60, "after a reset in a shift");
+      check(done === 1'b1 && count === 16'd0 && ovf === 1'b0,
+            $sformatf("counter after the trim's reset: done %b count %0d ovf %b", done, count,
+                      ovf));
+      check(hold_errs == 0,
+            $sformatf("count or ovf changed %0d times while done was high", hold_errs));
+      $display("trim register: codes changed %0d times", code_changes);
+    end
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

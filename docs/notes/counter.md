@@ -1,8 +1,10 @@
 # phosc_counter: design notes
 
-Block: `rtl/phosc_counter.sv`. Benches: `benches/logic.sh` (RTL bench
-`benches/tb_phosc_counter.sv`), `benches/bridge.sh` (deck `benches/bridge.sp`,
-d_cosim on Icarus). Each failure met: symptom, cause, fix, run.
+Block: `rtl/phosc_counter.sv`, placed in the top `rtl/phosc_digital.sv`
+(`trim_register.md`). Benches: `benches/logic.sh` (RTL bench
+`benches/tb_phosc_digital.sv`, formerly `benches/tb_phosc_counter.sv`),
+`benches/bridge.sh` (deck `benches/bridge.sp`, d_cosim on Icarus). Each failure
+met: symptom, cause, fix, run.
 
 ## Contract
 
@@ -52,6 +54,29 @@ rising at GATE's fall.
 | req to ack | sampled only at the opening edge, at least two FOUT periods after req changed at GATE's rise; no synchroniser, constrained as a max delay of one FOUT period (16 ns at 60 MHz) |
 | ack to req | sampled at GATE's rise; ack changes only at an opening edge, so it is stable when GATE has been low for at least three FOUT periods; same max delay |
 | count, ovf, done | combinational from gate, req and FOUT-domain flops; a reader synchronises DONE to its own clock before reading COUNT |
+
+## RTL bench
+
+The counter's checks are the first part of `benches/tb_phosc_digital.sv`, which
+drives the top phosc_digital. FOUT periods of 1, 5, 20, 47 and 60 MHz and five
+odd periods and duty cycles are each swept over 48 GATE phases (steps of P/48)
+with 20 us windows, and over 8 phases with windows of about three periods. The
+window length's fraction of a period steps too, so both floor and ceil results
+occur. Further cases are 1 ms windows, saturation (65,535 and 65,536 edges,
+1.2 ms at 60 MHz), OVF cleared by the next window, FOUT held low or high through
+a window, FOUT starting late in a window, FOUT stopping inside a window and
+restarting, and reset inside a running window.
+
+The expected COUNT is exact. The bench counts the FOUT rising edges it makes in
+(t_rise, t_fall] of GATE, which is the number of edges at which the
+synchronised GATE is high, and clips it at 65,535 with OVF set above that. Where
+FOUT runs through the whole window, COUNT must also be floor or ceil of T/P.
+GATE edges that would fall on a FOUT rising edge are moved by 1 ps, so the
+expected count is unique. DONE must fall once, at GATE's rise, and rise once, at
+the third FOUT rising edge after GATE's fall, or at GATE's fall when the window
+saw no FOUT edge. COUNT and OVF must not change while DONE is high, and must
+read 0 just after GATE's rise. The bench uses no random numbers, and all times
+are whole picoseconds.
 
 ## Window start by a toggled epoch aliases
 
