@@ -316,12 +316,17 @@ def write():
 
 def digital_pins():
     return ("| pin | direction | function |\n|---|---|---|\n"
-            "| fout | input | counter clock, from FOUT |\n"
-            "| gate | input | count window, asynchronous to fout |\n"
-            "| rst_n | input | reset, active low |\n"
+            "| fout | input | counter clock, from FOUT, 1 to 60 MHz |\n"
+            "| gate | input | count window, asynchronous to fout (two-flop synchroniser) |\n"
+            "| rst_n | input | reset of counter and trim register, active low |\n"
+            "| tclk, tdi, tload | input | trim register's serial port: 13 bits, least significant "
+            "first, loaded at a tclk rising edge with tload high |\n"
             "| count[15:0] | output | rising fout edges in the last window, saturating |\n"
             "| done | output | high while no window is open |\n"
-            "| ovf | output | the count saturated |")
+            "| ovf | output | the count saturated |\n"
+            "| ofs[6:0], gain[5:0] | output | trim codes to O[6:0] and G[5:0], reset 64 and 42 |\n"
+            "| tdo | output | trim register read-back, the codes in use while a new word shifts in |\n\n"
+            "Trim word: bits 6:0 are the offset code, bits 12:7 the gain code; reset word 0x1540.")
 
 
 def model_records():

@@ -17,7 +17,7 @@ floor(f*T)), err_max_counts (largest |COUNT - f*T|), done_errors (DONE not
 falling at GATE's rise, rising before GATE's fall or not within three FOUT
 periods after it, or not measured), ovf_errors (OVF high).
 The counter is compiled to $ROOT/build/rtl/phosc_counter.vvp by
-benches/logic.sh or benches/bridge.sh, which then write the stamp
+`make rtl` or benches/bridge.sh, which then write the stamp
 phosc_counter_built.sp included below; $ROOT is the project root.
 ```
 
@@ -155,3 +155,28 @@ code 42, fed by the schematics of bias (VCAS) and offset_dac at code 64 (D), whi
 corner as in the macro; A carries the buffer's input.
 f from A (rising through vdd/2) over 10 periods after 1.5 us of settling in each point.
 ```
+
+## drift (`benches/drift_bench.py`, command)
+
+```
+Row: drift (stretch) reads drift.mid_drift_pct (tt).
+The two-point trim of the trim bench at 27 C (pass 1 at reset codes, pass 2, the final codes from
+trim/), then the pH 7 point alone at the final codes at 27, 0 and 70 C (a .temp after the
+sign-off's header). At pH 7 the Nernst term is zero, so V_SG is V_G7 at every temperature and
+the change is the macro's own. Counts are floor(f * 1 ms), f over 10 RING periods after 1.5 us
+of settling. Printed: the final codes, mid_n_27c, mid_n_0c, mid_n_70c, mid_change_0c_pct and
+mid_change_70c_pct (signed, % of the 10,000-count target span) and mid_drift_pct, the larger
+magnitude of the two.
+```
+
+## model (`benches/model_bench.py`, command)
+
+The model's block simulations and its agreement with the transistors (rows dynamic_range and
+model_agreement, tt); described in `docs/notes/model.md`.
+
+## logic (`benches/logic.sh`, command) and flow (`flow/run.sh`, command)
+
+The digital block's self-checking bench and reset test on Icarus (rows logic_failures and
+reset_unknowns), and the stock OpenROAD flow (rows route_violations, slack_slow and slack_fast);
+described in `docs/notes/trim_register.md`, `docs/notes/counter.md` and `docs/notes/flow.md`.
+
