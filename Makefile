@@ -106,8 +106,19 @@ corners: netlist rtl layout
 	  echo $${PIPESTATUS[0]} > build/corners/trim/sim.status)
 	$(PYTHON) benches/corner_table.py $(CORNER_RUNS) $(if $(and $(TRIM_BENCH),$(filter 1,$(MC))),--samples 20)
 
-model:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+model: netlist layout
+	@rm -rf build/model/tt build/model/samples build/model/temperatures
+	status=0; \
+	signoff sim signoff/phosc.toml model --corner tt --out build/model/tt || status=1; \
+	signoff sim signoff/phosc.toml model_blocks --corner tt --samples 20 -j $(JOBS) \
+	  --out build/model/samples || status=1; \
+	signoff sim signoff/phosc.toml model_blocks --corner tt --at temp=0,70 -j $(JOBS) \
+	  --out build/model/temperatures || status=1; \
+	$(PYTHON) -m model records --nominal build/model/tt/spec/model/tt \
+	  --samples build/model/samples/spec/model_blocks \
+	  --temperatures build/model/temperatures/spec/model_blocks \
+	  --out docs/model_records.json --data docs/data || status=1; \
+	exit $$status
 
 datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1

@@ -1,0 +1,158 @@
+# model: design notes
+
+The model (`model/`, Python with numpy and scipy) is the signal chain written as its equations,
+one method a stage of `model.Chain`. Its parameters come from block simulations that the model
+bench (`benches/model_bench.py`, bench `model`) runs at its own corner through the sign-off's
+header and netlist; nothing is typed in from an earlier run. The bench writes them to
+`model_parameters.json` in its run folder, and `make model` reads those files for the records
+that are too long for CI.
+
+## Equations
+
+| stage | equation | parameter | from |
+|---|---|---|---|
+| electrode | V_SG = V_G7 + S_N(T) (pH - 7), S_N = ln(10) kT/q | V_G7 = 1.1 V | design constant |
+| sensing branch | I_S(V_SG) | curve, cubic spline | front deck, drawn core |
+| offset DAC | I_M = I_S - I_P - o I_U | I_P, I_U | front deck, least-squares line over codes 0 to 127 |
+| gain array | I_R = G(g) I_M, G(g) = G_F + g G_U | G_F, G_U | gain deck, least-squares line over codes 0 to 63 |
+| ring | f = K_R(I_R) I_R | curve, cubic spline | ring deck, drawn core |
+| counter | N = floor(f T_gate), T_gate = 1 ms | - | - |
+| noise | v_n(f, V_SG), referred to the electrode | density at three levels | noise deck, schematics |
+
+The model does not extrapolate: a V_SG or I_R outside its curves raises `ModelRangeError`. A
+ring with no current stands still (f = 0).
+
+## Block simulations
+
+Every deck runs at the bench's corner, supply and temperature (and mismatch sample, under
+`--samples`) with the bench sources of the macro: IBIAS 2 uA and codes as static levels.
+
+- Front deck (`front.sp`): the drawn core fed by the schematics of bias and offset_dac, as in
+  the macro, with a 0 V ammeter between the DAC and D. A DC sweep of V_SG from 0.85 to 1.35 V
+  in 5 mV steps at reset codes reads V(D) and the DAC's current. The core's diode curve
+  I_diode(V_D) is then read on the same instance with V_SG at 0 and a bench sink pulling 4.5
+  to 26 uA from D. I_S is I_diode(V_D) + I_off at each point, so each point keeps the drain
+  voltage that it has in the macro. The same deck sets every offset code at V_G7 for the law.
+- Gain deck (`gain.sp`): the schematics of bias, sense, offset_dac, gain_dac and starve_mirror
+  with S1 to S3 held at 0.7 V, ammeters at the sense drain, the DAC and the gain array's
+  output. The ratio I_R/I_M is read at every gain code at V_G7 and offset 64.
+- Ring deck (`ring.sp`): the drawn core with its sense off (V_SG = 0), VCAS from bias, A
+  loaded by the buffer, and a bench sink pulling I_D from D at 13 levels from 0.8 to 20 uA
+  (geometric). Each level is its own transient from its own operating point, A held at 2/3 of
+  vdd by `.ic`, trtol 1 and a 1 ns step; f is read over 10 periods after the first 3 edges.
+  I_R is G(42) I_D with the fitted law, so at gain 42 the model's f against I_M is the drawn
+  core's own. The runs go from the top level down, each sized from the frequency per ampere
+  that the level above read.
+- Noise deck (`noise.sp`): the noise bench's circuit (schematics, S1 to S3 held, reset codes),
+  at V_G7 - 205 mV, V_G7 and V_G7 + 205 mV, from 1 Hz to 1 kHz at 20 points a decade, without
+  KLU. The rms from 1 to 500 Hz is integrated as a power law between points.
+- Transfer deck (`transfer.sp`, bench `model` only): the whole macro at reset codes, as the
+  transfer bench runs it (R_EL 1 Mohm, 9 points over V_G7 +/- 205 mV, trtol 1, KLU, 1 ns,
+  `.ic v(ring)={2*vdd/3}`, f over 10 RING periods from 1.5 us into each point). Each point is
+  held for 1.5 us plus 11 edges at 0.7 of the model's frequency there.
+
+## Figures
+
+`agree_pct` (row model_agreement) is the largest |f_model - f_transistors| over the 9 points,
+in % of the transistors' span. `dr_db` (row dynamic_range) is 410 mV over the rms input error
+at a 1 ms gate, 20 log10(0.41 V / sqrt(v_n^2 + v_q^2)). v_n is the largest of the three
+levels' rms noise from 1 to 500 Hz. v_q is the count's quantisation, 1/sqrt(12) counts, over
+the least local slope of the count rate f T_gate across the span, with the codes that the
+two-point trim of `trim/` finds on the model at the run's corner. Supporting figures: i_p_ua,
+i_u_na, dac_step_error_lsb (worst step between neighbouring codes against I_U),
+dac_law_error_lsb (worst departure from the law), g_reset, g_fixed_units (G_F/G_U, 58 by
+design), g_law_error_pct, the sense current at the span's ends and middle, K_R at the ends of
+the ring's curve, noise_uv, quantisation_uv, the model's trim codes and error, and both
+transfers point by point.
+
+Run `signoff sim signoff/phosc.toml model --corner tt --out build/model/tt` (the first step of
+`make model`), on the merged extraction of the core:
+
+| figure | value |
+|---|---|
+| agree_pct | 0.091 % FS (at most 1) |
+| dr_db | 82.3 dB (at least 62) |
+| model's f, pH 4 end to pH 10 end | 4.656 to 17.554 MHz |
+| transistors' f, same points | 4.662 to 17.550 MHz |
+| I_P, I_U | 2.748 uA, 20.04 nA |
+| DAC step error, departure from the law | 0.001, 0.011 I_U |
+| G(42), G_F/G_U | 0.6206, 58.12 |
+| K_R at I_R 0.5 and 12.4 uA | 2.58, 2.00 MHz/uA |
+| noise 1 to 500 Hz (largest of three levels) | 29.63 uV rms |
+| quantisation referred to the input | 10.27 uV rms |
+| model's trim at tt, 27 C | offset 60, gain 31, 0.97 % FS after trim |
+
+The trim bench on the transistors gives the same codes at tt (trim notes, "Frequency read with
+a coarse step set the wrong gain"). The bench
+took 128 s of ngspice time on one core (front 27 s, gain 11 s, ring 34 s, noise 1 s,
+transfer 54 s).
+
+## Records of make model
+
+`make model` runs the bench at tt, then `model_blocks` (the block simulations alone, with no
+row) on 20 fixed-seed mismatch samples and at 0 and 70 C, then `python3 -m model records`,
+which writes the records and the CSV tables of the datasheet's plots:
+
+- linearity: the model's end-point nonlinearity over the span (41 points) at every one of the
+  8,192 offset and gain codes at tt, against the nonlinearity row's 2 % FS;
+- trim over model dies: the spread of seven quantities over the samples (the sense curve's
+  shift and scale against the tt curve, I_P, I_U, G_F, G_U, the ring's scale) is fitted with
+  a normal distribution, 1,000 dies are drawn from it with a fixed seed, and each is trimmed by
+  `trim/` at 27 C, against trim_error_mismatch's 3 % FS;
+- drift: the tt model trimmed at 27 C, then the pH 7 count at 0 and 70 C with the parameters of
+  those runs, against the stretch row drift's 3 % FS.
+
+A record that misses its limit is written and marked failed, and `make model` then exits
+non-zero. The run below (`make model JOBS=2`, tt) took 860 s on two cores, the netlist and
+layout steps included.
+
+| record | result | limit |
+|---|---|---|
+| linearity, 8,192 codes | worst 0.427 % FS (offset 0, gain 61), 0.134 % FS at reset codes | 2 % FS |
+| trim, 1,000 model dies from 20 samples | at most 1.24 % FS after trim, mean 0.60, 99th percentile 1.16; none refused or clamped | 3 % FS |
+| drift of the pH 7 count, 0 to 70 C | 8.43 % FS: failed (item 3) | 3 % FS, stretch |
+
+On the same 20 seeds the model's own trim of each sample (bench `model_blocks`,
+`trim_err_after_pct`) ends at 0.12 to 1.11 % FS; CI's trim bench on the transistors read 0.11
+to 1.16 % FS (trim notes).
+
+The DAC stays the architecture's linear law, fitted over all 128 codes. A group drawn at the
+wrong size then moves the law's current at code 64, where only group 6 is on, by about
+2^(k-1) times the group's relative error in units of I_U for group k below 6, and by 64 times
+it for group 6. With the tt parameters, a computation on the model alone (no simulation) puts
+the shift of agree_pct at 1.3 % FS for group 6 with 20 % more current a unit, 1.6 % FS for
+group 5 or 0.8 % FS for group 4 with 50 % more, and under 0.5 % FS for groups 0 to 3 with
+50 % more.
+
+## 1. The noise analysis stopped short of 500 Hz
+- Symptom: the first run of the bench stopped with "noise band 1 to 500 Hz lies outside the
+  simulated 1 to 446.684 Hz" (`signoff sim signoff/phosc.toml model --corner tt`).
+- Cause: ngspice's decade sweep from 1 Hz at 20 points a decade ends on the last grid point
+  under the stop frequency, 446.7 Hz, when asked for 500 Hz. The noise bench's deck has the
+  same sweep, so its integrated figure (29.18 uV rms at tt) covers 1 to 446.7 Hz.
+- Fix: the noise deck sweeps to 1 kHz and the model integrates from 1 to 500 Hz: 29.63 uV rms
+  at the noise bench's level (V_G7 + 205 mV).
+
+## 2. The schematic's sensing branch carries more current than the drawn one
+- Symptom: at V_G7 and reset codes the sense schematic carries 13.02 uA (gain deck,
+  `i_s_schematic_mid_ua`) and the drawn core 12.39 uA (front deck, `i_s_mid_ua`), 4.9 % less
+  (`signoff sim signoff/phosc.toml model --corner tt --out build/model/tt`). A model built on
+  the schematic's I_S would miss the transistors' transfer by several % of the span.
+- Cause: R_S is drawn as four L 13 um segments in series where the schematic has one of L 52 um.
+  The kit's res_high_po model adds a head resistance to each segment (about 0.4 kohm) and
+  0.25 um to each length, so by the model card the drawn R_S is about 6 % above the
+  schematic's 25 kohm.
+- Fix: I_S comes from the drawn core, at the drain voltage that it has in the macro (front
+  deck). M_IS's current depends on its drain voltage, so the curve is read through the core's
+  own diode at the macro's V(D) rather than with D forced to a fixed level.
+
+## 3. The mid-scale count drifts by 8.4 % FS over temperature (stretch row)
+- Symptom: with the trim at 27 C (offset 60, gain 31), the model's pH 7 count is 9,513 at 0 C,
+  10,047 at 27 C and 10,890 at 70 C: a drift of 8.4 % FS against the stretch row's 3 %
+  (`make model`, records of `signoff sim signoff/phosc.toml model_blocks --corner tt --at
+  temp=0,70`).
+- Cause: at fixed codes both the sense current and the ring's gain rise with temperature: at
+  70 C, I_S at the low end is 7.64 uA (7.29 at 27 C) and K_R at the top of the curve
+  2.12 MHz/uA (2.00), and the offset current moves little, so f at pH 7 rises by about 8 %.
+- Fix: none in this design; temperature compensation (a reference ring) is later work. The
+  record is kept as failed.
