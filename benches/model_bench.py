@@ -1,9 +1,10 @@
 """phosc model bench: the model's parameters from block simulations, and its transfer against the
 transistors' (rows model_agreement and dynamic_range).
 
-With --blocks the bench runs the block simulations alone and prints no row's figure; `make model`
-runs it on the mismatch samples and at 0 and 70 C. Either way it writes model_parameters.json
-in $SIGNOFF_DIR.
+With --blocks (bench model_blocks, no row) it runs the block simulations alone, without the
+macro's transfer and so without agree_pct; `make model` runs it on the mismatch samples and at 0
+and 70 C. Either way it writes model_parameters.json and model_figures.json in $SIGNOFF_DIR, and
+model_transfer.json with the transfer. The decks, their logs and tables stay there too.
 """
 import argparse
 import json
@@ -345,7 +346,7 @@ def transistors_transfer(vdd, v_points, f_guess_hz):
 def main():
     parser = argparse.ArgumentParser(prog="model_bench.py")
     parser.add_argument("--blocks", action="store_true",
-                        help="block simulations only: no transistors' transfer, no row figure")
+                        help="block simulations only, without the transistors' transfer")
     args = parser.parse_args()
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
