@@ -30,14 +30,15 @@ vg1 g1 0 {vdd}
 vg0 g0 0 0
 .control
 set num_threads=1
-noise v(nout) vel dec 20 1 500 1
+* a linear sweep ends at 500 Hz exactly (dec 20 stopped at 446.7 Hz, short of the band)
+noise v(nout) vel lin 500 1 500 1
 setplot noise2
 let vn = inoise_total * 1e6
 echo "vn_uv = $&vn"
 setplot noise1
 let d = inoise_spectrum
 let d1 = d[0] * 1e6
-let d100 = d[40] * 1e9
+let d100 = d[99] * 1e9
 echo "vn_1hz_uv_rthz = $&d1"
 echo "vn_100hz_nv_rthz = $&d100"
 .endc

@@ -35,6 +35,12 @@ share, is largest; reset codes (offset 64, gain 42).
 Printed: vn_uv (rms, 1 Hz to 500 Hz), vn_1hz_uv_rthz and vn_100hz_nv_rthz (density).
 ```
 
+The sweep is linear, 500 points from 1 Hz to 500 Hz. It was `dec 20 1 500`, whose last point is
+446.7 Hz, so the row integrated 1 Hz to 446.7 Hz (29.18 uV rms at tt); the model bench, which
+integrates to 500 Hz, showed the shortfall (29.63 uV rms on the same cells). With the band
+closed and R_S drawn as four segments (docs/notes/sense.md) the row reads 30.4 uV rms at tt
+(`signoff sim signoff/phosc.toml noise --corner tt`).
+
 ## ring (`benches/ring.sp`)
 
 ```
