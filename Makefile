@@ -4,17 +4,21 @@
 #   make test                what CI runs: pytest and both sign-off runs (core and macro, side by side)
 #   make trim COUNTS=file    7-bit offset and 6-bit gain codes from 1 ms counts (pH 4 and pH 10)
 #   make netlist rtl         the leaf cells' SPICE (xschem) and the counter for d_cosim (Icarus)
+#   make flow                the digital block through the stock OpenROAD flow: routed
+#                            violations and worst slack at the slow and fast corners
 #   make layout              the drawn core, build/layout/phosc_core.gds (Magic, layout/core.tcl)
 #   make corners MC=1        the corner rows through the sign-off, with the trim's 20 mismatch
 #                            samples (MC=0 leaves them out), as a table of figures
-# Not built yet (listed in signoff/pending): model, datasheet.
+#   make model               the model's parameters at tt and its long records (docs/model_records.json)
+#   make datasheet           docs/datasheet.md and its plots from the last sign-off run
+#   make schematics          the leaf cells' pictures (docs/schematics/) from their schematics
 
 SHELL := /bin/bash
 CELLS := bias sense offset_dac gain_dac starve_mirror ring buffer_coupling buffer_inverters
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlist rtl typ test pytest signoff trim logic bridge corners layout model datasheet clean
+.PHONY: all netlist rtl typ test pytest signoff trim logic bridge flow corners layout model datasheet schematics clean
 
 all: netlist rtl
 
@@ -53,6 +57,10 @@ logic:
 
 bridge: rtl
 	bash benches/bridge.sh
+
+# the digital block (counter and trim register) through the stock flow, into build/flow
+flow:
+	bash flow/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -120,8 +128,20 @@ model: netlist layout
 	  --out docs/model_records.json --data docs/data || status=1; \
 	exit $$status
 
+# The datasheet from the last sign-off run in build/signoff (its tables are copied into docs/data),
+# or, where none was run here, from the tables committed in docs/data; the leaf cells' pictures
+# are drawn again from their schematics.
 datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+	bash docs/schematics.sh
+	@if [ -f build/signoff/phosc/report.json ] && [ -f build/signoff/phosc_core/report.json ]; then \
+	  echo "$(PYTHON) docs/datasheet.py tables"; $(PYTHON) docs/datasheet.py tables || exit 1; \
+	else \
+	  echo "make datasheet: no sign-off run in build/signoff, so the tables committed in docs/data are used"; \
+	fi
+	$(PYTHON) docs/datasheet.py write
+
+schematics:
+	bash docs/schematics.sh
 
 clean:
 	rm -rf build spec

@@ -330,10 +330,133 @@ def digital_pins():
 
 
 def model_records():
+    """The model's records section and its plots, from docs/model_records.json and docs/data."""
     path = DOCS / "model_records.json"
-    if not path.is_file():
-        raise InputError(f"{path}: missing (make model writes it)")
-    return f"From `make model` ({path.relative_to(ROOT)}).", []
+    try:
+        records = json.loads(path.read_text())
+        rows = records["rows"]
+        lin, dies, drift = records["linearity"], records["trim_mismatch"], records["drift"]
+        agree, dr = rows["model_agreement"], rows["dynamic_range"]
+        text = "\n".join([
+            f"From `make model` ({path.relative_to(ROOT)}, {records['generated_by'].split(';')[0]}): the "
+            "model's parameters from the model bench's block simulations at tt through the sign-off, "
+            "the spread of its parameters from the same simulations on 20 fixed-seed mismatch "
+            "samples, and at 0 and 70 C. These records are the model's, not the transistors'.",
+            "",
+            "| record | figure | limit | result |",
+            "|---|---|---|---|",
+            f"| model against transistors, tt, reset codes | {agree['value']:.3g} % FS | at most 1 % FS "
+            f"| {'missed' if agree['failed'] else 'met'} |",
+            f"| dynamic range, 1 ms gate, tt | {dr['value']:.1f} dB | at least 62 dB "
+            f"| {'missed' if dr['failed'] else 'met'} |",
+            f"| nonlinearity at every code ({lin['codes']} codes, {lin['points']} points each) | worst "
+            f"{lin['worst_pct']:.3g} % FS at offset {lin['worst_offset_code']}, gain "
+            f"{lin['worst_gain_code']}; {lin['reset_pct']:.3g} % FS at reset codes | at most "
+            f"{lin['limit_pct']:g} % FS | {'missed' if lin['failed'] else 'met'} |",
+            f"| two-point trim over {dies['dies']} model dies (seed {dies['seed']}) | worst "
+            f"{dies['err_after_max_pct']:.3g} % FS, 99th percentile {dies['err_after_p99_pct']:.3g}, "
+            f"mean {dies['err_after_mean_pct']:.3g}; {dies['dies_over_limit']} over the limit, "
+            f"{dies['dies_clamped']} clamped; before trim at most {dies['err_before_max_pct']:.3g} % FS "
+            f"| at most {dies['limit_pct']:g} % FS | {'missed' if dies['failed'] else 'met'} |",
+            f"| mid-scale drift, 0 to 70 C, trim at {drift['trim_temp_c']:g} C (codes "
+            f"{drift['trim_offset']}, {drift['trim_gain']}) | {drift['drift_pct']:.3g} % FS (pH 7 "
+            f"counts {drift['count_ph7']['0']}, {drift['count_ph7']['27']}, {drift['count_ph7']['70']} "
+            f"at 0, 27, 70 C) | at most {drift['limit_pct']:g} % FS (stretch) "
+            f"| {'missed' if drift['failed'] else 'met'} |",
+        ])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise InputError(f"{path}: cannot be read ({error!r})")
+    plots = [
+        ("model_transfer_tt.png", png(plot_model_transfer(read_csv(DATA / "model_transfer_tt.csv"))),
+         "The model's transfer against the transistors' at tt, reset codes (make model)."),
+        ("model_noise_density.png", png(plot_noise(read_csv(DATA / "model_noise_density.csv"))),
+         "Input-referred noise density at tt, reset codes, at three gate voltages (.noise of the "
+         "sensing branch and mirrors, the ring excluded; make model)."),
+        ("model_trim_dies.png", png(plot_dies(read_csv(DATA / "model_trim_dies.csv"))),
+         "Error before and after the two-point trim over 1,000 model dies drawn from the "
+         "transistors' mismatch (make model)."),
+        ("model_linearity.png", png(plot_linearity(read_csv(DATA / "model_linearity_offset.csv"))),
+         "The model's nonlinearity at each offset code, at gain 42 and at the worst gain code "
+         "(make model)."),
+    ]
+    return text, plots
+
+
+def figure(width=5.5, height=3.4):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt.subplots(figsize=(width, height), dpi=110)
+
+
+def column(rows, name, path="table"):
+    try:
+        return [float(r[name]) for r in rows]
+    except (KeyError, TypeError, ValueError):
+        raise InputError(f"{path}: column {name} is missing or not a number")
+
+
+def plot_model_transfer(rows):
+    fig, ax = figure()
+    v = [x * 1000 for x in column(rows, "v_sg_v")]
+    ax.plot(v, column(rows, "f_transistors_mhz"), "o", markersize=4, label="transistors")
+    ax.plot(v, column(rows, "f_model_mhz"), "-", label="model")
+    right = ax.twinx()
+    right.plot(v, column(rows, "difference_pct_fs"), "s--", color="tab:red", markersize=3,
+               linewidth=1, label="difference")
+    right.set_ylabel("difference (% FS)")
+    ax.set_xlabel("V_SG (mV)")
+    ax.set_ylabel("RING frequency (MHz)")
+    ax.set_title("Model against transistors, tt, reset codes", fontsize=10)
+    ax.legend(fontsize=8, loc="upper left")
+    right.legend(fontsize=8, loc="lower right")
+    fig.tight_layout()
+    return fig
+
+
+def plot_noise(rows):
+    fig, ax = figure()
+    f = column(rows, "f_hz")
+    for name in (k for k in rows[0] if k != "f_hz"):
+        label = name.replace("v_n_nv_per_rthz_at_", "V_SG = ").replace("_v", " V")
+        ax.loglog(f, column(rows, name), label=label)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input noise (nV/rtHz)")
+    ax.set_title("Input-referred noise density, tt", fontsize=10)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    return fig
+
+
+def plot_dies(rows):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (before, after) = plt.subplots(1, 2, figsize=(6.5, 3.0), dpi=110)
+    before.hist(column(rows, "err_before_pct"), bins=30, color="tab:gray")
+    before.set_xlabel("before trim (% FS)")
+    before.set_ylabel("dies")
+    after.hist(column(rows, "err_after_pct"), bins=30, color="tab:blue")
+    after.axvline(3, color="tab:red", linestyle="--", linewidth=1)
+    after.set_xlabel("after trim (% FS)")
+    fig.suptitle("Two-point trim over 1,000 model dies, tt, 27 C", fontsize=10)
+    fig.tight_layout()
+    return fig
+
+
+def plot_linearity(rows):
+    fig, ax = figure()
+    codes = column(rows, "offset_code")
+    ax.plot(codes, [abs(x) for x in column(rows, "nl_gain42_pct")], label="gain 42")
+    ax.plot(codes, [abs(x) for x in column(rows, "nl_worst_pct")], label="worst gain code")
+    ax.axhline(2, color="tab:red", linestyle="--", linewidth=1, label="limit")
+    ax.set_xlabel("offset code")
+    ax.set_ylabel("|nonlinearity| (% FS)")
+    ax.set_title("Model nonlinearity at every offset code, tt", fontsize=10)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    return fig
 
 
 def schematics_section():

@@ -37,7 +37,7 @@ while read -r cell x1 y1 x2 y2; do
   echo "docs/schematics/$cell.png"
 done << 'EOF'
 bias -80 -420 1000 300
-sense 80 -280 900 240
+sense 80 -280 900 420
 offset_dac -80 -380 1040 1240
 gain_dac -80 -280 1040 1160
 starve_mirror -40 -680 1000 250
