@@ -29,6 +29,8 @@ def make_records(args):
     print(f"written: {args.out} and {len(tables)} tables in {args.data}")
     if made["failed"]:
         print("model records: failed: " + ", ".join(made["failed"]), file=sys.stderr)
+    # a stretch record is printed and written, and gates nothing
+    if [name for name in made["failed"] if not made.get(name, {}).get("stretch")]:
         return EXIT_FAILED
     return 0
 

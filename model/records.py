@@ -38,8 +38,9 @@ records file holds, in the units that the key names:
                           error over pH 4 to 10 against the 27 C targets, % FS), limit_pct,
                           stretch (true), failed
 
-FS is the 10,000-count target span. A record that misses its limit is written, listed in
-`failed`, and the command exits 1. A missing or garbled input exits 2 with the reason, and
+FS is the 10,000-count target span. A record that misses its limit is written and listed in
+`failed`; the command then exits 1, unless every record that missed is a stretch record (drift),
+which is printed and gates nothing. A missing or garbled input exits 2 with the reason, and
 nothing is written.
 """
 

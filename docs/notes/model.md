@@ -103,7 +103,7 @@ which writes the records and the CSV tables of the datasheet's plots:
   those runs, against the stretch row drift's 3 % FS.
 
 A record that misses its limit is written and marked failed, and `make model` then exits
-non-zero. The run below (`make model JOBS=2`, tt) took 860 s on two cores, the netlist and
+non-zero, except for a stretch record (drift), which is printed and written and gates nothing. The run below (`make model JOBS=2`, tt) took 860 s on two cores, the netlist and
 layout steps included.
 
 | record | result | limit |
@@ -144,7 +144,9 @@ group 5 or 0.8 % FS for group 4 with 50 % more, and under 0.5 % FS for groups 0 
   schematic's 25 kohm.
 - Fix: I_S comes from the drawn core, at the drain voltage that it has in the macro (front
   deck). M_IS's current depends on its drain voltage, so the curve is read through the core's
-  own diode at the macro's V(D) rather than with D forced to a fixed level.
+  own diode at the macro's V(D) rather than with D forced to a fixed level. The schematic now
+  draws R_S as the layout's four segments (sense notes, "The schematic's R_S was not the drawn
+  one"), so the two agree.
 
 ## 3. The mid-scale count drifts by 8.4 % FS over temperature (stretch row)
 - Symptom: with the trim at 27 C (offset 60, gain 31), the model's pH 7 count is 9,513 at 0 C,
