@@ -36,7 +36,7 @@ while read -r cell x1 y1 x2 y2; do
   mv "$tmp/$cell.png" "docs/schematics/$cell.png"
   echo "docs/schematics/$cell.png"
 done << 'EOF'
-bias -80 -560 1900 320
+bias -80 -420 1000 300
 sense 80 -280 900 420
 offset_dac -80 -380 1040 1240
 gain_dac -80 -280 1040 1160

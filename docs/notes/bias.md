@@ -1,6 +1,6 @@
 # bias: design notes
 
-Cell: `xschem/bias.sch`. Runs: the noise bench (`signoff sim signoff/phosc.toml noise --corner tt`), the drift bench
+Cell: `xschem/bias.sch`. Runs: the noise bench (`signoff sim signoff/phosc.toml noise --corner tt`)
 and the stack bench.
 
 ## 1. The reference chain's 1/f noise dominated the noise row
@@ -13,18 +13,12 @@ and the stack bench.
   noise row 26 uV rms at tt. A first try at L = 32 um stopped ngspice ("could not find a valid
   modelname"): the kit's nfet_01v8 and pfet_01v8_lvt models end at L = 20 um.
 
-## 2. The trimmed mid-scale count drifted 8.4 % FS over 0 to 70 C
-- Symptom: `signoff sim signoff/phosc.toml drift --corner tt` read 8.39 % FS (stretch row, at most
-  3): the pH 7 count rose about 0.2 % FS per kelvin after the trim at 27 C.
-- Cause: NREF, and with it the offset DAC's I_P and I_U, was a flat copy of IBIAS, while the
+## 2. The trimmed mid-scale count drifts 8.4 % FS over 0 to 70 C
+- Symptom: `signoff sim signoff/phosc.toml drift --corner tt` reads 8.39 % FS (stretch row, at
+  most 3): the pH 7 count rises about 0.2 % FS per kelvin after the trim at 27 C.
+- Cause: NREF, and with it the offset DAC's I_P and I_U, is a flat copy of IBIAS, while the
   sensing current and the ring's K_R rise with temperature (docs/notes/drift.md).
-- Fix: NREF is twice the current of a constant-gm loop in strong inversion (about +3,000 ppm/C)
-  less a flat 0.47 uA from IBIAS, so it rises about +4,500 ppm/C: drift 0.36 % FS, every trim,
-  transfer, supply, startup and noise row kept (noise 44.2 uV rms against 29.2 before).
+- Fix: none kept. A constant-gm loop less a flat share of IBIAS met the row at tt (0.36 % FS)
+  and stopped the ring at slow process with resistors low; it was withdrawn (drift notes,
+  attempt 1).
 
-## 3. A narrow copy of IBIAS ran three times high at ss
-- Symptom: with the flat share taken by one 0.42/20 nfet, the trim bench at ss_cold (27 C,
-  1.8 V) stopped in pass 2 with "Timestep too small" at 2.4 ns.
-- Cause: at ss that copy carried 1.24 uA (0.41 uA at tt), all of MP2's current, so the operating
-  point left NREF at 0.30 V and the offset DAC off.
-- Fix: two 1/20 devices in series, as wide as MN1; NREF is 0.70 uA at ss_cold.

@@ -2,7 +2,9 @@
 
 Row: drift (stretch, tt), at most 3 % FS (FS = 10,000 counts, the trimmed pH 4 to pH 10 span in
 1 ms). Bench: `drift` (`benches/drift_bench.py`), which trims at 27 C through `trim/` and reads the
-pH 7 count at 27, 0 and 70 C with the final codes held. Cells changed: `xschem/bias.sch`.
+pH 7 count at 27, 0 and 70 C with the final codes held. The design as it stands reads 8.39 % FS
+(below): the row is missed. One attempt of three has been made; it met the row at tt and was
+withdrawn because the macro stopped at a crossing of the specification's ranges.
 
 ## Causes
 Before the change, `signoff sim signoff/phosc.toml drift --corner tt` gave final codes offset 60,
@@ -38,7 +40,7 @@ weak or moderate inversion +2,300 to +2,600 ppm/C (n*U_T*ln K/R, less the +514 p
 res_high_po), and the same loop in strong inversion +3,000 to +3,900 ppm/C (I in 1/(mu*R^2)).
 The slope is therefore raised by taking a flat share of IBIAS off the loop's output.
 
-## Attempt 1: NREF from a constant-gm loop less a flat share of IBIAS (met)
+## Attempt 1: NREF from a constant-gm loop less a flat share of IBIAS (met at tt, withdrawn)
 - Change (`xschem/bias.sch`): MP2 no longer copies PB. A constant-gm loop (MG1 1/20 diode, MG2
   4/20 with RG, res_high_po 0.35 x 250 um, at its source; MPA, MPB lvt 2/20) carries
   I_G = 0.67 uA at tt; MP2 (lvt 4/20) puts 2*I_G into the NREF node and MNB1, MNB2 (1/20 in
@@ -89,3 +91,35 @@ The slope is therefore raised by taking a flat share of IBIAS off the loop's out
 - The noise row rose from 29.2 to 44.2 uV rms: the loop's devices and RG reach NREF, and the
   subtraction adds the noise of MNB1 and MNB2 while it removes none. It keeps 16 uV of margin.
 - Result: drift 0.36 % FS with every row above kept; no further attempt was made.
+
+### Withdrawn: the ring stops at slow process with resistors low
+
+The crossings of docs/notes/corners.md were then run on this bias (stack, transfer and startup;
+`signoff sim signoff/phosc.toml stack transfer startup --corner ss_cold --at temp=0 --at
+vdd=1.89`, the same on ff_hot at 70 C and 1.71 V and at 0 C and 1.89 V, and a scratch
+configuration for ss with resistors and capacitors low, 0 C, 1.71 V (D), and ff with them high,
+70 C, 1.89 V (E)).
+
+| crossing | NREF (uA) | I_P (uA) | I_U (nA) | I_M, low end, offset 127 (uA, at least 1) | transfer f_zero / span (MHz) | startup (counts) |
+|---|---|---|---|---|---|---|
+| A: ss, 0 C, 1.89 V, R high | 0.717 | 2.20 | 14.1 | 2.09 | 3.64 / 10.26 | 0.33 |
+| B: ff, 70 C, 1.71 V, R low | 1.186 | 3.63 | 28.8 | 1.72 | 6.05 / 16.75 | 0.36 |
+| C: ff, 0 C, 1.89 V, R low | 0.880 | 2.70 | 22.0 | 2.80 | 6.43 / 16.26 | 0.20 |
+| D: ss, 0 C, 1.71 V, R low | 1.530 | 4.68 | 30.8 | 0.00 | run void (1.57 at the low end) | no gate read |
+| E: ff, 70 C, 1.89 V, R high | 0.485 | 1.49 | 12.1 | 4.14 | 7.06 / 11.17 | 0.67 |
+
+- Symptom: at D the offset DAC at code 127 takes all of the sensing current at the low end of
+  the span (I_M 26 pA), so the ring stops there; at reset codes the low end runs at 1.57 MHz,
+  too slow for the transfer bench's hold, and the startup bench's first gate is never read.
+  With the former bias the same crossing gave I_M 3.20 uA at code 127 and passed every bench.
+- Cause: a constant-gm loop in strong inversion carries I_G in proportion to 1/(mu*R^2), and
+  the subtraction of a flat share multiplies its relative spread by 1.55. Slow process raises
+  1/mu and low resistors raise 1/R^2 together, so NREF reached 1.53 uA, 1.78 times its tt value
+  and 2.1 times its value at ss_cold, while the sensing current, in proportion to 1/R_S, rose
+  far less.
+- Result: the bias change was withdrawn (the bias cell is back to the flat copy of IBIAS), and
+  the row stands missed at 8.39 % FS. A further attempt needs an offset current whose spread
+  over the resistor corner is no wider than the sensing current's (in proportion to 1/R at
+  most) while it still rises about +4,600 ppm/C; the weak-inversion loop (n*U_T*ln K/R) has the
+  first property and about half the slope.
+
