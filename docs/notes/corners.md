@@ -67,6 +67,22 @@ under 0.3 % FS at every crossing. The V_S bound holds at slow process only, wher
 tightest; at fast process with resistors high (E) V_S rises to 0.503 V with V_DS still 694 mV
 clear of the knee.
 
+## The trim at the resistor crossings
+
+The trim's rows are set at 27 C and 1.8 V on slow, typical and fast process, each with its own
+resistor corner. A review of a later bias (docs/notes/drift.md, attempt 1) ran the trim at the
+two crossings of process against the resistor corner, where that bias ran out of offset codes.
+The same runs on the macro as it stands, from the scratch configuration of crossings D and E with
+the trim bench added (`signoff sim CONFIG_RC trim --corner ss_rclow --at temp=27 --at vdd=1.8`,
+and the same on ff_rchigh):
+
+| crossing at 27 C, 1.8 V | final offset, gain (8 to 119, 3 to 60) | error after trim (% FS, at most 3) | error before trim (% FS) |
+|---|---|---|---|
+| ss, resistors and capacitors low | 77, 15 | 0.30 | 54.0 |
+| ff, resistors and capacitors high | 46, 47 | 0.66 | 10.8 |
+
+Both stay inside the code ranges and within the trim's limit.
+
 ## Buffer bench under the sign-off
 
 - Symptom: the buffer bench stopped with "Undefined parameter [vdd]" at crossings A to C.
