@@ -123,3 +123,14 @@ configuration for ss with resistors and capacitors low, 0 C, 1.71 V (D), and ff 
   most) while it still rises about +4,600 ppm/C; the weak-inversion loop (n*U_T*ln K/R) has the
   first property and about half the slope.
 
+A design review of the change (runs under build/, not kept) found more at the crossings of
+process against the resistor corner, at 27 C and 1.8 V: the trim ran out of offset codes at
+both, clamping at 127 with 20.1 % FS after trim at ff with resistors high, and at 0 with 15.7 %
+FS at ss with resistors low, since both need about 3.9 uA of offset current where the loop gave
+NREF 0.38 and 1.70 uA. At ss with resistors low and 70 C, MP2 was in triode at 1.71 V and NREF
+rose 11.5 % from 1.71 to 1.89 V. On the tree with the schematic's R_S as four segments and the
+noise band closed at 500 Hz (sense notes, bench notes), the change read 46.9 uV rms of noise at
+tt and I_M at code 127 of 2.21, 2.16, 1.35 and 1.57 uA at tt, ss_cold, ss_hot and ff_hot. The
+macro as it stands passes the trim at both crossings (corners notes, "The trim at the resistor
+crossings"). A successor must therefore vary with the resistor corner no more than 1/R does and
+keep its devices saturated at ss and 1.71 V.
