@@ -454,3 +454,19 @@ def test_command_missing_file():
     done = command("tests/cases/trim_no_such_file.csv")
     assert (done.returncode, done.stdout) == (2, "")
     assert "cannot read tests/cases/trim_no_such_file.csv" in done.stderr
+
+
+def test_lot_from_the_trim_bench(capsys):
+    """Counts that the trim bench read at tt and at the two resistor crossings (27 C, 1.8 V).
+
+    With the design U, the counts file gives the codes that the bench set from the same counts
+    (final_offset, final_gain: tt 60, 31; ss with resistors low 77, 15; ff with resistors high
+    46, 47), so `make trim` and the bench agree.
+    """
+    status = main([str(CASES / "trim_lot.csv")])
+    out, err = capsys.readouterr()
+    assert (status, err) == (0, "")
+    assert out == (CASES / "trim_lot.out").read_text()
+    codes = {line.split(",")[0]: tuple(map(int, line.split(",")[1:3]))
+             for line in out.splitlines()[1:]}
+    assert codes == {"tt": (60, 31), "ss_rlow": (77, 15), "ff_rhigh": (46, 47)}
