@@ -85,8 +85,9 @@ def git_head():
     run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if run.returncode != 0:
         raise InputError("git rev-parse failed: the tables name the commit they were made from")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    # changes under docs/ (this generator, its template and outputs) do not touch the run
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!docs"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return run.stdout.strip() + (" with local changes" if dirty else "")
 
 
@@ -98,7 +99,16 @@ def run_values(run_dir, config):
         verdict = json.loads(report.read_text())
     except (OSError, ValueError) as error:
         raise InputError(f"{report}: cannot be read ({error})")
-    items = {i["name"]: i for i in verdict.get("checks", {}).get("spec", {}).get("items", [])}
+    spec = verdict.get("checks", {}).get("spec", {})
+    items = {i["name"]: i for i in spec.get("items", [])}
+    # stretch rows have no item: the sign-off names them in a note
+    for note in spec.get("notes", []):
+        m = re.match(r"stretch row (\w+), (missed|met|measured)\b", note)
+        if m:
+            status = {"missed": "missed", "met": "met", "measured": "printed"}[m[2]]
+            items[m[1]] = {"status": status, "text": note}
+    faults = [f"{i['name']} ({i['text']})" for i in verdict.get("checks", {}).get("faults", {}).get("items", [])
+              if i.get("status") == "pass"]
     rows = []
     for number, row in enumerate(read_csv(values), 2):
         if set(row) != {"row", "where", "value", "unit", "netlist"}:
@@ -110,7 +120,7 @@ def run_values(run_dir, config):
         item = items.get(row["row"])
         rows.append(dict(row, config=config, status=item["status"] if item else "",
                          judged=item["text"] if item else ""))
-    return rows, verdict.get("verdict", "")
+    return rows, verdict.get("verdict", ""), faults
 
 
 def transfer_curves(run_dir):
@@ -137,15 +147,17 @@ def transfer_curves(run_dir):
 
 def tables(run_dirs):
     head = git_head()
-    rows, verdicts = [], []
+    rows, verdicts, caught = [], [], []
     for config, run_dir in zip(CONFIGS, run_dirs):
-        config_rows, verdict = run_values(Path(run_dir), config)
+        config_rows, verdict, faults = run_values(Path(run_dir), config)
         rows += config_rows
+        caught += faults
         verdicts.append(f"{config}: SIGNOFF {verdict}")
     run = (f"sign-off run of commit {head}: signoff run {' and '.join(CONFIGS.values())}"
            f" ({'; '.join(verdicts)})")
     outputs = [
-        write_table(DATA / "signoff_values.csv", [f"{GENERATED} from the {run}"],
+        write_table(DATA / "signoff_values.csv",
+                    [f"{GENERATED} from the {run}"] + [f"fault caught: {f}" for f in caught],
                     ["config", "row", "where", "value", "unit", "netlist", "status", "judged"], rows),
         write_table(DATA / "transfer_corners.csv",
                     [f"{GENERATED} from the transfer bench's logs of the {run}"],
@@ -210,12 +222,21 @@ def rows_section(values):
         else:
             worst = max(found, key=lambda v: abs(float(v["value"])))
         spread = (f"{number(min(figures))} to {number(max(figures))}" if len(found) > 1 else "-")
-        status = found[0]["status"] or "not judged"
+        status = {"pass": "met", "fail": "missed"}.get(found[0]["status"], found[0]["status"])
+        status = status or "not judged"
         if spec.get("stretch"):
             status += " (stretch, gates nothing)"
         lines.append(f"| {spec['name']} | {limit_text(spec)} | {unit} | {number(worst['value'])} | "
                      f"{worst['where']} | {spread} | {SOURCES[spec['bench']]} | {status} |")
     return "\n".join(lines)
+
+
+def faults_text(run):
+    faults = [line.split("fault caught: ", 1)[1] for line in run if line.startswith("fault caught: ")]
+    if not faults:
+        return ""
+    return ("\n\nPlanted faults, each a patch applied by the sign-off to a copy of the project, "
+            "were caught: " + "; ".join(faults) + ".")
 
 
 def pending_section():
@@ -294,7 +315,7 @@ def write():
                  "\"schematic\" is schematics throughout; \"model\" is the Python model, its "
                  "parameters from block simulations at the row's corner. tt is 1.80 V 27 C, ss_cold "
                  "1.71 V 0 C, ss_hot 1.71 V 70 C, ff_hot 1.89 V 70 C.",
-        "@ROWS@": rows_section(values),
+        "@ROWS@": rows_section(values) + faults_text(run),
         "@CURVES@": curves_md,
         "@MODEL@": model_section,
         "@PENDING@": pending_section(),
