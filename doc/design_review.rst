@@ -9,7 +9,8 @@ plan, and cases 1 to 3 from the second review of the plan. "Sign-off run" is
 ``signoff run signoff/phosc.toml`` (or ``signoff/phosc_core.toml``) as
 ``.ci/run`` runs it; "sim" is ``signoff sim signoff/phosc.toml BENCH --corner
 C``. Unless a row says otherwise, its figures are from CI's sign-off runs
-(``.ci/run``, 1107 s on 8 cores) on the extracted core.
+(``.ci/run`` on a fresh clone of commit 7676def, 1037 s on 8 cores, both
+configurations SIGNOFF PASS) on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -27,10 +28,11 @@ C``. Unless a row says otherwise, its figures are from CI's sign-off runs
      - serious
      - COUNT is the number of FOUT rising edges at which the synchronised
        gate is high; the opening edge counts one
-     - ``logic`` bench (``benches/tb_phosc_counter.sv``): floor or ceil of
+     - ``logic`` bench (``benches/tb_phosc_digital.sv``, the counter's
+       checks run through the top ``phosc_digital``): floor or ceil of
        f*T over FOUT period and GATE phase; planted fault
        ``counter_opening_zero``
-     - logic_failures 0 (sign-off run); the planted fault fails it with 870 checks: caught
+     - logic_failures 0 (sign-off run, 6288 checks); the planted fault fails it with 872 checks: caught
    * - R2
      - the reset span needs 0.63 of the reset gain at ff, beyond a
        symmetric range
@@ -48,7 +50,7 @@ C``. Unless a row says otherwise, its figures are from CI's sign-off runs
        most 60 MHz at every code and corner
      - ``stack`` bench at the code ends; ``fmax`` deck (offset 0, gain 63,
        ff_hot, top of span); row trim_offset_code (codes 8 to 119)
-     - fmax 31.9 MHz at ff_hot (at most 60); offset codes 38, 60, 84 (8 to 119); I_M at offset 127 at least 1.64 uA (stack, schematic): met
+     - fmax 31.9 MHz at ff_hot (at most 60); offset codes 38, 60, 84 (8 to 119); I_M at offset 127 at least 1.34 uA (stack at the four corners, schematic with R_S as drawn; 1.60 uA at the worst crossing before that change, docs/notes/corners.md): met
    * - R4
      - the count bench could compare COUNT with f taken from FOUT, so a
        buffer that doubles edges or a dead ring passes
@@ -62,10 +64,12 @@ C``. Unless a row says otherwise, its figures are from CI's sign-off runs
      - the unstarved pull-up bows the ring concave by about 2 % FS and K_R
        falls 11 % over the span
      - moderate
-     - wide hvt pull-ups (W/L 24/0.35), signed bow budget, T0 at most 1 ns
+     - wide hvt pull-ups (W/L 24/0.35), signed bow budget, T0 at most 1 ns;
+       the model carries K_R(I_R) as a curve from the drawn core
      - ``ring`` bench with ideal sinks at four corners
-       (docs/notes/ring.md); in situ, the ``transfer`` bench
-     - ring bow +1.44 to +1.69 % of span with ideal sinks (ring bench, docs/notes/ring.md); in situ, transfer nonlinearity 0.07 to 0.34 % FS: met
+       (docs/notes/ring.md); in situ, the ``transfer`` bench; the ``model``
+       bench, row model_agreement
+     - ring bow +1.44 to +1.69 % of span with ideal sinks (ring bench, docs/notes/ring.md); in situ, transfer nonlinearity 0.05 to 0.41 % FS; K_R 2.58 to 2.00 MHz/uA over the span and model_agreement 0.091 % FS at tt (at most 1): met
    * - R6
      - pass 2 toward mid-range cannot solve U when pass 1 ends at 64 or 65
      - serious
@@ -96,14 +100,14 @@ C``. Unless a row says otherwise, its figures are from CI's sign-off runs
      - serious
      - pfet_01v8_lvt mirror devices at L of 1 um or more; stack budget
      - ``stack`` bench at ss_cold, top of span (schematic)
-     - V_DS spare of M_IS at the top: 314 mV at ss_cold, 375 to 651 mV at the other corners, 278 mV at the worst crossing (schematic; docs/notes/sense.md, docs/notes/corners.md)
+     - V_DS spare of M_IS at the top: 320 mV at ss_cold, 382 to 659 mV at the other corners (schematic with R_S as drawn, docs/notes/sense.md); 278 mV at the worst crossing (docs/notes/corners.md)
    * - R10
      - simulating 1 ms gates for the trim would take hundreds of CPU-hours
      - moderate
      - counts as floor(f * 1 ms) from f over 10 periods after settling; one
        transient a pass; a CPU budget per bench
      - ``.ci/run`` prints each bench's time
-     - CI 1107 s on 8 cores; bench CPU times printed (72 CPU-min for the macro)
+     - CI 1037 s on 8 cores; bench CPU times printed (60 CPU-min for the macro); the drift bench trims once and reads three 1 ms counts from f (50 s)
    * - R11
      - one IBIAS pin feeding two references splits 2 uA by their sizes
      - serious
@@ -150,7 +154,7 @@ C``. Unless a row says otherwise, its figures are from CI's sign-off runs
      - counter fault now; pending keys for the model's fault until its part
        lands
      - sign-off run, faults
-     - counter fault caught (870 checks); ``model_fault`` pending with the model
+     - counter fault caught (872 checks); the model's circuit fault ``offset_unit_length`` (the offset DAC's largest group at L=4) caught by model_agreement (7.80 % FS)
    * - R17
      - once drawn, ``phosc_core`` would exist twice in a deck and the include
        order would decide which one runs
@@ -177,7 +181,7 @@ C``. Unless a row says otherwise, its figures are from CI's sign-off runs
        layout fault patches the layout script
      - planted faults ``ring_stopped_count``, ``ring_stopped_startup`` and
        the layout fault in ``signoff/phosc_core.toml``
-     - both stopped-ring faults caught (1200 counts); the layout fault caught by LVS (wrong gain unit sizes)
+     - both stopped-ring faults caught (1200 counts); the layout fault caught by LVS (wrong gain unit sizes); the circuit fault of the model, in ``xschem/offset_dac.sch``, caught by model_agreement (7.80 % FS)
    * - R20
      - with ``phosc_core`` listed, the noise bench's cells would be undefined
        and the extraction holds the ring's devices
@@ -185,7 +189,7 @@ C``. Unless a row says otherwise, its figures are from CI's sign-off runs
      - sense, gain_dac and starve_mirror stay listed as schematics for the
        noise bench; its figure is a schematic's
      - row noise
-     - noise 29.2 uV rms on the schematic cells (at most 60): met
+     - noise 30.4 uV rms on the schematic cells (at most 60), with R_S drawn as the layout's four segments and the band closed at 500 Hz (sense and bench notes): met
    * - R21
      - 2.9 fF of wiring a ring node would push the ss die off the gain range
      - serious
