@@ -181,6 +181,7 @@ def ring_deck(vdd, levels_a, skip_edges, periods):
               f"ipull d 0 {levels_a[0]:.6e}",
               "xcore vdd 0 vsg vcas d g5 g4 g3 g2 g1 g0 a phosc_core",
               "xbuffer vdd 0 a fout buffer",
+              "cfout fout 0 20f",
               f".include {ROOT / 'spice/buffer.spice'}",
               ".ic v(a)={2*vdd/3}",
               ".option trtol=1", ".option klu"]
@@ -252,6 +253,7 @@ def transfer_deck(vdd, v_points, holds):
     lines += code_lines("g", design.GAIN_RESET_CODE, 6, vdd)
     lines += [".ic v(ring)={2*vdd/3}", ".option trtol=1", ".option klu",
               "xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog",
+              "cfout fout 0 20f",
               ".control", "set num_threads=1", "option numdgt=10", "save v(ring)",
               f"tran 1n {times[-1]:.9e}", f"let vth = {vdd / 2}"]
     for k in range(len(v_points)):

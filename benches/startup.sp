@@ -26,6 +26,8 @@ vg2 g2 0 0
 vg1 g1 0 PWL(0 0 2u {vdd})
 vg0 g0 0 0
 xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
+* route to the digital block and its clock buffer (estimate)
+cfout fout 0 20f
 .include benches/counter_bridges.sp
 .control
 set num_threads=1

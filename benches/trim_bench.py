@@ -68,6 +68,8 @@ def deck(v_points, holds, settle_s, offset, gain, vdd, temp_c=None):
     lines.append(".option trtol=1")
     lines.append(".option klu")
     lines.append("xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog")
+    # route to the digital block and its clock buffer (estimate)
+    lines.append("cfout fout 0 20f")
     lines += [".control", "set num_threads=1", "save v(ring)", f"tran 1n {times[-1]:.9e}",
               f"let vth = {vdd / 2}"]
     for k in range(len(v_points)):

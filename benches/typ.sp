@@ -43,6 +43,8 @@ vg0 g0 0 {vdd}
 * start-up kick, as in the transfer bench
 .ic v(ring)={2*vdd/3}
 xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
+* route to the digital block and its clock buffer (estimate)
+cfout fout 0 20f
 .include benches/counter_bridges.sp
 
 .control
