@@ -48,9 +48,19 @@ typ: netlist rtl layout
 	set -o pipefail; signoff sim signoff/phosc.toml typ --corner tt | tee build/typ.log
 	@$(PYTHON) benches/typ_table.py build/typ.log
 
+# The file's name reaches the trim as one word through the environment (make exports a variable
+# set on its command line), never through the recipe's text: spaces and ';' stay in the name.
+# GNU make itself exits 0 or 2 whatever a recipe returns; its "Error N" line and the line below
+# carry the trim's own status (2 refused, 3 codes clamped).
 trim:
-	@test -n "$(COUNTS)" || { echo "make trim: give COUNTS=file" >&2; exit 2; }
-	$(PYTHON) -m trim $(COUNTS)
+	@test -n "$$COUNTS" || { echo "make trim: give COUNTS=file" >&2; exit 2; }
+	@echo "$(PYTHON) -m trim \"$$COUNTS\""; status=0; $(PYTHON) -m trim "$$COUNTS" || status=$$?; \
+	case $$status in \
+	  0) ;; \
+	  3) echo "make trim: trim exit status 3: codes clamped (printed above, named on standard error)" >&2 ;; \
+	  2) echo "make trim: trim exit status 2: file refused" >&2 ;; \
+	  *) echo "make trim: trim exit status $$status" >&2 ;; \
+	esac; exit $$status
 
 logic:
 	bash benches/logic.sh

@@ -9,6 +9,7 @@ rule are written out below from the architecture, not taken from trim/.
 
 import csv
 import math
+import os
 import random
 import subprocess
 import sys
@@ -360,8 +361,12 @@ REFUSED = {
     "gain_range": (5, "gain code 64 is out of range 0..63"),
     "ph": (3, "pH 7: the buffers are pH 4 and pH 10"),
     "pass": (4, "pass 3: a pass is 1 or 2"),
-    "count_low": (2, "count 999 is under 1000"),
-    "count_zero": (2, "count 0 is under 1000"),
+    "count_low": (2, "count 999 is under 1000, the count of a 1 ms gate at 1 MHz"),
+    "count_zero": (2, "count 0: no FOUT edge in the gate"),
+    "count_negative": (3, "count -12 is negative"),
+    "count_short_gate": (2, "count 93 is under 1000, the count of a 1 ms gate at 1 MHz, the "
+                            "lowest frequency the macro is specified for (pH 4 aims at 5000): a "
+                            "gate shorter than 1 ms, or a ring below its range"),
     "count_saturated": (3, "count 65535 is at or above 65535"),
     "ph_order": (3, "count at pH 10 (5000, line 2) is not above the count "
                     "at pH 4 (15000, line 3)"),
@@ -470,3 +475,73 @@ def test_lot_from_the_trim_bench(capsys):
     codes = {line.split(",")[0]: tuple(map(int, line.split(",")[1:3]))
              for line in out.splitlines()[1:]}
     assert codes == {"tt": (60, 31), "ss_rlow": (77, 15), "ff_rhigh": (46, 47)}
+
+
+def test_short_gate_names_both_readings(capsys):
+    """Counts of a 20 us gate: each line is refused, and neither says the ring is dead."""
+    path = CASES / "trim_bad_count_short_gate.csv"
+    status, out, err = run(path, capsys)
+    assert (status, out) == (2, "")
+    lines = err.splitlines()
+    assert [line.split(": ", 2)[1] for line in lines] == [f"{path}:2", f"{path}:3"]
+    assert all("gate shorter than 1 ms" in line and "dead" not in line for line in lines)
+
+
+# --- make trim --------------------------------------------------------------
+
+def make_trim(counts):
+    return subprocess.run(["make", "-s", "--no-print-directory", "-C", str(ROOT), "trim",
+                           "COUNTS=" + str(counts)], capture_output=True, text=True, check=False)
+
+
+def test_make_trim_name_with_a_space(tmp_path):
+    path = tmp_path / "lot from the tester.csv"
+    path.write_bytes((CASES / "trim_lot.csv").read_bytes())
+    done = make_trim(path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.endswith((CASES / "trim_lot.out").read_text())
+
+
+def test_make_trim_runs_no_command_from_the_name(tmp_path):
+    """The name 'lot.csv; touch MARK' is one file name: read as it is, and MARK never made."""
+    mark = tmp_path / "made_by_the_name"
+    path = tmp_path / ("lot.csv; touch " + mark.name)
+    path.write_bytes((CASES / "trim_lot.csv").read_bytes())
+    done = subprocess.run(["make", "-s", "--no-print-directory", "-f", str(ROOT / "Makefile"),
+                           "trim", "COUNTS=" + path.name, "PYTHON=" + sys.executable],
+                          cwd=tmp_path, capture_output=True, text=True, check=False,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.endswith((CASES / "trim_lot.out").read_text())
+    assert not mark.exists()
+    missing = make_trim(str(tmp_path / "none.csv") + "; touch " + str(mark))
+    assert missing.returncode == 2 and "cannot read" in missing.stderr
+    assert not mark.exists()
+
+
+def test_make_trim_keeps_the_clamped_status():
+    """GNU make exits 2 on any failed recipe (its statuses are 0, 1 and 2 only); the trim's 3
+    stays in make's own 'Error 3' line and in the recipe's note, with the clamped codes."""
+    done = make_trim(CASES / "trim_clamped.csv")
+    assert done.returncode == 2
+    assert "make trim: trim exit status 3: codes clamped" in done.stderr
+    assert "Error 3" in done.stderr
+    assert "trim: die gain_hi: gain code 67.00 is outside 0..63, clamped to 63" in done.stderr
+    assert done.stdout.endswith((CASES / "trim_clamped.out").read_text())
+    direct = command(str(CASES / "trim_clamped.csv"))
+    assert direct.returncode == 3
+
+
+def test_make_trim_keeps_the_refused_status():
+    done = make_trim(CASES / "trim_bad_ph.csv")
+    assert done.returncode == 2
+    assert "make trim: trim exit status 2: file refused" in done.stderr
+    assert "Error 2" in done.stderr and "pH 7: the buffers are pH 4 and pH 10" in done.stderr
+    assert "die,offset,gain,state" not in done.stdout
+
+
+def test_make_trim_without_a_file():
+    done = subprocess.run(["make", "-s", "--no-print-directory", "-C", str(ROOT), "trim"],
+                          capture_output=True, text=True, check=False,
+                          env={k: v for k, v in os.environ.items() if k != "COUNTS"})
+    assert done.returncode == 2 and "give COUNTS=file" in done.stderr

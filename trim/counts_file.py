@@ -117,9 +117,20 @@ def read_row(number, line, column):
     in_range(offset, design.OFFSET_CODE_MIN, design.OFFSET_CODE_MAX,
              "offset code")
     in_range(gain, design.GAIN_CODE_MIN, design.GAIN_CODE_MAX, "gain code")
+    if count < 0:
+        raise ValueError("count %d is negative: a count is a number of FOUT "
+                         "edges, 0 or more" % count)
+    if count == 0:
+        raise ValueError("count 0: no FOUT edge in the gate: the ring is "
+                         "stopped or the gate never opened")
     if count < design.COUNT_MIN:
-        raise ValueError("count %d is under %d: ring dead or stopped"
-                         % (count, design.COUNT_MIN))
+        raise ValueError("count %d is under %d, the count of a %g ms gate at "
+                         "%g MHz, the lowest frequency the macro is specified "
+                         "for (pH 4 aims at %d): a gate shorter than %g ms, "
+                         "or a ring below its range"
+                         % (count, design.COUNT_MIN, design.GATE_S * 1e3,
+                            design.COUNT_MIN / design.GATE_S * 1e-6,
+                            design.PH4_TARGET_COUNTS, design.GATE_S * 1e3))
     if count >= design.COUNT_SATURATED:
         raise ValueError("count %d is at or above %d: counter saturated"
                          % (count, design.COUNT_SATURATED))

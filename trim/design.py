@@ -35,7 +35,9 @@ SPAN_TARGET_COUNTS = PH10_TARGET_COUNTS - PH4_TARGET_COUNTS  # full scale
 PASS2_OFFSET_STEP_CODES = 16
 PASS2_AWAY_WINDOW_CODES = 32
 
-# A count is believed only within these bounds: under the minimum the ring is
-# dead or stopped; the 16-bit counter saturates at its top value.
+# A count is believed only within these bounds. The minimum is a 1 ms gate at
+# 1 MHz, the zero_scale row's floor (pH 4 aims at 5,000, about 5 MHz): a count
+# under it comes from a shorter gate or a ring below its range, and a count
+# alone cannot tell which. The 16-bit counter saturates at its top value.
 COUNT_MIN = 1000
 COUNT_SATURATED = 65535

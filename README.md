@@ -165,10 +165,24 @@ Test (what CI runs: pytest, then both sign-off runs):
 
     make test
 
-Trim codes from a counts file (CSV `die,pass,ph,offset,gain,count`; see `trim/__main__.py`;
-`tests/cases/trim_lot.csv` holds counts that the trim bench read):
+Trim codes from a counts file (CSV with the header `die,pass,ph,offset,gain,count`, columns and
+rows in any order, one row a 1 ms count of one die in one buffer; pass 1 rows at the reset codes,
+offset 64 and gain 42; `tests/cases/trim_lot.csv` holds counts that the trim bench read):
 
     make trim COUNTS=tests/cases/trim_lot.csv
+    make trim COUNTS='lot 12/wafer 3.csv'
+
+The name is passed to the trim as it is, spaces and `;` included. The trim prints `die,offset,gain,state`,
+one line a die in name order: `next` gives the codes at which to take pass 2 (pass 1 rows only),
+`final` the trimmed codes to load (both passes). A count is refused if it is negative, 0 (no FOUT
+edge: the ring stopped or the gate never opened), under 1,000 (a gate shorter than 1 ms at the
+1 MHz floor, or a ring below its range; pH 4 aims at 5,000) or at 65,535 (the counter saturated).
+Exit status of `python3 -m trim FILE`: 0 every die planned or trimmed; 2 the file refused, each
+fault named with its line on standard error and nothing on standard output; 3 some die's codes fell
+outside 0..127 or 0..63, printed clamped and named on standard error. GNU make exits 2 for any
+failed recipe, so `make trim` exits 0 or 2; its last lines say which status the trim gave
+(`make trim: trim exit status 3: codes clamped`, and make's own `Error 3`). A script that needs 3
+apart from 2 runs `python3 -m trim FILE`.
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice,
 xschem, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`),
