@@ -1,10 +1,12 @@
 """phosc model bench: the model's parameters from block simulations, and its transfer against the
 transistors' (rows model_agreement and dynamic_range).
 
-With --blocks (bench model_blocks, no row) it runs the block simulations alone, without the
-macro's transfer and so without agree_pct; `make model` runs it on the mismatch samples and at 0
-and 70 C. Either way it writes model_parameters.json and model_figures.json in $SIGNOFF_DIR, and
-model_transfer.json with the transfer. The decks, their logs and tables stay there too.
+The transfer is compared at three code sets (R28): the reset codes, the codes of the model's own
+two-point trim, and offset 0 with gain 63; agree_pct is the worst of the three. With --blocks
+(bench model_blocks, no row) it runs the block simulations alone, without the macro's transfer
+and so without agree_pct; `make model` runs it on the mismatch samples and at 0 and 70 C. Either
+way it writes model_parameters.json and model_figures.json in $SIGNOFF_DIR, and
+model_transfer.json with the transfers. The decks, their logs and tables stay there too.
 """
 import argparse
 import json
@@ -44,10 +46,12 @@ RING_F_GUESS_HZ_PER_A = 0.5e12
 RING_SKIP_EDGES = 3
 NOISE_POINTS_V = (-HALF_SPAN_V, 0.0, HALF_SPAN_V)
 NOISE_F_LOW_HZ = 1.0
-NOISE_F_HIGH_HZ = 500.0
 # ngspice's decade sweep from 1 Hz at 20 points a decade ends at 446.7 Hz when asked for 500 Hz,
-# so the analysis runs to 1 kHz and the model integrates to 500 Hz
+# so the analysis runs to 1 kHz and the model integrates over the gate's band, 1 Hz to 1/(2 T)
 NOISE_SWEEP_HIGH_HZ = 1000.0
+# IBIAS's sensitivity run: IBIAS and V_SG each stepped by these amounts at V_G7
+IBIAS_STEP_FRACTION = 0.01
+V_SG_STEP_V = 1e-3
 NOISE_POINTS_PER_DECADE = 20
 # the diode's sweep, pulled current from, to, step: I_diode 0.5 to 22 uA with code 64 on
 DIODE_PULL_A = (4.5e-6, 26e-6, 0.25e-6)
@@ -235,8 +239,34 @@ def noise_deck(vdd, points_v):
     return lines
 
 
-def transfer_deck(vdd, v_points, holds):
-    """The whole macro at reset codes, the electrode stepped over the span as in the transfer
+def ibias_deck(vdd, v_sg):
+    """IBIAS's sensitivity on the noise deck's circuit at V_G7: S1's current with IBIAS and with
+    V_SG each stepped, so that an IBIAS error or noise current refers to the electrode."""
+    lines = header_lines("phosc model bench: sensitivity of S1's current to IBIAS and to V_SG")
+    lines += [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS_A}",
+              f"vel vel 0 dc {v_sg:.6f}",
+              f"rel vel vsg {R_EL_OHM:g}",
+              "xbias vdd 0 ibias nref vcas bias",
+              "xsense vsg d 0 sense",
+              "xoffset vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac",
+              "xgain vdd 0 d in g5 g4 g3 g2 g1 g0 gain_dac",
+              "xmirror vdd 0 vcas in s1 s2 s3 starve_mirror",
+              "vs1 s1 0 0.7", "vs2 s2 0 0.7", "vs3 s3 0 0.7"]
+    lines += code_lines("o", design.OFFSET_RESET_CODE, 7, vdd)
+    lines += code_lines("g", design.GAIN_RESET_CODE, 6, vdd)
+    lines += [".control", "set num_threads=1", "option numdgt=10",
+              "op", "let is1 = i(vs1)", "echo \"ibias 0 $&is1\"",
+              f"alter ib dc = {IBIAS_A * (1 + IBIAS_STEP_FRACTION):.6e}",
+              "op", "let is1 = i(vs1)", "echo \"ibias 1 $&is1\"",
+              f"alter ib dc = {IBIAS_A:.6e}",
+              f"alter vel dc = {v_sg + V_SG_STEP_V:.6f}",
+              "op", "let is1 = i(vs1)", "echo \"ibias 2 $&is1\"",
+              ".endc", ".end"]
+    return lines
+
+
+def transfer_deck(vdd, v_points, holds, offset_code, gain_code):
+    """The whole macro at one code pair, the electrode stepped over the span as in the transfer
     bench; f from RING over 10 periods from 1.5 us into each point."""
     times = [0.0]
     for hold in holds:
@@ -245,12 +275,13 @@ def transfer_deck(vdd, v_points, holds):
     for k in range(1, len(v_points)):
         pwl.append(f"{times[k]:.9e} {v_points[k - 1]:.6f} {times[k] + 10e-9:.9e} {v_points[k]:.6f}")
     pwl.append(f"{times[-1]:.9e} {v_points[-1]:.6f}")
-    lines = header_lines("phosc model bench: transfer of the whole macro at reset codes")
+    lines = header_lines(f"phosc model bench: transfer of the whole macro at offset {offset_code}, "
+                         f"gain {gain_code}")
     lines += [f".include {ROOT / 'spice/phosc_analog.spice'}",
               f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS_A}",
               "vel vel 0 PWL(" + " ".join(pwl) + ")", f"rel vel vsg {R_EL_OHM:g}"]
-    lines += code_lines("o", design.OFFSET_RESET_CODE, 7, vdd)
-    lines += code_lines("g", design.GAIN_RESET_CODE, 6, vdd)
+    lines += code_lines("o", offset_code, 7, vdd)
+    lines += code_lines("g", gain_code, 6, vdd)
     lines += [".ic v(ring)={2*vdd/3}", ".option trtol=1", ".option klu",
               "xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog",
               "cfout fout 0 20f",
@@ -334,15 +365,27 @@ def block_parameters(vdd, temp_c, seed):
         noise_v_n_v_per_rthz=np.array([s[:, 1] for s in spectra])), i_s_schematic_a
 
 
-def transistors_transfer(vdd, v_points, f_guess_hz):
+def transistors_transfer(vdd, v_points, f_guess_hz, name, offset_code, gain_code):
     holds = [SETTLE_S + (PERIODS + 1) / (HOLD_MARGIN * f) for f in f_guess_hz]
-    out = run_deck("transfer", transfer_deck(vdd, v_points, holds))
-    rows = tagged(out, "transfer", len(v_points), "transfer")
+    tag = f"transfer_{name}"
+    out = run_deck(tag, transfer_deck(vdd, v_points, holds, offset_code, gain_code))
+    rows = tagged(out, "transfer", len(v_points), tag)
     for k, (ta, tb, start, end) in enumerate(rows):
         if not start <= ta < tb <= end:
-            raise BenchError(f"transfer: point {k}: edges at {ta:.4e} and {tb:.4e} s, outside "
+            raise BenchError(f"{tag}: point {k}: edges at {ta:.4e} and {tb:.4e} s, outside "
                              f"its window {start:.4e} to {end:.4e} s")
     return np.array([PERIODS / (tb - ta) for ta, tb, _, _ in rows])
+
+
+def ibias_sensitivity(vdd):
+    """(input-referred V per A of IBIAS, S1's relative change per 1 % of IBIAS) at V_G7."""
+    out = run_deck("ibias", ibias_deck(vdd, V_G7_V))
+    (i0,), (i1,), (i2,) = tagged(out, "ibias", 3, "ibias")
+    di_per_a = (i1 - i0) / (IBIAS_A * IBIAS_STEP_FRACTION)
+    di_per_v = (i2 - i0) / V_SG_STEP_V
+    if not di_per_v != 0:
+        raise BenchError("ibias: S1's current does not move with V_SG")
+    return di_per_a / di_per_v
 
 
 def main():
@@ -363,7 +406,8 @@ def main():
     step_error, deviation = model.fit.offset_errors_lsb(p.offset_codes, p.offset_i_off_a, p.i_p_a, p.i_u_a)
     gain_line = p.g_fixed + p.gain_codes * p.g_unit
     gain_reset = float(chain.gain(design.GAIN_RESET_CODE))
-    noise_uv = max(chain.noise_rms_v(v, NOISE_F_LOW_HZ, NOISE_F_HIGH_HZ) for v in p.noise_v_sg_v) * 1e6
+    band = model.figures.noise_band_hz(p.gate_s)
+    noise_uv = model.figures.noise_rms_v(chain) * 1e6
     figures = {
         "i_p_ua": p.i_p_a * 1e6, "i_u_na": p.i_u_a * 1e9,
         "dac_step_error_lsb": step_error, "dac_law_error_lsb": deviation,
@@ -376,31 +420,47 @@ def main():
         "i_s_schematic_mid_ua": i_s_schematic_a * 1e6,
         "k_r_low_mhz_per_ua": float(p.ring_k_r_hz_per_a[0]) * 1e-12,
         "k_r_high_mhz_per_ua": float(p.ring_k_r_hz_per_a[-1]) * 1e-12,
+        "noise_band_low_hz": band[0], "noise_band_high_hz": band[1],
         "noise_uv": noise_uv,
     }
 
     v_points = model.figures.span_points_v(V_G7_V, TRANSFER_POINTS)
-    f_model = chain.frequency_hz(v_points, design.OFFSET_RESET_CODE, design.GAIN_RESET_CODE)
-    for k, f in enumerate(f_model):
+    sets = model.figures.agreement_codes(chain, temp_c)
+    f_model = {name: chain.frequency_hz(v_points, *codes) for name, codes in sets.items()}
+    for k, f in enumerate(f_model["reset"]):
         figures[f"f_model_mhz_pt{k}"] = f * 1e-6
-    figures["nl_model_pct"] = model.figures.nonlinearity_pct(f_model)
+    figures["nl_model_pct"] = model.figures.nonlinearity_pct(f_model["reset"])
 
     trimmed = model.figures.two_point_trim(chain, temp_c)
-    slope = model.figures.least_slope_counts_per_v(chain, trimmed.offset, trimmed.gain)
-    quantisation_uv = model.figures.QUANTISATION_RMS_COUNTS / slope * 1e6
+    dr = model.figures.dynamic_range(chain, trimmed.offset, trimmed.gain)
     figures.update({"trim_offset": trimmed.offset, "trim_gain": trimmed.gain,
                     "trim_err_after_pct": trimmed.err_after_pct,
-                    "quantisation_uv": quantisation_uv,
-                    "dr_db": model.figures.dynamic_range_db(noise_uv * 1e-6, slope)})
+                    "slope_counts_per_mv": dr.slope_counts_per_v * 1e-3,
+                    "quantisation_uv": dr.quantisation_v * 1e6,
+                    "dr_db": dr.db})
     if not args.blocks:
-        f_transistors = transistors_transfer(vdd, v_points, f_model)
-        for k, f in enumerate(f_transistors):
-            figures[f"f_transistors_mhz_pt{k}"] = f * 1e-6
-        figures["nl_transistors_pct"] = model.figures.nonlinearity_pct(f_transistors)
-        figures["agree_pct"] = model.figures.agreement_pct(f_model, f_transistors)
+        # IBIAS: an error or noise current in it, referred to the electrode (R27)
+        v_per_a = ibias_sensitivity(vdd)
+        figures.update({"ibias_nv_per_pa": v_per_a * 1e-3,
+                        "ibias_uv_per_pct": v_per_a * IBIAS_A * 0.01 * 1e6,
+                        "ibias_counts_per_pct": v_per_a * IBIAS_A * 0.01 * dr.slope_counts_per_v})
+        f_transistors = {}
         transfer = {"generated_by": "benches/model_bench.py under signoff sim (bench model)",
-                    "v_sg_v": v_points.tolist(), "f_model_hz": f_model.tolist(),
-                    "f_transistors_hz": f_transistors.tolist()}
+                    "v_sg_v": v_points.tolist(), "sets": {}}
+        for name, (offset, gain) in sets.items():
+            f_transistors[name] = transistors_transfer(vdd, v_points, f_model[name], name, offset, gain)
+            transfer["sets"][name] = {"offset": offset, "gain": gain,
+                                      "f_model_hz": f_model[name].tolist(),
+                                      "f_transistors_hz": f_transistors[name].tolist()}
+        for k, f in enumerate(f_transistors["reset"]):
+            figures[f"f_transistors_mhz_pt{k}"] = f * 1e-6
+        figures["nl_transistors_pct"] = model.figures.nonlinearity_pct(f_transistors["reset"])
+        worst, each = model.figures.worst_agreement_pct(f_model, f_transistors)
+        for name, (offset, gain) in sets.items():
+            figures[f"agree_{name}_pct"] = each[name]
+            figures[f"agree_{name}_offset"] = offset
+            figures[f"agree_{name}_gain"] = gain
+        figures["agree_pct"] = worst
         (folder / "model_transfer.json").write_text(json.dumps(transfer, indent=1) + "\n")
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -10,6 +10,7 @@ from trim import design
 
 SPAN_V = 0.410
 QUANTISATION_RMS_COUNTS = 1 / math.sqrt(12)
+NOISE_FLOOR_HZ = 1.0
 TRIM_PH = tuple(range(design.PH_LOW, design.PH_HIGH + 1))
 
 
@@ -46,6 +47,54 @@ def dynamic_range_db(noise_rms_v, slope_counts_per_v, span_v=SPAN_V):
     """Span over the rms input error: noise and the count's quantisation referred to the input."""
     quantisation_v = QUANTISATION_RMS_COUNTS / slope_counts_per_v
     return 20 * math.log10(span_v / math.hypot(noise_rms_v, quantisation_v))
+
+
+def noise_band_hz(gate_s):
+    """The band that a count of gate T sees: 1 Hz (the specification's floor) to 1/(2 T)."""
+    if not 0 < gate_s < 1 / (2 * NOISE_FLOOR_HZ):
+        raise ValueError(f"gate {gate_s:g} s leaves no band above {NOISE_FLOOR_HZ:g} Hz")
+    return NOISE_FLOOR_HZ, 1 / (2 * gate_s)
+
+
+def noise_rms_v(chain):
+    """Largest rms input noise over the simulated levels, in the gate's band."""
+    band = noise_band_hz(chain.parameters.gate_s)
+    return max(chain.noise_rms_v(v, *band) for v in chain.parameters.noise_v_sg_v)
+
+
+class DynamicRange(NamedTuple):
+    db: float
+    noise_v: float
+    quantisation_v: float
+    slope_counts_per_v: float
+    band_hz: tuple
+
+
+def dynamic_range(chain, offset_code, gain_code):
+    """dr_db of the chain at the codes: the gate sets both the slope in counts and the band."""
+    slope = least_slope_counts_per_v(chain, offset_code, gain_code)
+    noise = noise_rms_v(chain)
+    return DynamicRange(dynamic_range_db(noise, slope), noise, QUANTISATION_RMS_COUNTS / slope,
+                        slope, noise_band_hz(chain.parameters.gate_s))
+
+
+# the code sets at which the model is compared with the transistors (R28)
+def agreement_codes(chain, temp_c=None):
+    """Reset codes, the codes of the model's own two-point trim, and offset 0 with gain 63."""
+    temp = chain.parameters.temp_c if temp_c is None else temp_c
+    trimmed = two_point_trim(chain, temp)
+    return {"reset": (design.OFFSET_RESET_CODE, design.GAIN_RESET_CODE),
+            "trimmed": (trimmed.offset, trimmed.gain),
+            "full": (design.OFFSET_CODE_MIN, design.GAIN_CODE_MAX)}
+
+
+def worst_agreement_pct(f_model_by_set, f_transistors_by_set):
+    """(worst agreement_pct over the sets, each set's figure)."""
+    if set(f_model_by_set) != set(f_transistors_by_set) or not f_model_by_set:
+        raise ValueError("the model and the transistors need the same code sets")
+    each = {name: agreement_pct(f_model_by_set[name], f_transistors_by_set[name])
+            for name in f_model_by_set}
+    return max(each.values()), each
 
 
 class TrimResult(NamedTuple):

@@ -14,11 +14,13 @@ records file holds, in the units that the key names:
 
     generated_by          the generator
     failed                names of the rows and records below that missed their limit
-    rows                  model_agreement and dynamic_range of the tt run, each with value, unit,
-                          limit, kind ("max" or "min") and failed
+    rows                  model_agreement (the worst of three code sets: reset, the model's
+                          trimmed codes, offset 0 with gain 63) and dynamic_range of the tt run,
+                          each with value, unit, limit, kind ("max" or "min") and failed
     nominal               every figure that the tt run printed (i_p_ua, i_u_na, g_reset,
                           noise_uv, quantisation_uv, trim_offset, trim_gain, f_model_mhz_ptK,
-                          f_transistors_mhz_ptK, agree_pct, dr_db, ...)
+                          f_transistors_mhz_ptK, agree_pct and each set's agree_SET_pct, dr_db,
+                          the IBIAS sensitivity ibias_nv_per_pa, ...)
     linearity             end-point nonlinearity of the model's transfer over the span (41
                           points) at every offset and gain code at tt, in % of each code's span:
                           worst_pct, worst_signed_pct (+: above the line), worst_offset_code,
@@ -251,15 +253,27 @@ def noise_table(chain):
 
 
 def transfer_table(transfer):
-    v = np.asarray(transfer["v_sg_v"], dtype=float)
-    model = np.asarray(transfer["f_model_hz"], dtype=float)
-    transistors = np.asarray(transfer["f_transistors_hz"], dtype=float)
-    if not (len(v) == len(model) == len(transistors) >= 2):
-        raise RecordsError("model_transfer.json: v_sg_v, f_model_hz and f_transistors_hz differ in length")
-    span = transistors[-1] - transistors[0]
-    rows = [["v_sg_v", "f_model_mhz", "f_transistors_mhz", "difference_pct_fs"]]
-    for x, m, t in zip(v, model, transistors):
-        rows.append([f"{x:.5f}", f"{m * 1e-6:.5f}", f"{t * 1e-6:.5f}", f"{(m - t) / span * 100:.4f}"])
+    """Both transfers at each code set of model_transfer.json, in % of the transistors' span."""
+    v = np.asarray(transfer.get("v_sg_v", []), dtype=float)
+    sets = transfer.get("sets")
+    if not isinstance(sets, dict) or not sets:
+        raise RecordsError("model_transfer.json: no code sets ('sets')")
+    rows = [["set", "offset_code", "gain_code", "v_sg_v", "f_model_mhz", "f_transistors_mhz",
+             "difference_pct_fs"]]
+    for name, one in sets.items():
+        try:
+            model = np.asarray(one["f_model_hz"], dtype=float)
+            transistors = np.asarray(one["f_transistors_hz"], dtype=float)
+            codes = (int(one["offset"]), int(one["gain"]))
+        except (KeyError, TypeError, ValueError):
+            raise RecordsError(f"model_transfer.json: set '{name}' lacks its codes or transfers") from None
+        if not (len(v) == len(model) == len(transistors) >= 2):
+            raise RecordsError(f"model_transfer.json: set '{name}': v_sg_v, f_model_hz and "
+                               "f_transistors_hz differ in length")
+        span = transistors[-1] - transistors[0]
+        for x, m, t in zip(v, model, transistors):
+            rows.append([name, *codes, f"{x:.5f}", f"{m * 1e-6:.5f}", f"{t * 1e-6:.5f}",
+                         f"{(m - t) / span * 100:.4f}"])
     return rows
 
 
@@ -301,7 +315,7 @@ def make(nominal_dir, samples_dir, temperatures_dir):
                          + (["drift"] if drifted["failed"] else []))
     tables = {
         "model_transfer_tt.csv": csv_text(transfer_table(transfer),
-                                          "the model's and the transistors' transfer at tt, reset codes"),
+                                          "the model's and the transistors' transfer at tt at the three code sets of model_agreement"),
         "model_noise_density.csv": csv_text(noise_table(chain),
                                             "input-referred noise density at tt, reset codes"),
         "model_trim_dies.csv": csv_text(die_rows, f"two-point trim of {DIES} model dies at tt, 27 C"),

@@ -105,6 +105,82 @@ def test_factor_two_is_caught(change):
     assert figures.agreement_pct(doubled, closed_form_hz(v, 64, 42)) > 1
 
 
+# model agreement over the three code sets (R28)
+
+def gain_unit_doubled(truth):
+    """G_U doubled with G(42) kept: the reset codes cannot tell it from the truth."""
+    return truth.replace(g_unit=2 * G_U, g_fixed=(58 + 42) * G_U - 42 * 2 * G_U)
+
+
+def offset_unit_doubled(truth):
+    """I_U doubled with I_off(64) kept."""
+    return truth.replace(i_u_a=2 * I_U, i_p_a=I_P - 64 * I_U)
+
+
+@pytest.mark.parametrize("wrong", [gain_unit_doubled, offset_unit_doubled])
+def test_a_law_scaled_about_the_reset_codes_fails_the_agreement(wrong):
+    truth = linear_chain()
+    doubled = model.Chain(wrong(truth.parameters))
+    v = figures.span_points_v(1.1, 9)
+    sets = figures.agreement_codes(doubled, 27.0)
+    assert list(sets) == ["reset", "trimmed", "full"]
+    assert sets["reset"] == (64, 42) and sets["full"] == (0, 63)
+    f_model = {name: doubled.frequency_hz(v, *codes) for name, codes in sets.items()}
+    f_truth = {name: truth.frequency_hz(v, *codes) for name, codes in sets.items()}
+    worst, each = figures.worst_agreement_pct(f_model, f_truth)
+    assert each["reset"] == pytest.approx(0, abs=1e-9)
+    assert worst > 1 and worst == max(each.values())
+
+
+def test_the_true_chain_agrees_at_every_set():
+    truth = linear_chain()
+    v = figures.span_points_v(1.1, 9)
+    sets = figures.agreement_codes(truth, 27.0)
+    assert sets["trimmed"] == (TRIM_OFFSET, TRIM_GAIN)
+    f = {name: truth.frequency_hz(v, *codes) for name, codes in sets.items()}
+    worst, _ = figures.worst_agreement_pct(f, {name: closed_form_hz(v, *codes)
+                                               for name, codes in sets.items()})
+    assert worst == pytest.approx(0, abs=1e-9)
+
+
+def test_agreement_needs_the_same_sets():
+    f = np.linspace(5e6, 15e6, 9)
+    with pytest.raises(ValueError):
+        figures.worst_agreement_pct({"reset": f, "full": f}, {"reset": f})
+
+
+# dynamic range of the known chain (R30): slope 10,000 counts over 6 S_N in a 1 ms gate
+
+@pytest.mark.parametrize("gate_s, counts, band_high_hz", [(1e-3, 10000, 500.0), (2e-3, 20000, 250.0)])
+def test_dynamic_range_follows_the_gate(gate_s, counts, band_high_hz):
+    chain = linear_chain(gate_s=gate_s)
+    dr = figures.dynamic_range(chain, TRIM_OFFSET, TRIM_GAIN)
+    slope = counts / SPAN_27C
+    assert dr.slope_counts_per_v == pytest.approx(slope, rel=1e-9)
+    assert dr.band_hz == pytest.approx((1.0, band_high_hz))
+    noise = 1e-6 * math.sqrt(band_high_hz - 1)
+    quantisation = 1 / math.sqrt(12) / slope
+    assert dr.noise_v == pytest.approx(noise, rel=1e-9)
+    assert dr.quantisation_v == pytest.approx(quantisation, rel=1e-9)
+    assert dr.db == pytest.approx(20 * math.log10(0.41 / math.hypot(noise, quantisation)), rel=1e-9)
+
+
+def test_dynamic_range_known_number():
+    """1 ms: slope 27,985 counts/V (10,000 over 357.3 mV), 22.34 uV of noise, 10.32 uV of quantisation: 84.44 dB."""
+    dr = figures.dynamic_range(linear_chain(), TRIM_OFFSET, TRIM_GAIN)
+    assert dr.slope_counts_per_v == pytest.approx(27985, abs=1)
+    assert dr.noise_v * 1e6 == pytest.approx(22.34, abs=0.01)
+    assert dr.quantisation_v * 1e6 == pytest.approx(10.32, abs=0.01)
+    assert dr.db == pytest.approx(84.44, abs=0.01)
+
+
+def test_noise_band_of_a_gate():
+    assert figures.noise_band_hz(1e-3) == (1.0, 500.0)
+    assert figures.noise_band_hz(0.1e-3) == (1.0, 5000.0)
+    with pytest.raises(ValueError):
+        figures.noise_band_hz(1.0)
+
+
 # figures
 
 def test_agreement_takes_the_worst_either_way():
@@ -300,8 +376,11 @@ def fake_runs(tmp_path, agree_pct):
     (nominal / "model_figures.json").write_text(json.dumps({"agree_pct": agree_pct, "dr_db": 80.0}))
     v = figures.span_points_v(1.1, 9).tolist()
     (nominal / "model_transfer.json").write_text(json.dumps(
-        {"v_sg_v": v, "f_model_hz": closed_form_hz(np.array(v), 64, 42).tolist(),
-         "f_transistors_hz": closed_form_hz(np.array(v), 64, 42).tolist()}))
+        {"v_sg_v": v, "sets": {name: {"offset": o, "gain": g,
+                                      "f_model_hz": closed_form_hz(np.array(v), o, g).tolist(),
+                                      "f_transistors_hz": closed_form_hz(np.array(v), o, g).tolist()}
+                               for name, (o, g) in (("reset", (64, 42)), ("trimmed", (60, 30)),
+                                                    ("full", (0, 63)))}}))
     for k in range(1, 11):
         data = linear_dict()
         scale = 1 + 0.003 * rng.standard_normal(4)
