@@ -10,7 +10,8 @@
 #   make corners MC=1        the corner rows through the sign-off, with the trim's 20 mismatch
 #                            samples (MC=0 leaves them out), as a table of figures
 #   make model               the model's parameters at tt and its long records (docs/model_records.json)
-#   make datasheet           docs/datasheet.md and its plots from the last sign-off run
+#   make datasheet           docs/datasheet.md, its plots and the README's results table from
+#                            the last sign-off run
 #   make schematics          the leaf cells' pictures (docs/schematics/) from their schematics
 
 SHELL := /bin/bash
@@ -138,12 +139,14 @@ model: netlist layout
 	  --out docs/model_records.json --data docs/data || status=1; \
 	exit $$status
 
-# The datasheet from the last sign-off run in build/signoff (its tables are copied into docs/data),
-# or, where none was run here, from the tables committed in docs/data; the leaf cells' pictures
-# are drawn again from their schematics.
+# The datasheet and the README's results table from the last sign-off run in build/signoff (one
+# run folder a configuration, signoff/NAME.toml into build/signoff/NAME; its tables are copied into
+# docs/data), or, where none was run here, from the tables committed in docs/data; the leaf cells'
+# pictures are drawn again from their schematics (rsvg-convert and pngquant: .ci/run installs
+# them), and the drawn macro's picture from build/layout/phosc_analog.gds once it is drawn.
 datasheet:
 	bash docs/schematics.sh
-	@if [ -f build/signoff/phosc/report.json ] && [ -f build/signoff/phosc_core/report.json ]; then \
+	@if [ -f build/signoff/phosc/report.json ]; then \
 	  echo "$(PYTHON) docs/datasheet.py tables"; $(PYTHON) docs/datasheet.py tables || exit 1; \
 	else \
 	  echo "make datasheet: no sign-off run in build/signoff, so the tables committed in docs/data are used"; \

@@ -54,9 +54,23 @@ Digital block (`phosc_digital`):
 
 ## Performance
 
-@RUN@
-
 @ROWS@
+
+## Read-out in pH
+
+@PH@
+
+## Bias current
+
+@IBIAS@
+
+## Digital block timing
+
+@TIMING@
+
+## Layout
+
+@LAYOUT@
 
 ## Curves
 

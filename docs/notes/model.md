@@ -46,46 +46,75 @@ Every deck runs at the bench's corner, supply and temperature (and mismatch samp
 - Noise deck (`noise.sp`): the noise bench's circuit (schematics, S1 to S3 held, reset codes),
   at V_G7 - 205 mV, V_G7 and V_G7 + 205 mV, from 1 Hz to 1 kHz at 20 points a decade, without
   KLU. The rms from 1 to 500 Hz is integrated as a power law between points.
-- Transfer deck (`transfer.sp`, bench `model` only): the whole macro at reset codes, as the
-  transfer bench runs it (R_EL 1 Mohm, 9 points over V_G7 +/- 205 mV, trtol 1, KLU, 1 ns,
-  `.ic v(ring)={2*vdd/3}`, f over 10 RING periods from 1.5 us into each point). Each point is
-  held for 1.5 us plus 11 edges at 0.7 of the model's frequency there.
+- IBIAS deck (`ibias.sp`, bench `model` only): the noise deck's circuit at V_G7 and reset
+  codes; three operating points read S1's current: as it is, with IBIAS 1 % high, and with V_SG
+  1 mV high. The ratio of the two changes refers an IBIAS error or noise current to the
+  electrode (R27).
+- Transfer decks (`transfer_reset.sp`, `transfer_trimmed.sp`, `transfer_full.sp`, bench `model`
+  only): the whole macro at one code pair each, as the transfer bench runs it (R_EL 1 Mohm,
+  9 points over V_G7 +/- 205 mV, trtol 1, KLU, 1 ns, `.ic v(ring)={2*vdd/3}`, f over 10 RING
+  periods from 1.5 us into each point). Each point is held for 1.5 us plus 11 edges at 0.7 of
+  the model's frequency there. The three pairs are the reset codes (offset 64, gain 42), the
+  codes of the model's own two-point trim at the run's temperature, and offset 0 with gain 63.
 
 ## Figures
 
-`agree_pct` (row model_agreement) is the largest |f_model - f_transistors| over the 9 points,
-in % of the transistors' span. `dr_db` (row dynamic_range) is 410 mV over the rms input error
-at a 1 ms gate, 20 log10(0.41 V / sqrt(v_n^2 + v_q^2)). v_n is the largest of the three
-levels' rms noise from 1 to 500 Hz. v_q is the count's quantisation, 1/sqrt(12) counts, over
-the least local slope of the count rate f T_gate across the span, with the codes that the
-two-point trim of `trim/` finds on the model at the run's corner. Supporting figures: i_p_ua,
-i_u_na, dac_step_error_lsb (worst step between neighbouring codes against I_U),
-dac_law_error_lsb (worst departure from the law), g_reset, g_fixed_units (G_F/G_U, 58 by
-design), g_law_error_pct, the sense current at the span's ends and middle, K_R at the ends of
-the ring's curve, noise_uv, quantisation_uv, the model's trim codes and error, and both
-transfers point by point.
+`agree_pct` (row model_agreement) is the worst, over the three code sets, of the largest
+|f_model - f_transistors| over the 9 points in % of that set's transistor span (R28); each set's
+figure is printed too (agree_reset_pct, agree_trimmed_pct, agree_full_pct, with its codes). At
+the reset codes alone the scale of the gain and offset laws cancels by construction: a gain unit
+doubled with G(42) kept, or an offset step doubled with I_off(64) kept, changes nothing there,
+and the trimmed codes and offset 0 with gain 63 see it (test_model.py,
+`test_a_law_scaled_about_the_reset_codes_fails_the_agreement`).
 
-Run `signoff sim signoff/phosc.toml model --corner tt --out build/model/tt` (the first step of
-`make model`), on the merged extraction of the core:
+`dr_db` (row dynamic_range) is 410 mV over the rms input error at the gate T of the parameters
+(1 ms), 20 log10(0.41 V / sqrt(v_n^2 + v_q^2)). v_n is the largest of the three levels' rms
+noise over the band that a count of gate T sees, 1 Hz to 1/(2T) (500 Hz at 1 ms;
+`figures.noise_band_hz`). v_q is the count's quantisation, 1/sqrt(12) counts, over the least
+local slope of the count f T across the span, with the codes that the two-point trim of `trim/`
+finds on the model at the run's corner. Both terms follow the gate: a 2 ms gate doubles the
+slope in counts and halves the band (`test_dynamic_range_follows_the_gate`; the known answer on
+the linear chain, 10,000 counts over 6 S_N in 1 ms, is 27,985 counts/V, 22.34 uV of noise,
+10.32 uV of quantisation and 84.44 dB).
+
+IBIAS (R27): `ibias_nv_per_pa` is the input-referred noise per unit of IBIAS noise (nV/rtHz per
+pA/rtHz, the IBIAS deck's two changes), `ibias_uv_per_pct` the input shift for IBIAS 1 % high
+and `ibias_counts_per_pct` that shift times the least slope at the trimmed codes.
+
+Supporting figures: i_p_ua, i_u_na, dac_step_error_lsb (worst step between neighbouring codes
+against I_U), dac_law_error_lsb (worst departure from the law), g_reset, g_fixed_units (G_F/G_U,
+58 by design), g_law_error_pct, the sense current at the span's ends and middle, K_R at the ends
+of the ring's curve, noise_band_low_hz and noise_band_high_hz, noise_uv, slope_counts_per_mv,
+quantisation_uv, the model's trim codes and error, and the reset set's transfers point by point.
+
+Run `signoff sim signoff/phosc.toml model --corner tt --out build/sim/model` (commit 11961e9), on
+the merged extraction of the core:
 
 | figure | value |
 |---|---|
-| agree_pct | 0.091 % FS (at most 1) |
-| dr_db | 82.3 dB (at least 62) |
-| model's f, pH 4 end to pH 10 end | 4.656 to 17.554 MHz |
-| transistors' f, same points | 4.662 to 17.550 MHz |
+| agree_pct | 0.188 % FS (at most 1): reset 0.188, trimmed (offset 60, gain 31) 0.077, offset 0 gain 63 0.177 |
+| dr_db | 82.1 dB (at least 62) |
+| model's f, pH 4 end to pH 10 end, reset codes | 4.658 to 17.554 MHz |
+| transistors' f, same points | 4.664 to 17.578 MHz |
+| model's and transistors' f, offset 0 gain 63 | 7.532 to 22.749, 7.543 to 22.763 MHz |
 | I_P, I_U | 2.748 uA, 20.04 nA |
 | DAC step error, departure from the law | 0.001, 0.011 I_U |
-| G(42), G_F/G_U | 0.6206, 58.12 |
-| K_R at I_R 0.5 and 12.4 uA | 2.58, 2.00 MHz/uA |
-| noise 1 to 500 Hz (largest of three levels) | 29.63 uV rms |
-| quantisation referred to the input | 10.27 uV rms |
+| G(42), G_F/G_U | 0.6208, 58.12 |
+| K_R at I_R 0.5 and 12.4 uA | 2.57, 2.00 MHz/uA |
+| noise 1 to 500 Hz (largest of three levels) | 30.41 uV rms |
+| least slope at the trimmed codes, quantisation referred to the input | 28.11 counts/mV, 10.27 uV rms |
+| IBIAS: input-referred noise per unit of its noise | -78.6 nV/rtHz per pA/rtHz |
+| IBIAS 1 % high | -1.572 mV at the input, -44.2 counts at the trimmed codes |
 | model's trim at tt, 27 C | offset 60, gain 31, 0.97 % FS after trim |
 
+The bench took 277 s of ngspice time on one core (front 21 s, gain 7 s, ring 37 s, noise 1 s,
+IBIAS 1 s, the three transfers 70 s each); it runs in CI at tt only. The earlier bench, with one
+transfer at reset codes, read 0.091 % FS there: the figure moves by about 0.1 % FS between runs
+of the same design, since Magic writes the extraction's capacitors in another order each time
+(docs/notes/layout.md).
+
 The trim bench on the transistors gives the same codes at tt (trim notes, "Frequency read with
-a coarse step set the wrong gain"). The bench
-took 128 s of ngspice time on one core (front 27 s, gain 11 s, ring 34 s, noise 1 s,
-transfer 54 s).
+a coarse step set the wrong gain").
 
 ## Records of make model
 
@@ -158,3 +187,25 @@ group 5 or 0.8 % FS for group 4 with 50 % more, and under 0.5 % FS for groups 0 
   2.12 MHz/uA (2.00), and the offset current moves little, so f at pH 7 rises by about 8 %.
 - Fix: none in this design; temperature compensation (a reference ring) is later work. The
   record is kept as failed.
+
+## 4. The agreement at reset codes could not see a scaled law (R28)
+- Symptom: the design review doubled the gain unit while keeping G(42): model_agreement read
+  0.000 % FS, while the transfer at the trimmed codes moved by 15.7 % FS. The linearity record
+  over every code and the 1,000-die trim rested on laws never compared with the transistors.
+- Cause: the transistors' transfer was simulated at the reset codes alone, where the gain law
+  is G(42) and the offset law I_off(64) whatever their slopes.
+- Fix: the bench simulates the macro's transfer at three code sets (reset; the model's own
+  trimmed codes; offset 0 with gain 63) and agree_pct is the worst. On the linear chain a
+  doubled gain unit or offset step, each kept at the reset codes, reads 0 there and over 1 % FS
+  at the worst set (`test_a_law_scaled_about_the_reset_codes_fails_the_agreement`); the run
+  above reads 0.188, 0.077 and 0.177 % FS.
+
+## 5. The dynamic range's gate time was untested (R30)
+- Symptom: every test passed with the slope doubled or the gate time dropped from the count
+  rate; the noise band was the constant 1 to 500 Hz whatever the gate.
+- Cause: the only known answers fed dynamic_range_db numbers, never a chain, and the bench
+  integrated over a fixed band.
+- Fix: `figures.dynamic_range` takes the chain: the slope in counts from f T_gate and the band
+  1 Hz to 1/(2 T_gate) from the same gate. Known answers on the linear chain at 1 ms and 2 ms
+  (`test_dynamic_range_follows_the_gate`, `test_dynamic_range_known_number`) fail on a doubled
+  slope, a dropped gate time or a fixed band.

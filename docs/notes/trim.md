@@ -1,7 +1,33 @@
 # trim: design notes
 
-Failures met while building the two-point trim (`trim/`), each as symptom,
-cause, fix, and the run that showed it.
+The two-point trim (`trim/`) sets the offset and gain codes from 1 ms counts
+in pH 4 and pH 10 buffers; the design first, then each failure as symptom,
+cause, fix and the run that showed it.
+
+## Design
+
+- Model (`twopoint.py`): N(pH, o, g) = (58 + g)/(58 + g_ref) * (S(pH) - o U),
+  in counts of a 1 ms gate. Pass 1 at the reset codes (64, 42) with the design
+  U (25 counts a code) gives (o1, g1); pass 2 at (o2, g1), o2 being o1 moved
+  16 codes (see the first failure), measures the gain ratio and U. The final
+  codes put pH 4 at 5,000 and the span at 10,000 counts, each rounded to the
+  nearest code (a tie up) and clamped to its range.
+- Counts file (`counts_file.py`): CSV `die,pass,ph,offset,gain,count`,
+  columns and rows in any order, plain fields. Every fault is named with its
+  line; the whole-die checks run only once every line reads. A count is
+  refused if it is negative, 0 (no FOUT edge: the ring stopped or the gate
+  never opened), under 1,000 or at 65,535 (the counter saturated). 1,000 is a
+  1 ms gate at 1 MHz, the zero_scale row's floor, where pH 4 aims at 5,000: a
+  running ring under it means a gate shorter than 1 ms, or a ring below its
+  range, and a count alone cannot tell which, so the reason names both.
+- Command (`python3 -m trim FILE`, `make trim COUNTS=FILE`): prints
+  `die,offset,gain,state`, one line a die in name order, state `next` (pass 1
+  only: the codes for pass 2) or `final` (both passes: the codes to load).
+  Exit status 0, 2 (file refused, nothing on standard output) or 3 (codes
+  clamped, named on standard error). `make trim` hands the name over through
+  the environment, so it stays one word; GNU make exits 2 for any failed
+  recipe, and its `Error N` line and the recipe's own last line carry the
+  trim's status.
 
 ## Pass 2 toward mid-range could not solve U (design review R6, second review)
 
@@ -119,3 +145,31 @@ wiring on each ring node, needed gain 42 at tt and ran out of range at ss
   vdd=1.8`) took 157 s and read the same codes (offset 60, gain 31) and 0.88 against 0.91 % FS.
   Most of the time went in the drawn core's netlist, which the merged extraction cut from 450
   devices to 61 (docs/notes/layout.md).
+
+## make trim passed the file's name to the shell (R31)
+
+- Symptom: `make trim COUNTS='lot a.csv'` read two files, `a.csv` and
+  `lot`; `make trim COUNTS='a.csv; cmd'` ran `cmd`; a clamped lot (trim exit
+  3) and a refused file (exit 2) both left make with exit 2 and nothing to
+  tell them apart (design review, R31).
+- Cause: the recipe was `$(PYTHON) -m trim $(COUNTS)`: make pastes the value
+  into the shell's text unquoted. GNU make's own exit status is 0, 1 (-q) or
+  2, whatever a recipe returns.
+- Fix: the recipe reads the name from the environment (make exports a
+  variable set on its command line) as `"$COUNTS"`, and ends with a line that
+  names the trim's status (`make trim: trim exit status 3: codes clamped`)
+  before make's `Error 3`. make still exits 2; a script that needs 3 apart
+  from 2 runs `python3 -m trim FILE`. Tests: `test_make_trim_*` in
+  tests/test_trim.py (a name with spaces, a name with `; touch MARK` that
+  makes no MARK, status 3 and 2 through make).
+
+## A short gate's count was called a dead ring (R31)
+
+- Symptom: counts from a 20 us gate (93 and 351) and a negative count were
+  refused as "ring dead or stopped" (design review, R31).
+- Cause: one rule, count under 1,000, with one reason.
+- Fix: a negative count, a count of 0 and a count from 1 to 999 each have
+  their own reason; the last names the 1 ms gate at the 1 MHz floor and both
+  readings it allows (a shorter gate, or a ring below its range). Tests:
+  `trim_bad_count_negative.csv`, `trim_bad_count_short_gate.csv`,
+  `test_short_gate_names_both_readings`.
