@@ -177,8 +177,9 @@ magnitude of the two.
 
 ## model (`benches/model_bench.py`, command)
 
-The model's block simulations and its agreement with the transistors (rows dynamic_range and
-model_agreement, tt); described in `docs/notes/model.md`.
+The model's block simulations, its agreement with the transistors at three code sets (reset,
+the model's trimmed codes, offset 0 with gain 63) and IBIAS's sensitivity (rows dynamic_range and
+model_agreement, tt; about 280 s of ngspice on one core); described in `docs/notes/model.md`.
 
 ## logic (`benches/logic.sh`, command) and flow (`flow/run.sh`, command)
 
