@@ -167,8 +167,9 @@ offset 64 and gain 42; `tests/cases/trim_lot.csv` holds counts that the trim ben
 The name is passed to the trim as it is, spaces and `;` included. The trim prints `die,offset,gain,state`,
 one line a die in name order: `next` gives the codes at which to take pass 2 (pass 1 rows only),
 `final` the trimmed codes to load (both passes). A count is refused if it is negative, 0 (no FOUT
-edge: the ring stopped or the gate never opened), under 1,000 (a gate shorter than 1 ms at the
-1 MHz floor, or a ring below its range; pH 4 aims at 5,000) or at 65,535 (the counter saturated).
+edge: the ring stopped or the gate never opened), under 1,000 (what a 1 ms gate gives at 1 MHz,
+the specified floor, where pH 4 aims at 5,000: a shorter gate, or a ring below its range) or at
+65,535 (the counter saturated).
 Exit status of `python3 -m trim FILE`: 0 every die planned or trimmed; 2 the file refused, each
 fault named with its line on standard error and nothing on standard output; 3 some die's codes fell
 outside 0..127 or 0..63, printed clamped and named on standard error. GNU make exits 2 for any

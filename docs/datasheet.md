@@ -67,51 +67,99 @@ Trim word: bits 6:0 are the offset code, bits 12:7 the gain code; reset word 0x1
 
 ## Performance
 
-Figures from the sign-off run of commit 7676def: signoff run signoff/phosc.toml and signoff/phosc_core.toml (phosc: SIGNOFF PASS; phosc_core: SIGNOFF PASS). "Extracted core" is the drawn core's extraction with bias, offset DAC and buffer from their schematics; "schematic" is schematics throughout; "model" is the Python model, its parameters from block simulations at the row's corner. tt is 1.80 V 27 C, ss_cold 1.71 V 0 C, ss_hot 1.71 V 70 C, ff_hot 1.89 V 70 C.
+Figures from the sign-off run of commit 7676def: signoff run signoff/phosc.toml and signoff/phosc_core.toml (phosc: SIGNOFF PASS; phosc_core: SIGNOFF PASS). tt is 1.80 V 27 C, ss_cold 1.71 V 0 C, ss_hot 1.71 V 70 C, ff_hot 1.89 V 70 C (kit process, with resistors and capacitors high at ss and low at ff).
 
-| row | limit | unit | worst | where | range | from | sign-off |
+| row | from | limit | unit | figures | conditions | netlist | sign-off |
 |---|---|---|---|---|---|---|---|
-| nonlinearity | at most 2 | % FS | 0.412 | ff_hot | 0.055 to 0.412 | extracted core | met |
-| zero_scale | at least 1 | MHz | 2.93 | ss_cold | 2.93 to 7.85 | extracted core | met |
-| span | at least 8 | MHz | 10.2 | ss_cold | 10.2 to 17 | extracted core | met |
-| count_error | at most 1 | counts | 0.675 | ss_hot | 0.374 to 0.675 | extracted core | met |
-| trim_error | at most 3 | % FS | 0.93 | tt temp=27 vdd=1.8 | 0.15 to 0.93 | extracted core | met |
-| trim_error_mismatch | at most 3 | % FS | 1.14 | tt sample 6 | 0.107 to 1.14 | extracted core | met |
-| error_before_trim | printed | % FS | 97.2 | ff_hot | 10.7 to 97.2 | extracted core | printed (stretch, gates nothing) |
-| noise | at most 60 | uV rms | 30.4 | tt | - | schematic | met |
-| dynamic_range | at least 62 | dB | 82.1 | tt | - | model | met |
-| model_agreement | at most 1 | % FS | 0.091 | tt | - | model | met |
-| supply_current | at most 80 | uA | 61 | tt | - | extracted core | met |
-| drift | at most 3 | % FS | 8.43 | tt | - | extracted core | missed (stretch, gates nothing) |
-| typical_function | at most 1 | counts | 0.637 | tt | - | extracted core | met |
-| startup | at most 1 | counts | 0.626 | tt | 0.146 to 0.626 | extracted core | met |
-| buffer_phase_margin | at least 45 | deg | 78.9 | tt | 78.9 to 81.2 | schematic | met |
-| logic_failures | at most 0 | checks | 0 | tt | - | RTL (Icarus) | met |
-| reset_unknowns | at most 0 | bits | 0 | tt | - | RTL (Icarus) | met |
-| route_violations | at most 0 | violations | 0 | tt | - | routed netlist | met |
-| slack_slow | at least 0 | ns | 0.655 | tt | - | routed netlist | met |
-| slack_fast | at least 0 | ns | 0.166 | tt | - | routed netlist | met |
-| bridge_double_counts | at most 0 | windows | 0 | tt | - | RTL (d_cosim) | met |
-| trim_gain_code | 3 to 60 | code | 54 | ss_cold temp=27 vdd=1.8 | 10 to 54 | extracted core | met |
-| trim_offset_code | 8 to 119 | code | 84 | ff_hot temp=27 vdd=1.8 | 38 to 84 | extracted core | met |
-| fmax | at most 60 | MHz | 31.9 | ff_hot | - | extracted core | met |
-| core_nonlinearity | at most 2 | % FS | 0.936 | ff_hot | 0.313 to 0.936 | extracted core alone | met |
+| nonlinearity | specification | at most 2 | % FS | tt 0.162; ss_cold 0.055; ss_hot 0.127; ff_hot 0.412 | each corner's own supply and temperature | schematic | met |
+| zero_scale | specification | at least 1 | MHz | tt 4.66; ss_cold 2.93; ss_hot 3.91; ff_hot 7.85 | each corner's own supply and temperature | schematic | met |
+| span | specification | at least 8 | MHz | tt 12.9; ss_cold 10.2; ss_hot 10.5; ff_hot 17 | each corner's own supply and temperature | schematic | met |
+| count_error | specification | at most 1 | counts | tt 0.489; ss_cold 0.518; ss_hot 0.675; ff_hot 0.374 | each corner's own supply and temperature | schematic | met |
+| trim_error | specification | at most 3 | % FS | tt 0.93; ss_cold 0.15; ff_hot 0.17 | 27 C, 1.8 V at each corner's process | schematic | met |
+| trim_error_mismatch | specification | at most 3 | % FS | tt 0.107 to 1.14 (20 runs) | 20 fixed-seed mismatch samples | schematic | met |
+| error_before_trim | specification | none (printed) | % FS | tt 17.2; ss_cold 29.5; ss_hot 10.7; ff_hot 97.2 | each corner's own supply and temperature | schematic | printed |
+| noise | specification | at most 60 | uV rms | tt 30.4 | tt's supply and temperature | schematic | met |
+| dynamic_range | specification | at least 62 | dB | tt 82.1 | tt's supply and temperature | schematic | met |
+| model_agreement | specification | at most 1 | % FS | tt 0.091 | tt's supply and temperature | schematic | met |
+| supply_current | specification | at most 80 | uA | tt 61 | tt's supply and temperature | schematic | met |
+| drift | specification | at most 3 | % FS | tt 8.43 | tt's supply and temperature | schematic | missed (stretch, gates nothing) |
+| typical_function | specification | at most 1 | counts | tt 0.637 | tt's supply and temperature | schematic | met |
+| startup | specification | at most 1 | counts | tt 0.626; ss_cold 0.248; ss_hot 0.146; ff_hot 0.493 | each corner's own supply and temperature | schematic | met |
+| buffer_phase_margin | specification | at least 45 | deg | tt 78.9; ss_cold 80.2; ss_hot 81.2; ff_hot 79.4 | each corner's own supply and temperature | schematic | met |
+| logic_failures | specification | at most 0 | checks | 0 | no corner: RTL benches on Icarus: no transistor, supply or temperature enters them | configured | met |
+| reset_unknowns | specification | at most 0 | bits | 0 | no corner: RTL benches on Icarus: no transistor, supply or temperature enters them | configured | met |
+| route_violations | specification | at most 0 | violations | 0 | the flow's corners, slow ss_100C_1v60 and fast ff_n40C_1v95 | configured | met |
+| slack_slow | specification | at least 0 | ns | 0.655 | the flow's slow corner, sky130_fd_sc_hd ss_100C_1v60 | configured | met |
+| slack_fast | specification | at least 0 | ns | 0.166 | the flow's fast corner, sky130_fd_sc_hd ff_n40C_1v95 | configured | met |
+| bridge_double_counts | project | at most 0 | windows | 0 | no corner: ideal 1.8 V pulses into the counter by d_cosim: no transistor enters it | configured | met |
+| trim_gain_code | project | 3 to 60 | code | tt 31; ss_cold 54; ff_hot 10 | 27 C, 1.8 V at each corner's process | schematic | met |
+| trim_offset_code | project | 8 to 119 | code | tt 60; ss_cold 38; ff_hot 84 | 27 C, 1.8 V at each corner's process | schematic | met |
+| fmax | project | at most 60 | MHz | ff_hot 31.9 | ff_hot's supply and temperature | schematic | met |
+| core_nonlinearity (phosc_core) | project | at most 2 | % FS | tt 0.313; ss_cold 0.329; ss_hot 0.319; ff_hot 0.936 | each corner's own supply and temperature | layout | met |
+
+Netlist, as the sign-off reports it: "layout", every cell of the bench drawn and simulated from its extraction; "schematic", at least one cell simulated from its schematic (the core is drawn and extracted; see each block's notes); "configured", no transistor (RTL, or the stock flow). "from": a row of the specification (locked) or of the project. A row of phosc_core.toml or another configuration names it.
 
 Planted faults, each a patch applied by the sign-off to a copy of the project, were caught: counter_opening_zero (caught by spec:logic_failures: 872 checks (at most 0) at tt); ring_stopped_startup (caught by spec:startup: 1200 counts (at most 1) at tt; 4 values from 1200 to 1200, 4 outside); offset_unit_length (caught by spec:model_agreement: 7.79755 % FS (at most 1) at tt); ring_stopped_count (caught by spec:count_error: 1200 counts (at most 1) at tt; 4 values from 1200 to 1200, 4 outside); layout_gain_unit (caught by lvs:phosc_core: xgain/XMG4[15] is pfet_01v8_lvt W=13.44 L=8 in the schematic and W=11.76 L=8 in the layout; xgain/XMG5[31] is pfet_01v8_lvt W=26.88 L=8 in the schematic and W=28.56 L=8 in the layout).
+
+## Read-out in pH
+
+After the two-point trim the count is 10,000 counts over pH 4 to 10 in a 1 ms gate at 27 C: 1,666.7 counts a pH, and 1 % FS is 0.06 pH. At other temperatures the count per pH follows the electrode's Nernst slope (T/300.15 K of it), and the mid-scale count drifts as the drift row says.
+
+| row | corner | error after trim (% FS) | error after trim (pH) |
+|---|---|---|---|
+| trim_error | tt | 0.93 | 0.056 |
+| trim_error | ss_cold | 0.15 | 0.009 |
+| trim_error | ff_hot | 0.17 | 0.010 |
+| trim_error_mismatch | tt | 0.11 to 1.14 (20 samples) | 0.006 to 0.068 |
+
+The limit, 3 % FS, is 0.18 pH.
+
+## Bias current
+
+Every row assumes IBIAS = 2 uA exactly and noiseless: each bench drives IBIAS from an ideal current source (tolerance 0, noise density 0). IBIAS reaches the signal through bias's mirrors into the offset DAC (I_P + o*I_U, both copies of IBIAS) and VCAS. Its effect, referred to the electrode, is taken from a sensitivity run of the model bench (`signoff sim signoff/phosc.toml model --corner tt`, deck `ibias.sp`): the noise row's circuit (schematics of bias, sense, offset_dac, gain_dac and starve_mirror, S1 to S3 held, reset codes, V_G7), S1's current read with IBIAS 1 % high and with V_SG 1 mV high. Source: generated by `make datasheet` (docs/datasheet.py)'s table step from the model bench at tt of signoff sim signoff/phosc.toml model --corner tt (commit 11961e9, not a sign-off run): CI's make datasheet replaces it with its sign-off run's.
+
+| quantity | value |
+|---|---|
+| input-referred noise per unit of IBIAS noise | 78.6 nV/rtHz per pA/rtHz (the DC sensitivity, taken as the gain of IBIAS's noise density over the band) |
+| input shift for IBIAS 1 % high | -1.57 mV |
+| count shift for IBIAS 1 % high, trimmed codes (offset 60, gain 31) | -44 counts, 0.44 % FS, 0.027 pH |
+| IBIAS white noise at which the noise row would reach its limit (60 uV rms, with the chain's 30.4 uV rms, 1 to 500 Hz) | 29.5 pA/rtHz (2315 nV/rtHz at the input) |
+
+A static IBIAS error at trim time is trimmed out with the offset: 1 % of IBIAS is 1.8 offset codes at the design's 25 counts a code. A change of IBIAS after the trim reads as the count shift above.
+
+## Digital block timing
+
+Conditions that the flow's constraints set (flow/phosc_digital.sdc, FOUT at 60 MHz, TCLK at 10 MHz, closed at both flow corners) and the counter's design assumes (docs/notes/counter.md):
+
+| condition | value |
+|---|---|
+| GATE high | at least 3 FOUT periods (50 ns at 60 MHz; 3 us at 1 MHz) |
+| GATE low between windows | at least 3 FOUT periods |
+| GATE | asynchronous to FOUT (two-flop synchroniser); COUNT valid while DONE is high |
+| rst_n | asynchronous, active low; released with GATE low |
+| tdi, tload, rst_n | change after TCLK's falling edge, settled within 20 ns of it: at least 30 ns of set-up to the rising edge at 10 MHz, held until the next falling edge |
+| tdo | valid at least 20 ns before TCLK's next rising edge, where the tester reads it |
+| TCLK | at most 10 MHz; tload high at a rising edge loads the word |
+
+## Layout
+
+![layout_core](layout_core.png)
+
+The drawn core, phosc_core (`make layout`); the macro, phosc_analog, is not drawn yet.
 
 ## Curves
 
 ![transfer_corners](plots/transfer_corners.png)
 
-Transfer at each corner (transfer bench, reset codes, extracted core).
+Transfer at each corner (transfer bench, reset codes).
 
 ![trim_mismatch](plots/trim_mismatch.png)
 
-Error after the two-point trim on each of the 20 fixed-seed mismatch samples (trim bench, row trim_error_mismatch).
+Error after the two-point trim on each fixed-seed mismatch sample (trim bench, row trim_error_mismatch).
 
 ![model_transfer_tt](plots/model_transfer_tt.png)
 
-The model's transfer against the transistors' at tt, reset codes (make model).
+The model's transfer against the transistors' at tt at the three code sets of model_agreement: reset, the model's trimmed codes, offset 0 with gain 63 (make model).
 
 ![model_noise_density](plots/model_noise_density.png)
 
@@ -125,18 +173,12 @@ Error before and after the two-point trim over 1,000 model dies drawn from the t
 
 The model's nonlinearity at each offset code, at gain 42 and at the worst gain code (make model).
 
-![layout_core](layout_core.png)
-
-The drawn core, phosc_core (`make layout`).
-
 ## Model records
 
-From `make model` (docs/model_records.json, generated by make model (python3 -m model records)): the model's parameters from the model bench's block simulations at tt through the sign-off, the spread of its parameters from the same simulations on 20 fixed-seed mismatch samples, and at 0 and 70 C. These records are the model's, not the transistors'.
+From `make model` (docs/model_records.json, generated by make model (python3 -m model records)): the model's parameters from the model bench's block simulations at tt through the sign-off, the spread of its parameters from the same simulations on 20 fixed-seed mismatch samples, and at 0 and 70 C. These records are the model's, not the transistors'. The rows model_agreement and dynamic_range are in the results table, from the sign-off run; the records below were made on the model of make model's own run.
 
 | record | figure | limit | result |
 |---|---|---|---|
-| model against transistors, tt, reset codes | 0.0815 % FS | at most 1 % FS | met |
-| dynamic range, 1 ms gate, tt | 82.1 dB | at least 62 dB | met |
 | nonlinearity at every code (8192 codes, 41 points each) | worst 0.426 % FS at offset 0, gain 61; 0.134 % FS at reset codes | at most 2 % FS | met |
 | two-point trim over 1000 model dies (seed 20240) | worst 1.17 % FS, 99th percentile 1.14, mean 0.585; 0 over the limit, 0 clamped; before trim at most 21.2 % FS | at most 3 % FS | met |
 | mid-scale drift, 0 to 70 C, trim at 27 C (codes 60, 31) | 8.43 % FS (pH 7 counts 9513, 10047, 10890 at 0, 27, 70 C) | at most 3 % FS (stretch) | missed |
