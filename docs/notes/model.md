@@ -132,17 +132,19 @@ which writes the records and the CSV tables of the datasheet's plots:
   those runs, against the stretch row drift's 3 % FS.
 
 A record that misses its limit is written and marked failed, and `make model` then exits
-non-zero, except for a stretch record (drift), which is printed and written and gates nothing. The run below (`make model JOBS=2`, tt) took 860 s on two cores, the netlist and
-layout steps included.
+non-zero, except for a stretch record (drift), which is printed and written and gates nothing. The run below (`make model JOBS=2`, tt, commit 11961e9 and its
+successors, which leave the model and its bench as they were) took 1,109 s on two cores, the
+netlist and layout steps included; its tt run read agree_pct 0.202 % FS (reset 0.189, trimmed
+0.073, offset 0 gain 63 0.202) and dr_db 82.1.
 
 | record | result | limit |
 |---|---|---|
-| linearity, 8,192 codes | worst 0.427 % FS (offset 0, gain 61), 0.134 % FS at reset codes | 2 % FS |
-| trim, 1,000 model dies from 20 samples | at most 1.24 % FS after trim, mean 0.60, 99th percentile 1.16; none refused or clamped | 3 % FS |
-| drift of the pH 7 count, 0 to 70 C | 8.43 % FS: failed (item 3) | 3 % FS, stretch |
+| linearity, 8,192 codes | worst 0.394 % FS (offset 0, gain 59), 0.129 % FS at reset codes | 2 % FS |
+| trim, 1,000 model dies from 20 samples | at most 1.20 % FS after trim, mean 0.59, 99th percentile 1.12; none refused or clamped; before trim at most 21.2 % FS | 3 % FS |
+| drift of the pH 7 count, 0 to 70 C | 8.48 % FS (9,514, 10,048, 10,896 counts at 0, 27, 70 C): failed (item 3) | 3 % FS, stretch |
 
 On the same 20 seeds the model's own trim of each sample (bench `model_blocks`,
-`trim_err_after_pct`) ends at 0.12 to 1.11 % FS; CI's trim bench on the transistors read 0.11
+`trim_err_after_pct`) ends at 0.13 to 1.11 % FS; CI's trim bench on the transistors read 0.11
 to 1.16 % FS (trim notes).
 
 The DAC stays the architecture's linear law, fitted over all 128 codes. A group drawn at the
