@@ -108,9 +108,9 @@ Beyond the rows, in CI's sign-off run of 7676def:
 Also run, outside the sign-off: on a fresh clone of commit 4f31abf (the design of 7676def),
 `make typ` (tt, extracted core, trim codes offset 60, gain 31) read 100, 134, 167, 201, 234, 268
 and 302 counts for pH 4 to 10 in 20 us gates, within 0.638 counts of f * 20 us, in 373 s, and
-`make model JOBS=4` (498 s) wrote `docs/model_records.json`: the model's nonlinearity at all
-8,192 codes at most 0.43 % FS, its two-point trim over 1,000 model dies drawn from the
-transistors' mismatch at most 1.17 % FS, and its mid-scale drift 8.43 % FS. On CI's clone of
+`make model` wrote `docs/model_records.json`, whose records (nonlinearity at all 8,192 codes,
+the trim over 1,000 model dies, mid-scale drift) the datasheet prints, from its latest run
+(docs/notes/model.md). On CI's clone of
 7676def, `make corners MC=1` (527 s on 8 cores) met every row it runs, the 20 mismatch samples
 among them (0.11 to 1.19 % FS), and `make datasheet` wrote the datasheet from CI's run. Figures
 differ from CI's in the scatter of a reading over periods (nonlinearity at tt 0.108 against
