@@ -557,6 +557,10 @@ def layout_section():
         layout.read(str(MACRO_GDS))
         present = {inst.cell.name for inst in layout.top_cells()[0].each_inst()}
         pairs = [(cell, name) for cell, name in MACRO_BLOCKS if cell in present]
+        if not pairs:
+            raise InputError(f"{MACRO_GDS}: none of {', '.join(c for c, _ in MACRO_BLOCKS)} is a "
+                             f"top-level instance (found {', '.join(sorted(present))}): name the "
+                             "blocks in MACRO_BLOCKS of docs/datasheet.py")
         try:
             layout_picture.picture(MACRO_GDS, PLOTS / "layout_macro.png",
                                    MACRO_LEF if MACRO_LEF.is_file() else None, instances=pairs)
