@@ -107,6 +107,11 @@ the merged extraction of the core:
 | IBIAS 1 % high | -1.572 mV at the input, -44.2 counts at the trimmed codes |
 | model's trim at tt, 27 C | offset 60, gain 31, 0.97 % FS after trim |
 
+With the planted fault offset_unit_length applied (a copy of the tree patched with
+tests/faults/offset_unit_length.patch, `make netlist`, then the same command at tt) the bench ran
+whole and read agree_pct 7.80 % FS: reset 7.80, the model's trimmed codes (offset 41, gain 31)
+3.73, offset 0 gain 63 3.76; the row fails as the fault asks.
+
 The bench took 277 s of ngspice time on one core (front 21 s, gain 7 s, ring 37 s, noise 1 s,
 IBIAS 1 s, the three transfers 70 s each); it runs in CI at tt only. The earlier bench, with one
 transfer at reset codes, read 0.091 % FS there: the figure moves by about 0.1 % FS between runs
