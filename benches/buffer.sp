@@ -1,20 +1,26 @@
 phosc buffer bench: edge counts, parked level, crowbar and self-bias settling (R4, R8)
-* IN is a ring-like wave from 0.25 V to vdd at 0.2 to 60 MHz and four stopped cases; OUT carries
-* 5 fF. Figures are described in docs/notes/buffer.md.
+* IN is a ring-like wave from vlow (the macro's ring low level) to vdd at 0.2 to 60 MHz and four
+* stopped cases; OUT carries 20 fF (route and clock buffer). Figures are described in
+* docs/notes/buffer.md.
 .include spice/buffer.spice
 xdut vdd 0 in out buffer
-cout out 0 5f
+cout out 0 20f
 vdd vdd 0 pwl(0 0 5n {vdd})
 * ring-like wave on node p; IN follows p until tstop_in, then holds hold_v
-vp p 0 pulse(0.25 {vdd} 0.5u {0.04*per} {0.35*per} {0.385*per} {per})
+vp p 0 pulse({vlow} {vdd} 0.5u {0.04*per} {0.35*per} {0.385*per} {per})
 bin ins 0 v = time < {tstop_in} ? v(p) : {hold_v}
 vis ins in 0
-.param per=1u tstop_in=1 hold_v=0.25
+.param per=1u tstop_in=1 hold_v=0.5
+* the ring's low level in the macro: 0.39 to 0.46 V at the top of the span, 0.47 to 0.53 V at the
+* low end (buffer_swing bench, four corners)
+.param vlow=0.5
+.csparam vlow={vlow}
 .options reltol=1e-4
 
 .control
 set num_threads=1
-save in out vdd vdd#branch vis#branch xdut.x xdut.y
+save in out vdd vdd#branch vis#branch xdut.x xdut.vm xdut.xinverters.y
+set vlows = "$&vlow"
 
 * one toggling run per frequency
 foreach k 1 2 3 4 5
@@ -52,7 +58,7 @@ foreach k 1 2 3 4 5
   let n = length(time)
   let tw = time[1,n-1]
   let w = tw ge 0.5e-6
-  let di = v(in) gt (0.25 + vdd1)/2
+  let di = v(in) gt (vlow + vdd1)/2
   let do = v(out) gt vdd1/2
   let ei = mean(((di[1,n-1] - di[0,n-2]) gt 0.5)*w)*(n-1)
   let eo = mean(((do[1,n-1] - do[0,n-2]) gt 0.5)*w)*(n-1)
@@ -61,7 +67,7 @@ foreach k 1 2 3 4 5
   meas tran iavg avg i(vdd) from=0.5u to=$tend
   let iua = -iavg*1e6
   echo "i_avg_{$fc}_ua = $&iua"
-  let vmi = (0.25 + vdd1)/2
+  let vmi = (vlow + vdd1)/2
   let vmo = vdd1/2
   let tlast = $tend - 1.5*$per
   meas tran tin when v(in)=$&vmi rise=1 td=$&tlast
@@ -76,7 +82,7 @@ foreach k 1 2 3 4 5
     let th0 = tr0 + 0.15*$per
     let th1 = tr0 + 0.40*$per
     meas tran qin integ i(vis) from=$&tr0 to=$&tr1
-    let cin = qin/(vdd1 - 0.25)*1e15
+    let cin = qin/(vdd1 - vlow)*1e15
     echo "c_in_ff = $&cin"
     meas tran ihold avg i(vis) from=$&th0 to=$&th1
     let ihp = ihold*1e12
@@ -94,7 +100,7 @@ foreach k 1 2
     alterparam hold_v = $vhigh
   else
     set cs = "held_low"
-    alterparam hold_v = 0.25
+    alterparam hold_v = $vlows
   end
   alterparam tstop_in = 0
   reset
@@ -103,7 +109,7 @@ foreach k 1 2
   let n = length(time)
   let tw = time[1,n-1]
   let w = tw ge 0.5e-6
-  let di = v(in) gt (0.25 + vdd1)/2
+  let di = v(in) gt (vlow + vdd1)/2
   let do = v(out) gt vdd1/2
   let ei = mean(((di[1,n-1] - di[0,n-2]) gt 0.5)*w)*(n-1)
   let eo = mean(((do[1,n-1] - do[0,n-2]) gt 0.5)*w)*(n-1)
@@ -118,10 +124,12 @@ foreach k 1 2
   else
     echo "i_parked_low_ua = $&ipu"
     let vx = v(xdut.x)[n-1]
-    let vy = v(xdut.y)[n-1]
+    let vy = v(xdut.xinverters.y)[n-1]
+    let vv = v(xdut.vm)[n-1]
     echo "v_x_parked = $&vx"
     echo "v_y_parked = $&vy"
-    let dxy = abs(v(xdut.y) - v(xdut.x))
+    echo "v_vm_parked = $&vv"
+    let dxy = abs(v(xdut.vm) - v(xdut.x))
     meas tran tset when dxy=0.01 fall=last
     let tsu = tset*1e6
     echo "t_settle_powerup_us = $&tsu"
@@ -140,7 +148,7 @@ foreach k 1 2
   else
     set cs = "stop_low"
     alterparam tstop_in = 1.68e-6
-    alterparam hold_v = 0.25
+    alterparam hold_v = $vlows
     set tst = 1.68e-6
   end
   reset
@@ -149,7 +157,7 @@ foreach k 1 2
   let n = length(time)
   let tw = time[1,n-1]
   let w = tw ge 0.5e-6
-  let di = v(in) gt (0.25 + vdd1)/2
+  let di = v(in) gt (vlow + vdd1)/2
   let do = v(out) gt vdd1/2
   let ei = mean(((di[1,n-1] - di[0,n-2]) gt 0.5)*w)*(n-1)
   let eo = mean(((do[1,n-1] - do[0,n-2]) gt 0.5)*w)*(n-1)
@@ -167,12 +175,12 @@ foreach k 1 2
     meas tran tsx when dx=0.01 fall=last
     let tss = (tsx - $tst)*1e6
     echo "t_settle_stop_us = $&tss"
-    let va = vxf - 0.5
-    let vb = vxf - 0.2
+    let va = vxf - 0.3
+    let vb = vxf - 0.1
     meas tran ta when v(xdut.x)=$&va rise=1 td=$tst
     meas tran tb when v(xdut.x)=$&vb rise=1 td=$tst
-    meas tran ya find v(xdut.y) at=$&ta
-    meas tran yb find v(xdut.y) at=$&tb
+    meas tran ya find v(xdut.vm) at=$&ta
+    meas tran yb find v(xdut.vm) at=$&tb
     let tau = (tb - ta)/ln((ya - va)/(yb - vb))*1e6
     echo "tau_rf_c0_us = $&tau"
   end

@@ -1,13 +1,14 @@
-phosc buffer_loop bench: loop gain of the buffer's self-biased inverter, R_F's loop broken at its input
-* row buffer_phase_margin: T = -v(x)/v(g) with vinj in series at the inverter's gate, IN low and high.
+phosc buffer_loop bench: loop gain of the buffer's self-biased inverter (the replica), broken at its input
+* row buffer_phase_margin: T = -v(vm)/v(g) with vinj in series at the replica's gate, IN low and high;
+* vm carries R_F to x, C_0 and C_X, as in the buffer.
 vdd vdd 0 {vdd}
 vin in 0 {vdd*in_high}
 .param in_high=0
-xcoupling vdd 0 in x y buffer_coupling
-vinj g x dc 0 ac 1
-xinverters vdd 0 g y out buffer_inverters
-* the counter's input
-cout out 0 5f
+xcoupling vdd 0 in x vm buffer_coupling
+vinj g vm dc 0 ac 1
+xinverters vdd 0 x vm g out buffer_inverters
+* the route and the counter's clock buffer
+cout out 0 20f
 .control
 set num_threads=1
 let pm = vector(2)
@@ -22,7 +23,7 @@ foreach k 0 1
   op
   let vm[$k] = v(g)
   ac dec 100 100 10g
-  let t = -v(x) / v(g)
+  let t = -v(vm) / v(g)
   let tmag = mag(t)
   let tph = cph(t) * 180 / pi
   meas ac fx when tmag=1 fall=1
