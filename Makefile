@@ -6,7 +6,8 @@
 #   make netlist rtl         the leaf cells' SPICE (xschem) and the counter for d_cosim (Icarus)
 #   make flow                the digital block through the stock OpenROAD flow: routed
 #                            violations and worst slack at the slow and fast corners
-#   make layout              the drawn core, build/layout/phosc_core.gds (Magic, layout/core.tcl)
+#   make layout              the drawn core, build/layout/phosc_core.gds (Magic, layout/core.tcl), and the
+#                            buffer's leaves, build/layout/buffer_coupling.gds and buffer_inverters.gds
 #   make corners MC=1        the corner rows through the sign-off, with the trim's 20 mismatch
 #                            samples (MC=0 leaves them out), as a table of figures
 #   make model               the model's parameters at tt and its long records (docs/model_records.json)
@@ -91,6 +92,14 @@ layout:
 	  </dev/null > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log >&2; exit 1; }
 	$(PYTHON) layout/netlist.py build/layout/ext/phosc_core_flat.spice spice/phosc_core.spice \
 	  build/layout/phosc_core_merged.spice
+	@for c in buffer_coupling buffer_inverters; do \
+	  rm -f build/layout/$$c.gds; \
+	  echo "magic layout/$$c.tcl"; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$c.tcl \
+	    </dev/null > build/layout/$$c.log 2>&1 || { tail -20 build/layout/$$c.log >&2; exit 1; }; \
+	  grep -E "^$$c: DRC errors|^  [0-9]+ x " build/layout/$$c.log; \
+	  test -s build/layout/$$c.gds || { echo "make layout: no GDS written (see build/layout/$$c.log)" >&2; exit 1; }; \
+	done
 
 # The benches that carry corner rows through the sign-off, each at its rows' corners (the trim's
 # rows at 27 C and 1.8 V): the analog benches in one run, the trim in a second, which alone takes
