@@ -57,13 +57,22 @@ foreach k 1 2 3 4 5
   let vdd1 = vecmax(v(vdd))
   let n = length(time)
   let tw = time[1,n-1]
-  let w = tw ge 0.5e-6
+* edges from 1 us (0.5 us after IN starts) to the end, and apart in the first 0.5 us, while x's
+* DC still moves from its parked level (in_n at a rail) to its level in oscillation
+  let w = tw ge 1e-6
+  let w0 = (tw ge 0.5e-6) * (tw lt 1e-6)
   let di = v(in) gt (vlow + vdd1)/2
   let do = v(out) gt vdd1/2
-  let ei = mean(((di[1,n-1] - di[0,n-2]) gt 0.5)*w)*(n-1)
-  let eo = mean(((do[1,n-1] - do[0,n-2]) gt 0.5)*w)*(n-1)
+  let ri = (di[1,n-1] - di[0,n-2]) gt 0.5
+  let ro = (do[1,n-1] - do[0,n-2]) gt 0.5
+  let ei = mean(ri*w)*(n-1)
+  let eo = mean(ro*w)*(n-1)
+  let ei0 = mean(ri*w0)*(n-1)
+  let eo0 = mean(ro*w0)*(n-1)
   echo "in_edges_$fc = $&ei"
   echo "out_edges_$fc = $&eo"
+  echo "in_edges_start_$fc = $&ei0"
+  echo "out_edges_start_$fc = $&eo0"
   meas tran iavg avg i(vdd) from=0.5u to=$tend
   let iua = -iavg*1e6
   echo "i_avg_{$fc}_ua = $&iua"
@@ -104,7 +113,7 @@ foreach k 1 2
   end
   alterparam tstop_in = 0
   reset
-  tran 2n 10u
+  tran 2n 20u
   let vdd1 = vecmax(v(vdd))
   let n = length(time)
   let tw = time[1,n-1]
@@ -117,7 +126,7 @@ foreach k 1 2
   echo "out_edges_$cs = $&eo"
   let vo = v(out)[n-1]*1e3
   echo "v_out_{$cs}_mv = $&vo"
-  meas tran ipk avg i(vdd) from=8u to=10u
+  meas tran ipk avg i(vdd) from=18u to=20u
   let ipu = -ipk*1e6
   if $k = 1
     echo "i_parked_high_ua = $&ipu"

@@ -13,7 +13,7 @@ cout out 0 20f
 set num_threads=1
 let pm = vector(2)
 let fu = vector(2)
-let vm = vector(2)
+let vmv = vector(2)
 let t0 = vector(2)
 foreach k 0 1
   if $k = 1
@@ -21,7 +21,7 @@ foreach k 0 1
     reset
   end
   op
-  let vm[$k] = v(g)
+  let vmv[$k] = v(g)
   ac dec 100 100 10g
   let t = -v(vm) / v(g)
   let tmag = mag(t)
@@ -41,8 +41,8 @@ let ugf_in_low = fu[0]
 let ugf_in_high = fu[1]
 let t0_in_low = t0[0]
 let t0_in_high = t0[1]
-let vm_in_low = vm[0]
-let vm_in_high = vm[1]
+let vm_in_low = vmv[0]
+let vm_in_high = vmv[1]
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_in_low_deg = $&pm_in_low"

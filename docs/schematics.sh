@@ -42,6 +42,6 @@ offset_dac -80 -380 1040 1240
 gain_dac -80 -280 1040 1160
 starve_mirror -40 -680 1000 250
 ring -20 -460 1120 300
-buffer_coupling -40 -460 1080 330
-buffer_inverters -20 -460 1060 310
+buffer_coupling -40 -460 1160 520
+buffer_inverters -20 -460 1420 360
 EOF

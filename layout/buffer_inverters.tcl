@@ -91,7 +91,7 @@ proc buffer_inverters {} {
     set c1 8.0
     set c2 12.5
     set c3 16.3
-    set o0 [column $c0 sky130_fd_pr__pfet_01v8_lvt 0.55 1 0 0.42 3]
+    set o0 [column $c0 sky130_fd_pr__pfet_01v8_lvt 0.55 1 0 0.42 4]
     set o1 [column $c1 sky130_fd_pr__pfet_01v8_lvt 0.55 1 0 0.42 2]
     set o2 [column $c2 sky130_fd_pr__pfet_01v8_lvt 1 0.35 0 0.42 2]
     set o3 [column $c3 sky130_fd_pr__pfet_01v8 1 0.15 0 0.42 0.15]

@@ -26,10 +26,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 160 -80 0 1 {name=l1 lab=VDD}
-T {MP0 W/L=1/0.3: with MN0 sets inverter 0's trip
-at 0.71-0.79 V, above the ring's 0.39-0.51 V
-low level; short enough to swing in_n fully
-at 60 MHz, ss_cold} 0 -340 0 0 0.2 0.2 {}
+T {MP0 W/L=1.5/0.15: swings in_n rail to rail
+at 60 MHz, ss_cold, into C_0 in series with
+x (0.095 pF) while IN sits at the ring's
+0.39-0.53 V low level; short, so IN sees ~3 fF} 0 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 80 0 0 {name=MN0
 W=0.42
 L=0.5
@@ -45,8 +45,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 160 80 0 1 {name=l2 lab=VSS}
-T {MN0 W/L=0.5/0.3: inverter 0's gates are IN's
-only load (3 fF); C_0 straight on IN fed R_F's
+T {MN0 W/L=0.42/0.5: little current with its gate at
+the ring's low level; slower falls of in_n keep y's
+undershoot small. Inverter 0's gates are IN's only
+load (3.2-3.6 fF): C_0 straight on IN fed R_F's
 current into the ring node} 0 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 120 0 0 {name=C0 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 T {C0 MIM 12x12 um (0.30 pF) against ~0.14 pF on X: x follows
@@ -59,13 +61,13 @@ and C0's bottom plate sets x's swing under VDD+0.1 V
 and 0.2 V past the trip on both sides at duty 0.56-0.74} 0 450 0 0 0.2 0.2 {}
 T {RF1..RF48 res_high_po_0p35 L=105 each (4.9 Mohm in all): R_F from VM to X, so x's
 DC sits at the replica's trip whatever the ring's duty; R_F*(C0+C_X+x's gates)
->= 1.5 us at ff_hot (resistors and MIM low); straight units the layout folds} 400 -300 0 0 0.2 0.2 {}
+>= 1.5 us at ff_hot (resistors and MIM low); straight units the layout folds} 400 -230 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 210 0 0 0 {name=l4 lab=in_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -300 0 0 {name=CM model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -270 0 0 {name=l9 lab=VSS}
 T {CM MIM 7x7 um (0.10 pF): holds VM, the bias that R_F carries to x;
 puts the replica loop's unity gain at tens of MHz, far under its
-parasitic poles} 400 -420 0 0 0.2 0.2 {}
+parasitic poles} 330 -350 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 -90 0 0 {name=l5 lab=VM}
 C {devices/lab_pin.sym} 340 390 0 0 {name=l6 lab=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -60 0 0 {name=RF1

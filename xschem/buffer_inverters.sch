@@ -10,7 +10,7 @@ C {devices/iopin.sym} 60 -200 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 60 200 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} 60 0 0 1 {name=p3 lab=X}
 C {devices/iopin.sym} 1220 0 0 0 {name=p4 lab=VM}
-C {devices/iopin.sym} 1040 0 0 1 {name=p5 lab=VMG}
+C {devices/iopin.sym} 1070 0 0 1 {name=p5 lab=VMG}
 C {devices/iopin.sym} 920 0 0 0 {name=p6 lab=OUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -80 0 0 {name=MP1
 W=0.55
@@ -119,7 +119,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1180 -80 0 1 {name=lMPR lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 80 0 0 {name=MNR
 W=0.42
-L=3
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -132,32 +132,32 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1180 80 0 1 {name=lMNR lab=VSS}
-T {MP1 W/L=1/2 lvt: lifts the trip V_M to 0.83-0.97 V
-(0.65 V with pfet_01v8), so a parked y sits low,
-under inverter 2's trip; L=2 limits the current
-while x crosses} 160 -340 0 0 0.2 0.2 {}
-T {MN1 W/L=0.42/2: x swings about +-0.6 V about VM,
-so y still swings rail to rail at 60 MHz,
-ss_cold; long and narrow for the crowbar} 160 230 0 0 0.2 0.2 {}
+T {MP1 W/L=0.55/1 lvt: lifts the trip V_M to
+0.85-1.01 V (0.65 V with pfet_01v8); a quarter
+of 1/2's gate area, so x's edges kick y past
+VDD by 0.03 V, not 0.1 V} 160 -340 0 0 0.2 0.2 {}
+T {MN1 W/L=0.42/2: x swings 0.45-0.55 V
+below and 0.75-0.85 V above VM, so y still
+swings rail to rail at 60 MHz, ss_cold} 160 230 0 0 0.2 0.2 {}
 T {MP2 W/L=1/0.35 lvt: strong pull-up against
-the weak MN2 puts inverter 2's trip at
-1.16-1.54 V, >= 0.3 V above V_M: parked y
-holds z high, OUT low} 460 -340 0 0 0.2 0.2 {}
-T {MN2 W/L=0.42/8: weak pull-down, about 0.3-1 uA
-at a parked y; at full swing it still pulls z
-down (OUT's counted rise) in under 1 ns} 460 230 0 0 0.2 0.2 {}
+MN2 puts inverter 2's trip above V_M: a parked
+y (low, or near V_M for a bad draw) holds z
+high and OUT low} 460 -340 0 0 0.2 0.2 {}
+T {MN2 W/L=0.42/2: not longer: at L=8 its
+channel charge kicked z 0.32 V under VSS
+on each fall of y} 460 230 0 0 0.2 0.2 {}
 T {MP3 W/L=1/0.15: output inverter, rail to
 rail into the route and the counter's
 clock buffer (20 fF)} 760 -340 0 0 0.2 0.2 {}
 T {MN3 W/L=0.42/0.15: minimum size; z is a
 full-swing node, so no crowbar when parked} 760 230 0 0 0.2 0.2 {}
-T {MPR W/L=1/2 lvt: replica of MP1, drawn
-beside it; with input tied to output it
-sits at the trip and biases x by R_F} 1120 -340 0 0 0.2 0.2 {}
-T {MNR W/L=0.42/2.5: 0.5 um longer than MN1, so
-the replica's trip is 14-31 mV above
-inverter 1's (4 sigma of their mismatch):
-a parked x holds y low whatever the draw} 1120 230 0 0 0.2 0.2 {}
+T {MPR W/L=0.55/1 lvt: replica of MP1, drawn
+beside it; with input tied to output it sits
+at its trip, VM, and biases x through R_F} 1120 -340 0 0 0.2 0.2 {}
+T {MNR W/L=0.42/4: twice MN1's length, so VM
+is 46-102 mV above inverter 1's trip (4.8
+sigma of their mismatch at ss_cold): a parked
+x holds y low; costs x's low side as much} 1120 230 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 340 0 0 0 {name=l7 lab=y}
 C {devices/lab_wire.sym} 650 0 0 0 {name=l8 lab=z}
 N 60 -200 820 -200 {}
@@ -186,7 +186,7 @@ N 820 -50 820 0 {}
 N 820 0 820 50 {}
 N 820 110 820 200 {}
 N 820 0 920 0 {}
-N 1040 0 1140 0 {}
+N 1070 0 1140 0 {}
 N 1140 -80 1140 0 {}
 N 1140 0 1140 80 {}
 N 1180 -200 1180 -110 {}

@@ -147,10 +147,24 @@ Bridges: no unknown band (in_low = in_high = vdd/2) and 10 ps delays (XSPICE's d
 ## buffer_loop (`benches/buffer_loop.sp`)
 
 ```
-Row buffer_phase_margin reads pm_deg. The loop runs from the inverter's gate g through y and R_F
-back to x; vinj sits in series between x and g, so the loop keeps its own operating point and
-T = -v(x)/v(g). The gate is a far higher impedance than x (R_F with C_0), so the break costs
-well under 1 %. IN is held low, then high; pm_deg is the smaller margin, ugf_mhz its unity gain.
+Row buffer_phase_margin reads pm_deg. The self-biased inverter is the replica in buffer_inverters
+(input tied to output in spice/buffer.spice); its loop runs from its gate g to its output vm,
+which carries C_M and R_F to x. vinj sits in series between vm and g, so the loop keeps its own
+operating point and T = -v(vm)/v(g). IN is held low, then high; pm_deg is the smaller margin,
+ugf_mhz its unity gain.
+```
+
+## buffer_swing (`benches/buffer_swing.sp`)
+
+```
+Rows buffer_headroom_high (over_vdd_v, at most 0.1), buffer_headroom_low (under_vss_v, at least
+-0.1) and buffer_straddle (straddle_v, at least 0.2). The macro runs three points in one
+transient: the low end of the span at reset codes (0 to 9 us), the top of the span at reset codes
+(9 to 14 us), the top at offset 0 and gain 63 (14 to 19 us), each read over its last 2 us.
+The buffer's nodes in_n, x, vm, y, z and FOUT give the highest level less VDD and the lowest
+level; straddle_v is the lesser of x_max - V_M and V_M - x_min, V_M being inverter 1's trip from a
+second buffer_inverters held at x = y by an ideal unity buffer (bench only). Per point: the same
+figures with _pt1 to _pt3, x's extremes, the ring's low level, duty (high share at vdd/2) and f.
 ```
 
 ## core (`benches/core.sp`)
