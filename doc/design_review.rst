@@ -219,3 +219,23 @@ configurations SIGNOFF PASS) on the extracted core.
      - reset gain code 42, G(g) = 58 + g units, one code 1 % of G(42)
      - row trim_gain_code at ss_cold, tt, ff_hot
      - gain code 10 at ff_hot, 54 at ss_cold: met
+   * - R22
+     - x, the buffer's inverter input, ran from 0.52 to 2.49 V at tt and
+       to 2.66 V at ff_hot: 1.8 V gates beyond VDD on every cycle
+     - serious
+     - x's DC from a replica of inverter 1 (input tied to output) through
+       R_F 4.9 Mohm, C_0 0.30 pF against C_X 0.10 pF and the gates
+       (docs/notes/buffer.md)
+     - rows buffer_headroom_high and buffer_headroom_low (bench
+       buffer_swing, the running macro at the low end, the top of the span
+       and the fmax codes); sim at each corner, schematics of the buffer
+     - highest node 0.025 to 0.032 V over VDD, lowest -0.052 to -0.059 V (sim, four corners): met
+   * - R34
+     - a capacitor from x to VSS alone loads inverter 0 with 1.17 pF, and
+       R_F from y pins x's average at D*VDD, not at the trip
+     - serious
+     - as R22: x's average at the replica's trip whatever the duty; inverter
+       0 sees 0.095 pF; R_F*C 1.87 us at ff_hot
+     - row buffer_straddle (bench buffer_swing); row supply_current; the
+       buffer bench (edges, parking, crowbar, R_F*C)
+     - x at least 0.44 V beyond V_M on both sides (sim, four corners); supply 64.5 uA at tt (sim); edges equal from 1 to 60 MHz after IN's first 0.5 us (sim, four corners): met

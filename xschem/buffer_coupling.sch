@@ -58,7 +58,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 260 340 0 0 {name=CX model=cap_mim_m3_1 W=7 L=
 C {devices/lab_pin.sym} 260 370 0 0 {name=l3 lab=VSS}
 T {CX MIM 7x7 um (0.10 pF): with the inverters' gates
 and C0's bottom plate sets x's swing under VDD+0.1 V
-and 0.2 V past the trip on both sides at duty 0.56-0.74} 0 450 0 0 0.2 0.2 {}
+and 0.2 V past the trip on both sides at duty 0.56-0.66} 0 450 0 0 0.2 0.2 {}
 T {RF1..RF48 res_high_po_0p35 L=105 each (4.9 Mohm in all): R_F from VM to X, so x's
 DC sits at the replica's trip whatever the ring's duty; R_F*(C0+C_X+x's gates)
 >= 1.5 us at ff_hot (resistors and MIM low); straight units the layout folds} 400 -230 0 0 0.2 0.2 {}
