@@ -116,10 +116,10 @@ low level at the low end (pt1) and at the fmax codes (pt3).
 | ff_hot | 0.032 | -0.057 | 0.476 | 1.006 | 0.531 to 1.888 | 0.519 to 1.864 | 0.66 / 0.61 | 0.505 / 0.442 |
 
 Macro at tt with this buffer: `signoff sim signoff/phosc.toml supply --corner tt`, supply_current
-64.5 uA (at most 80; 61.0 in CI's run with the first buffer); `count --corner tt`
-count_error 0.733 counts, RING and FOUT edges equal in all three windows (110, 222, 334);
-`startup --corner C` (with MNR at L = 3) 0.53 / 0.20 / 0.08 / 0.28 counts at tt / ss_cold /
-ss_hot / ff_hot, RING and FOUT edges equal; STARTUP_L4. The buffer's share of the supply at the
+64.5 uA (at most 80; 61.0 in CI's run with the first buffer, on the extracted core as here);
+`count --corner tt` count_error 0.568 counts, RING and FOUT edges equal in all three windows
+(110, 221, 334); `startup --corner C` 0.525 / 0.206 / 0.074 / 0.264 counts at tt / ss_cold /
+ss_hot / ff_hot (at most 1), RING and FOUT edges equal (79 / 29 / 39 / 47). The buffer's share of the supply at the
 top of the span (about 20 MHz) is the bench's i_avg_20mhz: 7.6 uA at tt (budget 10 uA); 11.3 uA
 at ff_hot.
 
@@ -170,3 +170,29 @@ at ff_hot.
 - The buffer draws 11.3 uA at 20 MHz and 7.5 uA parked at ff_hot: the replica sits at its trip
   all the time. The 10 uA budget is at tt (7.6 uA).
 - Start-up: x settles to VM in 3 to 7.3 us after power-up (10 mV), against 2 to 3.3 us before.
+
+## Buffer bench figures
+
+The buffer bench (`benches/buffer.sp`) drives IN with a wave shaped like ring node A: a fast rise
+(4 % of the period), high for 38.5 %, a starved falling ramp (35 %) and low for the rest. IN runs
+from vlow (0.5 V, the deck's parameter: the macro's ring low level is 0.39 to 0.46 V at the top
+of the span and 0.47 to 0.53 V at the low end, buffer_swing) to vdd, and OUT carries 20 fF. The
+supply ramps from 0 in 5 ns and IN starts toggling at 0.5 us. Edges are rising crossings, IN
+through (vlow + vdd)/2 and OUT through vdd/2, counted on every simulated point, so a glitch counts.
+
+| figure | meaning |
+|---|---|
+| in_edges_F, out_edges_F | IN and OUT rising edges from 1 us to the end at F = 0p2mhz (a half-period longer than R_F*C), 1mhz, 5mhz, 20mhz, 60mhz; they must be equal (R4) |
+| in_edges_start_F, out_edges_start_F | the same from 0.5 to 1 us, while x's DC moves from its parked level to its level in oscillation |
+| i_avg_F_ua | average VDD current of the buffer from 0.5 us to the end, toggling |
+| c_in_ff | at 1 MHz, the buffer's load on the ring node: the charge into IN over its rising edge (first 10 % of the 10th period) over the swing |
+| i_in_high_pa | at 1 MHz, the mean current into IN while IN is high and flat (0.15 to 0.4 of the period after the rise) |
+| t_d_F_ns | delay from IN's last rising edge in the window to OUT's rising edge |
+| in_edges_C, out_edges_C | the same for a stopped ring, C = held_high, held_low (IN constant from power-up, 20 us), stop_high, stop_low (5 cycles at 5 MHz, then IN stays high or low, 25 us); OUT must not rise once IN has stopped |
+| v_out_C_mv | OUT at the end of each stopped case (R8: parked OUT is low) |
+| i_parked_high_ua, i_parked_low_ua | crowbar: average VDD current over the last 2 us with IN held high or low |
+| v_x_parked, v_y_parked, v_vm_parked | inverter 1's input and output and the replica's trip, parked |
+| t_settle_powerup_us | from power-up to abs(v(vm) - v(x)) under 10 mV, IN held low |
+| t_park_stop_us | stop_high: from the stop to OUT falling to its parked low level |
+| t_settle_stop_us | stop_high: from the stop to x within 10 mV of its parked value |
+| tau_rf_c0_us | R_F*C as seen at x after stop_high, from x's rise toward vm between 0.3 V and 0.1 V under its parked level (budget: at least 1.5 us) |
