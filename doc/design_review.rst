@@ -235,7 +235,7 @@ configurations SIGNOFF PASS) on the extracted core.
        R_F from y pins x's average at D*VDD, not at the trip
      - serious
      - as R22: x's average at the replica's trip whatever the duty; inverter
-       0 sees 0.095 pF; R_F*C 1.87 us at ff_hot
+       0 sees about 0.08 pF; R_F*C 1.87 us at ff_hot
      - row buffer_straddle (bench buffer_swing); row supply_current; the
        buffer bench (edges, parking, crowbar, R_F*C)
      - x at least 0.44 V beyond V_M on both sides (sim, four corners); supply 64.5 uA at tt (sim); edges equal from 1 to 60 MHz after IN's first 0.5 us (sim, four corners): met

@@ -28,7 +28,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 160 -80 0 1 {name=l1 lab=VDD}
 T {MP0 W/L=1.5/0.15: swings in_n rail to rail
 at 60 MHz, ss_cold, into C_0 in series with
-x (0.095 pF) while IN sits at the ring's
+x (~0.08 pF) while IN sits at the ring's
 0.39-0.53 V low level; short, so IN sees ~3 fF} 0 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 80 0 0 {name=MN0
 W=0.42
@@ -51,8 +51,8 @@ undershoot small. Inverter 0's gates are IN's only
 load (3.2-3.6 fF): C_0 straight on IN fed R_F's
 current into the ring node} 0 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 120 0 0 {name=C0 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {C0 MIM 12x12 um (0.30 pF) against ~0.14 pF on X: x follows
-in_n by alpha ~0.68 about VM; inverter 0 sees 0.095 pF;
+T {C0 MIM 12x12 um (0.30 pF) against ~0.11 pF on X: x follows
+in_n by alpha 0.72-0.76 about VM; inverter 0 sees ~0.08 pF;
 bottom plate (metal3) on X} 0 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 340 0 0 {name=CX model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 370 0 0 {name=l3 lab=VSS}

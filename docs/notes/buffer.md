@@ -15,14 +15,16 @@ of inverter 1 whose input is tied to its output, through R_F; C_M holds VM. Sinc
 flows into x, x's average is VM whatever the ring's duty D, and C_0 against x's own capacitance
 couples a fraction alpha of in_n's swing:
 
-    x = VM + alpha * (in_n - <in_n>),   alpha = C_0 / (C_0 + C_X + C_gates) ~ 0.69
+    x = VM + alpha * (in_n - <in_n>),   alpha = C_0 / (C_0 + C_X + C_gates)
     x_max = VM + alpha * D * VDD,       x_min = VM - alpha * (1 - D) * VDD
 
-with D the share of the period A spends above inverter 0's trip (0.56 to 0.66 at vdd/2 in the
-macro). alpha is set between two bounds at ff_hot (VM 1.11 V, V_M 1.01 V, D 0.66): x_max at most
-VDD + 0.1 V (alpha at most 0.71) and x_min at least 0.2 V under V_M (alpha at least 0.47).
-Inverter 0 sees C_0 in series with x's capacitance, 0.095 pF, which keeps its share of the supply
-small; R_F (4.9 Mohm) times C_0 + C_X + x's gates is 1.87 us at ff_hot (resistors and MIM low),
+with D the share of the period in_n spends low (A above inverter 0's trip; A's share above vdd/2
+is 0.56 to 0.66 in the macro). On the macro x's peak-to-peak is 0.72 to 0.76 of VDD (buffer_swing,
+x_max - x_min at the low end). alpha is bounded above by x_max at most VDD + 0.1 V at ff_hot (VM
+1.11 V, D up to 0.66) and below by x_min at least 0.2 V under V_M (which lies 46 to 102 mV under
+VM) at the largest D; at ff_hot x spans 0.53 to 1.89 V (VDD 1.89 V), 0.47 V under V_M at least.
+Inverter 0 sees C_0 in series with the rest of x's capacitance, about 0.08 pF (0.30 pF in
+series with the 0.10 to 0.12 pF that alpha implies), which keeps its share of the supply small; R_F (4.9 Mohm) times C_0 + C_X + x's gates is 1.87 us at ff_hot (resistors and MIM low),
 against a budget of 1.5 us (three half-periods at 1 MHz).
 
 Parking (R8). Once IN stops, x relaxes to VM with R_F*C. VM is 46 to 102 mV above inverter 1's
@@ -37,8 +39,8 @@ R_F to x; C_M puts the unity gain at 16 to 40 MHz, far under the devices' parasi
 
 | device | size | why |
 |---|---|---|
-| MP0 / MN0 | pfet_01v8 1.5/0.15, nfet_01v8 0.42/0.5 | inverter 0: swings in_n rail to rail at 60 MHz, ss_cold, into 0.095 pF while IN sits at the ring's 0.39 to 0.53 V low level; MN0 long enough to conduct little there; its gates are the ring node's only load (3.2 to 3.6 fF); it keeps R_F's current out of the ring (failure 1 of the first design) |
-| C0 | cap_mim_m3_1 12 x 12 um, 0.30 pF; top plate on in_n, bottom (metal3) on x | alpha about 0.69 against C_X and x's gates |
+| MP0 / MN0 | pfet_01v8 1.5/0.15, nfet_01v8 0.42/0.5 | inverter 0: swings in_n rail to rail at 60 MHz, ss_cold, into about 0.08 pF while IN sits at the ring's 0.39 to 0.53 V low level; MN0 long enough to conduct little there; its gates are the ring node's only load (3.2 to 3.6 fF); it keeps R_F's current out of the ring (failure 1 of the first design) |
+| C0 | cap_mim_m3_1 12 x 12 um, 0.30 pF; top plate on in_n, bottom (metal3) on x | alpha 0.72 to 0.76 against C_X and x's gates |
 | CX | cap_mim_m3_1 7 x 7 um, 0.10 pF; top plate on x, bottom on VSS | with C0's bottom plate and the gates, sets alpha |
 | CM | cap_mim_m3_1 7 x 7 um, 0.10 pF; top plate on VM | holds VM; sets the replica loop's unity gain |
 | RF1..RF48 | res_high_po_0p35, L = 105 um each, 4.9 Mohm | R_F from VM to x, 48 straight segments the layout folds between two dummies |
@@ -134,7 +136,7 @@ at ff_hot.
 2. **in_n short of VDD at 60 MHz.** Symptom: with inverter 0 at 1/0.3 and 0.5/0.3 and IN's low
    level at the macro's 0.47 V, OUT gave 103 of 300 edges at 60 MHz, tt (`buffer --corner tt`);
    in_n rose only to 1.05 V. Cause: MN0 half on at 0.47 V against a weak MP0, into the new
-   0.095 pF. Fix: MP0 1.5/0.15, MN0 0.42/0.5.
+   0.08 pF. Fix: MP0 1.5/0.15, MN0 0.42/0.5.
 3. **A's load 5.6 fF.** Symptom: c_in_ff 5.57 at tt with MP0 2/0.15 and MN0 0.42/1. Cause: gate
    area and MP0's overlap, doubled by inverter 0's gain. Fix: 1.5/0.15 and 0.42/0.5, 3.2 to 3.6 fF.
 4. **z 0.32 V under VSS.** Symptom: z reached -0.32 V at 60 MHz, tt (scratch deck of the buffer
