@@ -1,18 +1,19 @@
-phosc buffer_loop bench: loop gain of the buffer's self-biased inverter, R_F's loop broken at its input
-* row buffer_phase_margin: T = -v(x)/v(g) with vinj in series at the inverter's gate, IN low and high.
+phosc buffer_loop bench: loop gain of the buffer's self-biased inverter (the replica), broken at its input
+* row buffer_phase_margin: T = -v(vm)/v(g) with vinj in series at the replica's gate, IN low and high;
+* vm carries R_F to x, C_0 and C_X, as in the buffer.
 vdd vdd 0 {vdd}
 vin in 0 {vdd*in_high}
 .param in_high=0
-xcoupling vdd 0 in x y buffer_coupling
-vinj g x dc 0 ac 1
-xinverters vdd 0 g y out buffer_inverters
-* the counter's input
-cout out 0 5f
+xcoupling vdd 0 in x vm buffer_coupling
+vinj g vm dc 0 ac 1
+xinverters vdd 0 x vm g out buffer_inverters
+* the route and the counter's clock buffer
+cout out 0 20f
 .control
 set num_threads=1
 let pm = vector(2)
 let fu = vector(2)
-let vm = vector(2)
+let vmv = vector(2)
 let t0 = vector(2)
 foreach k 0 1
   if $k = 1
@@ -20,9 +21,9 @@ foreach k 0 1
     reset
   end
   op
-  let vm[$k] = v(g)
+  let vmv[$k] = v(g)
   ac dec 100 100 10g
-  let t = -v(x) / v(g)
+  let t = -v(vm) / v(g)
   let tmag = mag(t)
   let tph = cph(t) * 180 / pi
   meas ac fx when tmag=1 fall=1
@@ -40,8 +41,8 @@ let ugf_in_low = fu[0]
 let ugf_in_high = fu[1]
 let t0_in_low = t0[0]
 let t0_in_high = t0[1]
-let vm_in_low = vm[0]
-let vm_in_high = vm[1]
+let vm_in_low = vmv[0]
+let vm_in_high = vmv[1]
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_in_low_deg = $&pm_in_low"
