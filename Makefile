@@ -90,27 +90,30 @@ signoff: netlist rtl layout
 
 test: pytest signoff
 
-# Magic writes the GDS before its DRC run and deletes it on any error, so a missing GDS fails.
+# Drawn cells in build order: the leaves, the core, then the macro, which reads their GDS. Each
+# script writes build/layout/CELL.gds before its DRC run and deletes it on any error, so a missing
+# GDS fails. The cells in MERGED are simulated from their merged extraction (layout/extract.tcl,
+# layout/netlist.py: docs/notes/layout.md).
+DRAWN := buffer_coupling buffer_inverters phosc_core
+MERGED := phosc_core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+script = layout/$(if $(filter phosc_core,$1),core,$(if $(filter phosc_analog,$1),macro,$1)).tcl
+schematic = $(if $(filter phosc_core phosc_analog,$1),spice/$1.spice,build/xschem/$1.spice)
+
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/phosc_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
-	  </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
-	@grep -E '^phosc_core: DRC errors|^  [0-9]+ x ' build/layout/magic.log
-	@test -s build/layout/phosc_core.gds || { echo "make layout: no GDS written (see build/layout/magic.log)" >&2; exit 1; }
-	@rm -rf build/layout/ext build/layout/phosc_core_merged.spice
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl \
-	  </dev/null > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log >&2; exit 1; }
-	$(PYTHON) layout/netlist.py build/layout/ext/phosc_core_flat.spice spice/phosc_core.spice \
-	  build/layout/phosc_core_merged.spice
-	@for c in buffer_coupling buffer_inverters; do \
-	  rm -f build/layout/$$c.gds; \
-	  echo "magic layout/$$c.tcl"; \
-	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$c.tcl \
-	    </dev/null > build/layout/$$c.log 2>&1 || { tail -20 build/layout/$$c.log >&2; exit 1; }; \
-	  grep -E "^$$c: DRC errors|^  [0-9]+ x " build/layout/$$c.log; \
-	  test -s build/layout/$$c.gds || { echo "make layout: no GDS written (see build/layout/$$c.log)" >&2; exit 1; }; \
-	done
+	@set -e; $(foreach c,$(DRAWN),\
+	  rm -f build/layout/$(c).gds; echo "magic $(call script,$(c))"; \
+	  $(MAGIC) $(call script,$(c)) </dev/null > build/layout/$(c).log 2>&1 \
+	    || { tail -20 build/layout/$(c).log >&2; exit 1; }; \
+	  grep -E '^$(c): DRC errors|^  [0-9]+ x ' build/layout/$(c).log || true; \
+	  test -s build/layout/$(c).gds || { echo "make layout: no GDS written (see build/layout/$(c).log)" >&2; exit 1; };)
+	@set -e; $(foreach c,$(MERGED),\
+	  rm -rf build/layout/ext/$(c)_flat.* build/layout/$(c)_merged.spice; echo "extract $(c)"; \
+	  CELL=$(c) $(MAGIC) layout/extract.tcl </dev/null > build/layout/$(c)_extract.log 2>&1 \
+	    || { tail -20 build/layout/$(c)_extract.log >&2; exit 1; }; \
+	  $(PYTHON) layout/netlist.py $(c) build/layout/ext/$(c)_flat.spice $(call schematic,$(c)) \
+	    build/layout/$(c)_merged.spice;)
 
 # The benches that carry corner rows through the sign-off, each at its rows' corners (the trim's
 # rows at 27 C and 1.8 V): the analog benches in one run, the trim in a second, which alone takes

@@ -1,6 +1,6 @@
-"""Wrap Magic's flat, merged extraction of phosc_core as the subcircuit the decks use.
+"""Wrap Magic's flat, merged extraction of a drawn cell as the subcircuit the decks use.
 
-    python3 layout/netlist.py FLAT_SPICE SCHEMATIC_SPICE OUT_SPICE
+    python3 layout/netlist.py CELL FLAT_SPICE SCHEMATIC_SPICE OUT_SPICE
 
 Ports in the schematic's order; inner net names made plain (Magic's '#' and '.' to '_'); each
 merged instance's M units also given to the kit's mult parameter, by which the kit divides its
@@ -11,7 +11,6 @@ import re
 import sys
 from pathlib import Path
 
-SUBCKT = re.compile(r"^\.subckt\s+phosc_core\s+(.*)$", re.I)
 MULT = re.compile(r"\bM=(\d+)\b")
 
 
@@ -20,20 +19,21 @@ def fail(path, number, why):
     sys.exit(2)
 
 
-def ports_of(schematic):
-    for number, line in enumerate(Path(schematic).read_text().splitlines(), 1):
-        m = SUBCKT.match(line.strip())
+def ports_of(cell, schematic):
+    subckt = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.I)
+    for line in Path(schematic).read_text().splitlines():
+        m = subckt.match(line.strip())
         if m:
             return m[1].split()
-    fail(schematic, 0, "no .subckt phosc_core line")
+    fail(schematic, 0, f"no .subckt {cell} line")
 
 
 def plain(net, ports):
     return net if net in ports else re.sub(r"[^A-Za-z0-9_]", "_", net)
 
 
-def main(flat, schematic, out):
-    ports = ports_of(schematic)
+def main(cell, flat, schematic, out):
+    ports = ports_of(cell, schematic)
     body = []
     seen = set()
     for number, line in enumerate(Path(flat).read_text().splitlines(), 1):
@@ -71,14 +71,14 @@ def main(flat, schematic, out):
     missing = [p for p in ports if p not in seen]
     if missing:
         fail(flat, 0, f"ports with no device or capacitor: {' '.join(missing)}")
-    text = ["* phosc_core: Magic's flat extraction of build/layout/phosc_core.gds, parallel devices",
+    text = [f"* {cell}: Magic's flat extraction of build/layout/{cell}.gds, parallel devices",
             "* merged; written by layout/netlist.py (make layout)",
-            f".subckt phosc_core {' '.join(ports)}"] + body + [".ends phosc_core", ""]
+            f".subckt {cell} {' '.join(ports)}"] + body + [f".ends {cell}", ""]
     Path(out).write_text("\n".join(text))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         print(__doc__, file=sys.stderr)
         sys.exit(2)
     main(*sys.argv[1:])
