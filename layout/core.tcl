@@ -24,6 +24,11 @@ proc tap {diff cont x1 y1 x2 y2} {
 }
 proc ptap {x1 y1 x2 y2} { tap psd psc $x1 $y1 $x2 $y2 }
 proc ntap {x1 y1 x2 y2} { tap nsd nsc $x1 $y1 $x2 $y2 }
+# a name on an inner net, so that the extraction keeps it for the benches' probes
+proc netlabel {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
 proc pin {name layer x y} {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
@@ -270,6 +275,7 @@ proc phosc_core {} {
         set xhi [tcl::mathfunc::max {*}$ms($n) $rx($n)]
         r m2 [expr {$xlo-0.2}] [expr {$mt($n)-0.2}] [expr {$xhi+0.2}] [expr {$mt($n)+0.2}]
         v2 $rx($n) $mt($n)
+        netlabel $n metal2 $rx($n) $mt($n)
         r m3 [expr {$rx($n)-0.2}] $mt($n) [expr {$rx($n)+0.2}] [expr {$yC+4.16}]
         v1 $rx($n) [expr {$yC+4.0}]
         v2 $rx($n) [expr {$yC+4.0}]
@@ -299,6 +305,7 @@ proc phosc_core {} {
         r m2 [expr {$xs-0.16}] $tr($out) [expr {$xs+0.16}] [expr {$yR-8.86}]
         v2 $xs $tr($out)
         r m2 [expr {$xs+1.04}] [expr {$yC+2.75}] [expr {$xs+1.36}] [expr {$yR-9.3}]
+        netlabel S[expr {$k+1}] metal2 [expr {$xs+1.2}] [expr {$yR-9.6}]
     }
     pin A m3 [expr {$xs1+$P}] $tr(A)
     # nwell and its VDD tap over the pfets
@@ -331,6 +338,7 @@ proc phosc_core {} {
     v1 $inx $yV
     v2 $inx $yV
     r m3 [expr {$inx-0.2}] [expr {$yV-0.2}] [expr {$xcD+0.645}] [expr {$yV+0.2}]
+    netlabel IN metal3 [expr {$inx+1.0}] $yV
     lassign [dict get $m in] inrx inry
     v1 $inrx $inry
     v2 $inrx $inry

@@ -37,6 +37,13 @@ per net.
 | A | m3 | ring track A |
 | G[5] to G[0] | m2 | over the gain array's pins on its bottom edge |
 
+Inner nets that the benches probe carry labels (no ports), so that the extraction keeps their
+names: IN (m3, the strip from the mirror's gate strip to the diode cascode), XD and X1 to X3
+(m2, the tracks between the mirror's rows, at their risers) and S1 to S3 (m2, each stage's
+strap from its cascode and keeper). `benches/stack_margin.sp` reads them as
+`v(xdut.xcore.x1)` and so on; on the schematic the X nets sit one level down
+(`xdut.xcore.xstarve.x1`), so that bench runs on the drawn core only.
+
 ## Matching
 
 - M_IS is one 6-finger device: four fingers of W 4 (drains on two inner stripes, the

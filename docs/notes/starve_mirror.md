@@ -18,12 +18,14 @@ macro at tt, and stand-alone decks of the ring with this mirror (fixed I_R into 
 ## 2. A regular-V_T keeper clamped too low: the ring bowed convex
 - Symptom: with keepers of nfet_01v8 4/0.5 the transfer at tt bowed -2.42 % FS (limit 2 %); the
   ring's f/I_R rose from 2.24 to 2.26 MHz/uA over the top half of the span.
-- Cause: the clamp (VCAS - V_GS of the keeper) sat at or under X + V_DSsat of the cascode
-  (cascode W/L 8/1, as strong as the keeper), so at the higher currents the cascode still went
+- Cause: the clamp (VCAS - V_GS of the keeper) sat well under X + V_DSAT of the cascode
+  (cascode W/L 8/1, as strong as the keeper), so at the higher currents the cascode went deep
   into triode and X moved.
-- Fix: keepers of nfet_01v8_lvt (lower V_T) and cascodes of W/L 4/1 (higher V_GS), so the cascode
-  stays saturated at the clamp. Transfer at tt: -0.23 % FS
-  (`python3 benches/run_deck.py tt benches/transfer.sp`, a script since replaced by `signoff sim`).
+- Fix: keepers of nfet_01v8_lvt (lower V_T) and cascodes of W/L 4/1 (higher V_GS). This raised
+  the clamp and cured the bow (transfer at tt: -0.23 % FS, `python3 benches/run_deck.py tt
+  benches/transfer.sp`, a script since replaced by `signoff sim`), but it did not bring the
+  cascodes into saturation at the clamp, as this item once said: on the running macro the
+  cascodes sit 5 to 29 mV and the bottom devices 11 to 160 mV short of their V_DSAT (item 5).
 - A weaker ring pull-up (pfet W 8 or 4 instead of 24) was tried first, with the regular keeper: it
   made the ring faster and more convex (-2.5 % and -2.0 % FS at tt), and was dropped.
 
@@ -43,3 +45,60 @@ macro at tt, and stand-alone decks of the ring with this mirror (fixed I_R into 
 - Cause: the mirror's 1/f noise is referred to V_SG by gm * n * R_S / G; a small bottom device has
   a large gate-referred 1/f noise.
 - Fix: bottom devices W/L 12/16 (192 um2): 11 uV rms each at the top of the span (noise bench, tt).
+
+## 5. Cascodes and bottom devices short of saturation in oscillation (R23, R35)
+- Symptom: rows cascode_margin and ring_floor (`benches/stack_margin.sp`; `signoff sim
+  signoff/phosc.toml stack_margin --corner C`, drawn core) at the top of the span, offset 0,
+  gain 63:
+
+  | corner | bottom devices (mV) | cascodes (mV) | RING low (V) | takeover (V) | floor headroom (V) |
+  |---|---|---|---|---|---|
+  | tt | -66.6 | -12.2 | 0.399 | 0.755 | 0.356 |
+  | ss_cold | -11.0 | -5.2 | 0.387 | 0.591 | 0.204 |
+  | ss_hot | -28.5 | -28.7 | 0.450 | 0.710 | 0.260 |
+  | ff_hot | -160.3 | -26.6 | 0.442 | 0.943 | 0.500 |
+
+  The margins are V_DS - V_DSAT, the least over 10 periods of the four cascodes and of the four
+  bottom devices. cascode_margin (at least 50 mV) is missed at every corner; ring_floor (at
+  least 0.15 V) is met at every corner.
+- Cause: the stack has no room for both devices. While a stage is off its keeper holds S at
+  VCAS - V_GS(keeper), 0.39 to 0.45 V, and the bottom devices (12/16) need 0.26 V (ss_cold) to
+  0.41 V (ff_hot) of V_DSAT at the top of the span, the cascodes (4/1) 0.13 to 0.19 V. The
+  stack needs S at least V_DSAT(bottom) + V_DSAT(cascode) + 0.1 V, while the ring's floor,
+  which is that clamp, must stay 0.15 V under the level at which the next hvt pull-up takes
+  over, 0.59 V at ss_cold. With a common VCAS for cascodes and keepers the cascode's V_DS at
+  the clamp is V_GS(cascode) - V_GS(keeper), set by sizes alone.
+- Measurement: V_DSAT is read from replicas of the same sizes in the deck, driven by copies of
+  the macro's node voltages at every time point, since the extraction renumbers the devices.
+  The drawn core names the inner nets it probes (IN, XD, X1 to X3, S1 to S3) by labels. On the
+  schematic, the devices' own V_DSAT (a scratch deck with `@m` probes, `signoff sim
+  --schematic` at tt) gave -64.0 and -12.3 mV against the replicas' -66.6 and -12.2 mV on the
+  extraction.
+- Takeover level: the gate voltage at which a replica of the ring's pull-up (hvt 24/0.35,
+  source and body at VDD, drain at VDD/2) sources the stage's I_R, the mean current of the third
+  bottom device over the same periods.
+
+Attempts to fix it, each with a scratch deck (not kept) of the macro with a parametric starving
+mirror, VCAS and a separate keeper line VKEEP as ideal sources through 100 kohm (first two) or
+nfet diodes at 1 uA (third), run by `signoff sim ... --schematic` at the four corners. Figures are
+the least margin of stage 3 and the diode side (mV) and the floor headroom (V):
+
+1. Wider cascodes and bottom devices, VCAS lowered, keepers on the old 1.05 V. Bottom 24/12,
+   cascode 12/1, VCAS 0.95 V: ff_hot 23 and 15 mV; bottom 48/12, cascode 16/1, VCAS 0.92 V:
+   tt 66 and 84, ss_cold 67 and 88, ss_hot 47 and 91, ff_hot 43 and 72 mV, floor headroom
+   0.228 V at ss_cold. The 48/12 bottoms (2,304 um2 of gate for the four) do not fit the core's
+   area budget.
+2. Bottom 24/8 (the gate area of today's 12/16), shorter cascodes 6/0.5 or 4/0.5, VKEEP
+   1.10 V, VCAS 0.93 V: the sum of the two margins is enough at every corner (spare above
+   2 x 50 mV: tt 58, ss_cold 70, ss_hot 47, ff_hot 32 mV for 6/0.5), but splitting it needs
+   VCAS within 0.965 to 1.009 V at all four corners together, a window 44 mV wide with the
+   same centre at every corner.
+3. The same sizes with VCAS and VKEEP from nfet diodes at 1 uA (0.42/8 or 0.42/9 for VCAS,
+   0.42/14 or 0.42/16 for VKEEP): an nfet diode spreads 80 to 90 mV from ff_hot to ss_cold,
+   so VCAS fell out of the window at ff_hot or ss_cold, and VKEEP, highest at slow process,
+   raised the floor at ss_cold to 0.09 to 0.12 V under the takeover level (ring_floor missed).
+
+Open: VKEEP must rise from slow to fast process as the takeover level does (it is VDD less the
+hvt pull-up's V_SG), and VCAS must stay flat. A VKEEP taken from VDD through a pfet diode rises
+too far at ff_hot (about 0.3 V over ss_cold); a mixed reference, or a VCAS set by a replica of
+the stack at I_R, is the next attempt. The row stands in signoff/pending.
