@@ -32,3 +32,22 @@ Cell: `xschem/offset_dac.sch`. Runs: the stack bench
   draws its own mismatch; the design review refuses arrays built with mult. The time was won where
   most of it went, in the drawn core's netlist, whose 450 devices the merged extraction brings to
   61 (docs/notes/layout.md). CI then took the time given in the README.
+
+## 4. The step error row (R29)
+The row offset_step reads the DAC's worst step from `benches/offset_step.sp`: bias and offset_dac
+alone, D held 0.64 V under vdd (the pfet diode's V_SG at the top of the span), the output current
+at codes 0 and 127 for the mean step, and each bit's major transition (2^k - 1 to 2^k) for the
+steps. Figures (`signoff sim signoff/phosc.toml offset_step --corner C`, schematic, no mismatch):
+
+| corner | mean step (nA) | worst step error (LSB) |
+|---|---|---|
+| tt | 20.07 | 0.0011 |
+| ss_cold | 16.74 | 0.0017 |
+| ss_hot | 17.39 | 0.0010 |
+| ff_hot | 23.16 | 0.0011 |
+
+With mismatch the figure is much larger: five samples at tt (`--samples 5`) gave 0.16 to 0.85 LSB
+(sigma 0.27), so the unit (0.5/8 lvt, 4 um2 of gate) leaves the step near its limit on a real
+die. The row is held at the corners only, as the specification's rows are. The planted fault
+(the largest group at L = 4) reads 48.0 LSB at tt, and has its own `[[fault]]` entry aimed at the
+row; its patch is still to the schematic alone, since the DAC is not drawn yet.
