@@ -186,3 +186,23 @@ The digital block's self-checking bench and reset test on Icarus (rows logic_fai
 reset_unknowns), and the stock OpenROAD flow (rows route_violations, slack_slow and slack_fast);
 described in `docs/notes/trim_register.md`, `docs/notes/counter.md` and `docs/notes/flow.md`.
 
+
+## stack_margin (`benches/stack_margin.sp`)
+
+Rows cascode_margin (stack_margin.margin_mv, at least 50 mV) and ring_floor
+(stack_margin.floor_headroom_v, at least 0.15 V), every corner. The macro runs at the top of the
+span with offset 0 and gain 63, RING loaded as in fmax, FOUT with 20 fF. Over 10 RING periods
+after 4 us it takes the least V_DS - V_DSAT of the four cascodes and four bottom devices of the
+starving mirror; V_DSAT comes from replicas of their sizes driven by copies of the macro's node
+voltages, so the deck runs on the drawn core, whose labels name the probed nets. The takeover
+level is the gate voltage at which a replica of the ring's pull-up, drain at vdd/2, sources I_R
+(the mean current of the third bottom replica); ring_floor is that level less RING's low level.
+Also prints bottom_mv, cascode_mv, f_mhz, ir_a, ring_low_v and takeover_v. About 30 s a corner.
+Details in `docs/notes/starve_mirror.md`, item 5.
+
+## offset_step (`benches/offset_step.sp`)
+
+Row offset_step (offset_step.step_error_lsb, at most 0.5 LSB), every corner. DC of bias and
+offset_dac with D held 0.64 V under vdd: the mean step from codes 0 and 127, and the step at
+each bit's major transition (2^k - 1 to 2^k); prints the worst |step / mean step - 1|, its signed
+value and the mean step in nA. Details in `docs/notes/offset_dac.md`, item 4.
