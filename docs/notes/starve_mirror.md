@@ -80,7 +80,7 @@ macro at tt, and stand-alone decks of the ring with this mirror (fixed I_R into 
 
 Attempts to fix it, each with a scratch deck (not kept) of the macro with a parametric starving
 mirror, VCAS and a separate keeper line VKEEP as ideal sources through 100 kohm (first two) or
-nfet diodes at 1 uA (third), run by `signoff sim ... --schematic` at the four corners. Figures are
+nfet diodes at 1 uA (third), or cascode gates on IN (fourth), run by `signoff sim ... --schematic` at the four corners. Figures are
 the least margin of stage 3 and the diode side (mV) and the floor headroom (V):
 
 1. Wider cascodes and bottom devices, VCAS lowered, keepers on the old 1.05 V. Bottom 24/12,
@@ -98,7 +98,15 @@ the least margin of stage 3 and the diode side (mV) and the floor headroom (V):
    so VCAS fell out of the window at ff_hot or ss_cold, and VKEEP, highest at slow process,
    raised the floor at ss_cold to 0.09 to 0.12 V under the takeover level (ring_floor missed).
 
+4. Cascodes self-biased from IN (gates on IN, nfet_01v8_lvt, so that X = V_GS(bottom) -
+   V_GS(cascode) follows the bottoms' V_DSAT), bottom 24/8, keepers on bias's VCAS line: the
+   bottoms' margin then moves only 24 mV over the corners (8/0.5 cascode: -38, -30, -54, -53 mV
+   at tt, ss_cold, ff_hot, ss_hot), but X sits 0.09 to 0.12 V too low, and an lvt cascode at
+   L = 1 instead of 0.5 lowers it further. The two margins together leave 0.074 to 0.079 V at
+   ff_hot (keepers 4/0.5 or 6/0.5), short of the 0.1 V that two 50 mV margins need.
+
 Open: VKEEP must rise from slow to fast process as the takeover level does (it is VDD less the
 hvt pull-up's V_SG), and VCAS must stay flat. A VKEEP taken from VDD through a pfet diode rises
-too far at ff_hot (about 0.3 V over ss_cold); a mixed reference, or a VCAS set by a replica of
-the stack at I_R, is the next attempt. The row stands in signoff/pending.
+too far at ff_hot (about 0.3 V over ss_cold). Attempt 4's tracking, with a cascode whose V_GS
+lies between the lvt and the regular device's and a clamp raised about 40 mV at fast process,
+is the nearest to closing. The row stands in signoff/pending.
