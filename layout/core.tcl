@@ -15,6 +15,13 @@ proc sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [e
 proc v1 {x y} { sq m1 $x $y 0.16; sq m2 $x $y 0.16; sq via1 $x $y 0.13 }
 proc v2 {x y} { sq m2 $x $y 0.2; sq m3 $x $y 0.25; sq via2 $x $y 0.14 }
 proc v3 {x y} { sq m3 $x $y 0.25; sq m4 $x $y 0.25; sq via3 $x $y 0.16 }
+proc v4 {x y} { sq m4 $x $y 0.6; sq m5 $x $y 0.8; sq via4 $x $y 0.6 }
+# a port raised to m5 from a lower metal, for the macro's strips over the core
+proc riser {name from x y} {
+    for {set k $from} {$k < 5} {incr k} { v$k $x $y }
+    sq m5 $x $y 1.0
+    pin $name m5 $x $y
+}
 proc tap {diff cont x1 y1 x2 y2} {
     r $diff $x1 $y1 $x2 $y2
     r $cont [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
@@ -71,7 +78,7 @@ proc sense {sx sy} {
     r m1 [expr {$x(1)+0.165}] [expr {$sy-2.6}] [expr {$x(5)-0.165}] [expr {$sy-2.005}]
     r m1 [expr {$x(0)-0.115}] [expr {$sy-2.235}] [expr {$x(0)+0.5}] [expr {$sy-1.8}]
     r m1 [expr {$x(6)-0.5}] [expr {$sy-2.235}] [expr {$x(6)+0.115}] [expr {$sy-1.8}]
-    pin VSG m1 $sx [expr {$sy-2.3}]
+    riser VSG 1 $sx [expr {$sy-2.3}]
 
     set xr [expr {$sx+18.0}]
     set yr [expr {$sy-4.5}]
@@ -283,7 +290,8 @@ proc phosc_core {} {
     r m2 [expr {[lindex $ms(VSS) 0]-0.2}] [expr {$mt(VSS)-0.2}] [expr {[lindex $ms(VSS) end]+0.2}] [expr {$mt(VSS)+0.2}]
     # VCAS bar under all cascodes and keepers
     r m1 [expr {$xcD-0.48}] [expr {$yC-2.5}] [expr {$xs1+2*$P+0.16+2.06}] [expr {$yC-2.005}]
-    pin VCAS m1 $xcD [expr {$yC-2.25}]
+    # the riser stands where no strip of the cascodes crosses the bar
+    riser VCAS 1 [expr {$xcD+10.0}] [expr {$yC-2.25}]
 
     # ring: three stages at pitch P; below them n1 and n2 share one m3 row, A (the way
     # back) has its own row 1 um away, each strip only as long as it must be
@@ -307,7 +315,7 @@ proc phosc_core {} {
         r m2 [expr {$xs+1.04}] [expr {$yC+2.75}] [expr {$xs+1.36}] [expr {$yR-9.3}]
         netlabel S[expr {$k+1}] metal2 [expr {$xs+1.2}] [expr {$yR-9.6}]
     }
-    pin A m3 [expr {$xs1+$P}] $tr(A)
+    riser A 3 [expr {$xs1+$P}] $tr(A)
     # nwell and its VDD tap over the pfets
     set xe [expr {$xs1+2*$P+5.5}]
     r nwell [expr {$xs1-2.5}] [expr {$yR-6.4}] [expr {$xe+0.7}] [expr {$yR+7.6}]
