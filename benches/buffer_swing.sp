@@ -8,7 +8,6 @@ phosc buffer_swing bench: the buffer's node levels on the running macro (R22, R3
 * Each point is read over its last 2 us; the first settles 7 us from the start (x's DC follows the
 * ring's duty with R_F*C, 2 to 3 us), the others 3 us. V_M: a second buffer_inverters with its
 * input held at its own y by an ideal unity buffer (bench only).
-.include spice/phosc_analog.spice
 .option trtol=1
 * klu: the sparse solver, the same figures in less time (not for .noise)
 .option klu

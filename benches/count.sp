@@ -2,7 +2,6 @@ phosc count bench: whole macro with its counter, pH 4, 7 and 10, 20 us gates
 * row count_error reads err_counts; f from RING (before C_0) in the same window as COUNT, and
 * RING and FOUT edges must be equal (R4). Windows open 2 us after each step, over 10 R_EL*C_G
 * (0.14 us on the settle bench).
-.include spice/phosc_analog.spice
 .option trtol=1
 * klu: the sparse solver, the same figures in less time (not for .noise)
 .option klu

@@ -1,6 +1,5 @@
 phosc fmax bench: the highest frequency, offset 0 and gain 63 at the top of the span
 * row fmax (R3): offset 0, gain 63, top of the span; f from RING and FOUT over 20 periods.
-.include spice/phosc_analog.spice
 .option trtol=1
 * klu: the sparse solver, the same figures in less time (not for .noise)
 .option klu

@@ -277,8 +277,7 @@ def transfer_deck(vdd, v_points, holds, offset_code, gain_code):
     pwl.append(f"{times[-1]:.9e} {v_points[-1]:.6f}")
     lines = header_lines(f"phosc model bench: transfer of the whole macro at offset {offset_code}, "
                          f"gain {gain_code}")
-    lines += [f".include {ROOT / 'spice/phosc_analog.spice'}",
-              f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS_A}",
+    lines += [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS_A}",
               "vel vel 0 PWL(" + " ".join(pwl) + ")", f"rel vel vsg {R_EL_OHM:g}"]
     lines += code_lines("o", offset_code, 7, vdd)
     lines += code_lines("g", gain_code, 6, vdd)

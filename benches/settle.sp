@@ -1,7 +1,6 @@
 phosc settle bench: how long V_SG and f take to follow an electrode step (R_EL = 1 Mohm)
 * the electrode steps from pH 4 to pH 10 at 25 C at 2 us; reset codes. Prints the gate's lag
 * v(vel) - v(vsg) and f over 10 periods from a given time after the step, for the benches' holds.
-.include spice/phosc_analog.spice
 .option trtol=1
 * klu: the sparse solver, the same figures in less time (not for .noise)
 .option klu

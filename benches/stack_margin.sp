@@ -6,7 +6,6 @@ phosc stack margin bench: the starving mirror's saturation margins and the ring'
 * macro's node voltages at every time point, so their operating point is the drawn device's.
 * ring_floor: the level at which the next stage's pull-up takes over (the gate voltage at which a
 * replica of the ring's pfet, drain at vdd/2, sources the stage's I_R) less RING's low level.
-.include spice/phosc_analog.spice
 .option trtol=1
 .option klu
 .param vg7=1.1

@@ -1,7 +1,6 @@
 phosc start-up: the whole macro and its counter from VDD = 0, no initial condition
 * row startup reads err_counts; VDD and IBIAS ramp from 0 in 2 us, the electrode sits at the
 * low end of the span (slowest ring), one 10 us gate from 8 us.
-.include spice/phosc_analog.spice
 .option trtol=1
 * klu: the sparse solver, the same figures in less time (not for .noise)
 .option klu

@@ -1,6 +1,5 @@
 phosc supply bench: supply current at full scale
 * row supply_current: VDD pin plus IBIAS, averaged over 20 RING periods at the top of the span.
-.include spice/phosc_analog.spice
 .option trtol=1
 * klu: the sparse solver, the same figures in less time (not for .noise)
 .option klu

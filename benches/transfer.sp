@@ -1,6 +1,5 @@
 phosc transfer bench: frequency against gate voltage over the 410 mV span, reset codes
 * rows nonlinearity, zero_scale, span: f from RING at 9 gate levels over 410 mV, reset codes.
-.include spice/phosc_analog.spice
 * tighter truncation-error control: with the default trtol (7) the ring's period scattered by
 * +/-0.3 ns from period to period and the 10-period figures by +/-1 %
 .option trtol=1

@@ -50,8 +50,7 @@ def deck(v_points, holds, settle_s, offset, gain, vdd, temp_c=None):
     pwl.append(f"{times[-1]:.9e} {v_points[-1]:.6f}")
     lines = ["phosc trim bench transient",
              f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {ROOT / 'spice/phosc_analog.spice'}"]
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
     # a later .temp overrides the header's
     if temp_c is not None:
         lines.append(f".temp {temp_c:g}")

@@ -2,7 +2,6 @@ phosc typ: the whole macro at typical, pH 4 to 10 as gate steps, 20 us gates
 * row typical_function reads err_counts; `make typ` prints count_phN and f_mhz_phN.
 * Trim codes of the trim bench at tt on the extracted core (offset 60, gain 31), so a gate reads
 * about 100 to 300 counts.
-.include spice/phosc_analog.spice
 .option trtol=1
 * klu: the sparse solver, the same figures in less time (not for .noise)
 .option klu

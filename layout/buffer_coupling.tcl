@@ -21,6 +21,11 @@ proc tap {diff cont x1 y1 x2 y2} {
     r viali [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
     r m1 [expr {$x1+0.09}] [expr {$y1+0.12}] [expr {$x2-0.09}] [expr {$y2-0.12}]
 }
+# an inner net's name, kept by the macro's extraction for the benches' probes
+proc netlabel {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
 proc pin {name layer x y} {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
@@ -136,6 +141,7 @@ proc buffer_coupling {} {
     v2 [expr {$c+$sn}] $yi
     v3 [expr {$c+$sn}] $yi
     r m4 [expr {$c+$sn}] [expr {$yi-0.25}] [expr {$xc0-5.0}] [expr {$yi+0.25}]
+    netlabel in_n metal4 [expr {$c+$sn}] $yi
     # IN: the gates, by m1 to the left and m2 to the left edge
     set yg 115.3
     r m1 [expr {$c-0.96}] [expr {$yg-0.16}] [expr {$c+0.145}] [expr {$yg+0.16}]

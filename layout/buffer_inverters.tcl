@@ -19,6 +19,11 @@ proc tap {diff cont x1 y1 x2 y2} {
     r viali [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
     r m1 [expr {$x1+0.09}] [expr {$y1+0.12}] [expr {$x2-0.09}] [expr {$y2-0.12}]
 }
+# an inner net's name, kept by the macro's extraction for the benches' probes
+proc netlabel {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
 proc pin {name layer x y} {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
@@ -98,8 +103,10 @@ proc buffer_inverters {} {
     # y to inverter 2's gate, z to inverter 3's
     r m2 [expr {$o1-0.16}] [expr {$yg-0.16}] [expr {$c2+0.16}] [expr {$yg+0.16}]
     v1 $c2 $yg
+    netlabel y metal2 [expr {($o1+$c2)/2}] $yg
     # (inverter 3's output strip is 0.22 from its gate: z lands 0.5 to the left, on m1)
     r m2 [expr {$o2-0.16}] [expr {$yg-0.16}] [expr {$c3-0.34}] [expr {$yg+0.16}]
+    netlabel z metal2 [expr {($o2+$c3-0.34)/2}] $yg
     v1 [expr {$c3-0.5}] $yg
     r m1 [expr {$c3-0.66}] [expr {$yg-0.16}] [expr {$c3+0.145}] [expr {$yg+0.16}]
     # OUT: m2 to the right edge
