@@ -201,3 +201,12 @@ The digital block's self-checking bench and reset test on Icarus (rows logic_fai
 reset_unknowns), and the stock OpenROAD flow (rows route_violations, slack_slow and slack_fast);
 described in `docs/notes/trim_register.md`, `docs/notes/counter.md` and `docs/notes/flow.md`.
 
+## offset_step (`benches/offset_step.sp`)
+
+```
+Row offset_step reads offset_step.step_error_lsb (at most 0.5 LSB, every corner; R29).
+bias and offset_dac alone, IBIAS 2 uA, D held at vdd - 0.64 V; one op for each of the 128 codes.
+Printed: lsb_na = (I(127) - I(0)) / 127; i0_ua, i127_ua; step_error_lsb = worst
+|I(k+1) - I(k) - LSB| / LSB; worst_step_from, the k of that step.
+```
+
