@@ -1,14 +1,12 @@
-phosc offset step bench: the offset DAC's worst step against its mean step
-* row offset_step (R29): bias and offset_dac, D held at 0.64 V under vdd (the pfet diode's V_SG
-* at the top of the span, stack bench). The output current at codes 0 and 127 gives the mean
-* step (LSB); each bit's major transition, 2^k - 1 to 2^k, gives a step. Prints the worst
-* |step / LSB - 1| as step_error_lsb.
-.param vg7=1.1
+phosc offset_step bench: the offset DAC's current into D at each of its 128 codes
+* bias and offset_dac alone; D held at vdd - 0.64 V, the gain array's diode V_SG at the top of the
+* span (stack bench at tt: vsg_diode_v 0.636 V). LSB as the end-point slope; the worst step error
+* |I(k+1) - I(k) - LSB| / LSB over the 127 steps (R29). Figures: docs/notes/offset_dac.md
 vdd vdd 0 {vdd}
 ib vdd ibias 2u
-xb vdd 0 ibias nref vcas bias
-xo vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac
-vd d 0 {vdd-0.64}
+xbias vdd 0 ibias nref vcas bias
+xoffset vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac
+vd d 0 {vdd - 0.64}
 vo6 o6 0 0
 vo5 o5 0 0
 vo4 o4 0 0
@@ -19,69 +17,80 @@ vo0 o0 0 0
 .control
 set num_threads=1
 op
-let hi = v(vdd)
-set hs = $&hi
-* results are kept in variables: vectors made by let vanish with the plot at each op
+let t = v(vdd)
+set hi = $&t
+* the currents in a list, code 0 first; plots change at each op, so values go by variables
+set ilist = ( )
 set k = 0
-* codes 0 1 2 3 4 7 8 15 16 31 32 63 64 127, bits o6..o0
-foreach code 0000000 0000001 0000010 0000011 0000100 0000111 0001000 0001111 0010000 0011111 0100000 0111111 1000000 1111111
-  let b = 0
-  foreach pin o6 o5 o4 o3 o2 o1 o0
-    set bit = "0"
-    if b = 0
-      strslice bit $code 0 1
+while $k < 128
+  let r = $k
+  foreach w 64 32 16 8 4 2 1
+    let b = floor(r / $w)
+    let r = r - $w * b
+    let t = b * $hi
+    set lvl = $&t
+    if $w = 64
+      alter vo6 dc = $lvl
     end
-    if b = 1
-      strslice bit $code 1 1
+    if $w = 32
+      alter vo5 dc = $lvl
     end
-    if b = 2
-      strslice bit $code 2 1
+    if $w = 16
+      alter vo4 dc = $lvl
     end
-    if b = 3
-      strslice bit $code 3 1
+    if $w = 8
+      alter vo3 dc = $lvl
     end
-    if b = 4
-      strslice bit $code 4 1
+    if $w = 4
+      alter vo2 dc = $lvl
     end
-    if b = 5
-      strslice bit $code 5 1
+    if $w = 2
+      alter vo1 dc = $lvl
     end
-    if b = 6
-      strslice bit $code 6 1
+    if $w = 1
+      alter vo0 dc = $lvl
     end
-    if $bit = 1
-      alter v$pin dc = $hs
-    else
-      alter v$pin dc = 0
-    end
-    let b = b + 1
   end
   op
-  let cur = i(vd)
-  set i$k = $&cur
-  let kn = $k + 1
-  set k = $&kn
-end
-let lsb = ($i13 - $i0) / 127
-* major transitions 0-1, 1-2, 3-4, 7-8, 15-16, 31-32, 63-64
-let e = vector(7)
-let e[0] = ($i1 - $i0) / lsb - 1
-let e[1] = ($i2 - $i1) / lsb - 1
-let e[2] = ($i4 - $i3) / lsb - 1
-let e[3] = ($i6 - $i5) / lsb - 1
-let e[4] = ($i8 - $i7) / lsb - 1
-let e[5] = ($i10 - $i9) / lsb - 1
-let e[6] = ($i12 - $i11) / lsb - 1
-let worst = 0
-foreach j 0 1 2 3 4 5 6
-  if abs(e[$j]) > abs(worst)
-    let worst = e[$j]
+  let t = i(vd)
+  set ilist = ( $ilist $&t )
+  if $k = 0
+    set i0 = $&t
   end
+  set i127 = $&t
+  let t = $k + 1
+  set k = $&t
 end
-let lsb_na = lsb * 1e9
-let ew = abs(worst)
-echo "lsb_na = $&lsb_na"
-echo "step_error_signed_lsb = $&worst"
-echo "step_error_lsb = $&ew"
+let lsb = ($i127 - $i0) / 127
+set lsb_v = $&lsb
+set worst = 0
+set kw = 0
+set k = 0
+set prev = $i0
+foreach ik $ilist
+  if $k > 0
+    let e = abs($ik - $prev - $lsb_v) / $lsb_v
+    let w = $worst
+    if e > w
+      set worst = $&e
+      let t = $k - 1
+      set kw = $&t
+    end
+  end
+  set prev = $ik
+  let t = $k + 1
+  set k = $&t
+end
+let t = $lsb_v * 1e9
+set lsb_na = $&t
+let t = $i0 * 1e6
+set i0_ua = $&t
+let t = $i127 * 1e6
+set i127_ua = $&t
+echo "lsb_na = $lsb_na"
+echo "i0_ua = $i0_ua"
+echo "i127_ua = $i127_ua"
+echo "worst_step_from = $kw"
+echo "step_error_lsb = $worst"
 .endc
 .end

@@ -217,7 +217,10 @@ Details in `docs/notes/starve_mirror.md`, item 5.
 
 ## offset_step (`benches/offset_step.sp`)
 
-Row offset_step (offset_step.step_error_lsb, at most 0.5 LSB), every corner. DC of bias and
-offset_dac with D held 0.64 V under vdd: the mean step from codes 0 and 127, and the step at
-each bit's major transition (2^k - 1 to 2^k); prints the worst |step / mean step - 1|, its signed
-value and the mean step in nA. Details in `docs/notes/offset_dac.md`, item 4.
+```
+Row offset_step reads offset_step.step_error_lsb (at most 0.5 LSB, every corner; R29).
+bias and offset_dac alone, IBIAS 2 uA, D held at vdd - 0.64 V; one op for each of the 128 codes.
+Printed: lsb_na = (I(127) - I(0)) / 127; i0_ua, i127_ua; step_error_lsb = worst
+|I(k+1) - I(k) - LSB| / LSB; worst_step_from, the k of that step.
+```
+
