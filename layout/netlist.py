@@ -2,7 +2,7 @@
 
     python3 layout/netlist.py CELL FLAT_SPICE SCHEMATIC_SPICE OUT_SPICE
 
-Ports in the schematic's order; inner net names made plain (a path's '/' to '.', Magic's '#' to '_'); each
+Ports in the schematic's order; inner net names made plain (a path's '/' and Magic's '#' to '_'); each
 merged instance's M units also given to the kit's mult parameter, by which the kit divides its
 mismatch terms (sqrt(l*w*mult)), so a merged group keeps the spread of the sum of its units.
 Exits 2 naming the line on anything it cannot read, and writes nothing then.
@@ -29,9 +29,9 @@ def ports_of(cell, schematic):
 
 
 def plain(net, ports):
-    # a placed cell's nets keep their path (xcore/X1 as xcore.X1), so that a deck probes them as
-    # it would the schematic's, v(xdut.xcore.x1)
-    return net if net in ports else re.sub(r"[^A-Za-z0-9_.]", "_", net.replace("/", "."))
+    # a placed cell's nets keep their path as the sign-off names it (xcore/X1 as xcore_X1), which
+    # it gives a deck's probe v(xdut.xcore.x1)
+    return net if net in ports else re.sub(r"[^A-Za-z0-9_]", "_", net)
 
 
 def main(cell, flat, schematic, out):
