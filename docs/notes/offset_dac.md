@@ -70,6 +70,10 @@ The planted fault `offset_unit_length` (group 6 at L=4 in the schematic and the 
 builds with `make netlist layout`, matches in LVS, and fails the row: 48.0 LSB at tt (LSB
 32.4 nA, the worst step from code 63), 46.0 at ss_cold and 48.0 at ff_hot (ss_hot not run). Fault runs `offset_unit_length` (model_agreement) and
 `offset_unit_length_step` (offset_step) in signoff/phosc.toml.
+With the drawn cell, `signoff sim signoff/phosc.toml model --corner tt` gives model_agreement
+0.37 % FS (met, at most 1) and dac_step_error_lsb 0.0016; with the fault applied (patch,
+`make netlist rtl layout`), 7.81 % FS (missed) and dac_step_error_lsb 40.2. The kit's KLayout deck
+(`sky130A_mr.drc`, feol, beol and offgrid, one thread) reports no item on offset_dac.gds.
 
 ## 1. The pedestal's fingers fell outside the kit's model bins
 - Symptom: under signoff, the stack bench stopped with "could not find a valid modelname" on MP
