@@ -6,8 +6,9 @@
 #   make netlist rtl         the leaf cells' SPICE (xschem) and the counter for d_cosim (Icarus)
 #   make flow                the digital block through the stock OpenROAD flow: routed
 #                            violations and worst slack at the slow and fast corners
-#   make layout              the drawn core, build/layout/phosc_core.gds (Magic, layout/core.tcl), and the
-#                            buffer's leaves, build/layout/buffer_coupling.gds and buffer_inverters.gds
+#   make layout              the drawn core, build/layout/phosc_core.gds (Magic, layout/core.tcl), the
+#                            buffer's leaves, build/layout/buffer_coupling.gds and buffer_inverters.gds,
+#                            and the offset DAC, build/layout/offset_dac.gds
 #   make corners MC=1        the corner rows through the sign-off, with the trim's 20 mismatch
 #                            samples (MC=0 leaves them out), as a table of figures
 #   make model               the model's parameters at tt and its long records (docs/model_records.json)
