@@ -1,5 +1,5 @@
-# offset_dac (Magic): 315 equal pfet_01v8_lvt 0.5/8 units (MR, MP and the seven binary groups)
-# in a common-centroid array with a dummy ring, the code switches below it, MN_R at the right.
+# offset_dac (Magic): 309 pfet_01v8_lvt 0.5/8 units (MR, MP and the seven binary groups) and 6 spares
+# in a common-centroid array inside a dummy ring, the code switches below it, MN_R at the right.
 # Run from the project root by `make layout`; writes build/layout/offset_dac.gds.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
