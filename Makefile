@@ -94,7 +94,7 @@ test: pytest signoff
 # script writes build/layout/CELL.gds before its DRC run and deletes it on any error, so a missing
 # GDS fails. The cells in MERGED are simulated from their merged extraction (layout/extract.tcl,
 # layout/netlist.py: docs/notes/layout.md).
-DRAWN := buffer_coupling buffer_inverters phosc_core
+DRAWN := buffer_coupling buffer_inverters bias phosc_core
 MERGED := phosc_core
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 script = layout/$(if $(filter phosc_core,$1),core,$(if $(filter phosc_analog,$1),macro,$1)).tcl
