@@ -44,6 +44,7 @@ already carries.
 | check | command | result |
 |---|---|---|
 | Magic DRC, full rules | `make layout` | `bias: DRC errors 0` |
+| DRC, the kit's KLayout deck and Magic's full rules | `signoff run build/scratch/bias.toml --only drc` | PASS (antenna and density rules not run) |
 | LVS | `signoff extract build/scratch/bias.toml bias` (scratch configuration, kind analog, the four corners of `signoff/phosc_core.toml`) | match, exit 0; the four dummies stay in the extraction as devices with all pins on one rail |
 | stack bench on the layout | `signoff sim signoff/phosc.toml stack --corner tt` | nref_ua 0.89694, vcas_v 1.0544 |
 | the same on the schematic | the same with `--schematic` | nref_ua 0.8973, vcas_v 1.0547 |
