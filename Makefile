@@ -1,14 +1,14 @@
 # phosc: pH read-out hard macro on SKY130.
 #   make typ                 the whole macro at typical: pH 4 to 10 as gate steps, 20 us gates,
 #                            each pH, frequency and count read back
-#   make test                what CI runs: pytest and both sign-off runs (core and macro, side by side)
+#   make test                what CI runs: pytest and the three sign-off runs (core, drawn macro and
+#                            the macro's rows, side by side)
 #   make trim COUNTS=file    7-bit offset and 6-bit gain codes from 1 ms counts (pH 4 and pH 10)
 #   make netlist rtl         the leaf cells' SPICE (xschem) and the counter for d_cosim (Icarus)
 #   make flow                the digital block through the stock OpenROAD flow: routed
 #                            violations and worst slack at the slow and fast corners
-#   make layout              the drawn core, build/layout/phosc_core.gds (Magic, layout/core.tcl), the
-#                            buffer's leaves, build/layout/buffer_coupling.gds and buffer_inverters.gds,
-#                            and the offset DAC, build/layout/offset_dac.gds
+#   make layout              every drawn cell (Magic, layout/*.tcl) and the macro, build/layout/phosc_analog.gds,
+#                            with its LEF, build/layout/phosc_analog.lef
 #   make corners MC=1        the corner rows through the sign-off, with the trim's 20 mismatch
 #                            samples (MC=0 leaves them out), as a table of figures
 #   make model               the model's parameters at tt and its long records (docs/model_records.json)
@@ -78,15 +78,18 @@ flow:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The two configurations run side by side, sharing the cores; the core's output is printed when
-# the macro's run ends. Either failing fails the target.
+# The three configurations run side by side, sharing the cores: the core and the drawn macro in
+# the background, their output printed when the macro's rows end. Any one failing fails the target.
 signoff: netlist rtl layout
 	@mkdir -p build
 	status=0; \
 	signoff run signoff/phosc_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/phosc_analog.toml > build/signoff_analog.log 2>&1 & analog=$$!; \
 	signoff run signoff/phosc.toml || status=1; \
 	wait $$core || status=1; \
+	wait $$analog || status=1; \
 	echo "== signoff run signoff/phosc_core.toml"; cat build/signoff_core.log; \
+	echo "== signoff run signoff/phosc_analog.toml"; cat build/signoff_analog.log; \
 	exit $$status
 
 test: pytest signoff

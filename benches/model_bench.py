@@ -175,9 +175,55 @@ def gain_deck(vdd, gain_codes):
     return lines
 
 
+UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def node_capacitance_f(netlist, cell, node):
+    """Sum of the capacitors on one node of a subcircuit in the sign-off's netlist, in F."""
+    inside = False
+    total = 0.0
+    found = False
+    for number, line in enumerate(Path(netlist).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "Cc" and node.lower() in (w.lower() for w in words[1:3]):
+            if len(words) < 4:
+                raise BenchError(f"{netlist}:{number}: a capacitor with no value")
+            value = words[3]
+            try:
+                total += float(value[:-1]) * UNITS[value[-1].lower()] if value[-1].lower() in UNITS \
+                    else float(value)
+            except ValueError:
+                raise BenchError(f"{netlist}:{number}: capacitor value {value!r} not read")
+    if not found:
+        raise BenchError(f"{netlist}: no .subckt {cell}")
+    return total
+
+
+def route_load_f():
+    """The macro's wiring on the ring node beyond the core's own A and the buffer's own IN: the
+    strips from the core's A to the buffer and to the RING pin, read from the macro's extraction."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    extra = (node_capacitance_f(netlist, "phosc_analog", "RING")
+             - node_capacitance_f(netlist, "phosc_core", "A")
+             - node_capacitance_f(netlist, "buffer_coupling", "IN"))
+    if not 0 <= extra < 100e-15:
+        raise BenchError(f"route load on the ring node {extra * 1e15:.1f} fF, outside 0 to 100 fF")
+    return extra
+
+
 def ring_deck(vdd, levels_a, skip_edges, periods):
     """The drawn core with its sense off and a bench sink pulling I_D from D, VCAS from bias, A
-    loaded by the buffer: one transient a level, each from its own operating point."""
+    loaded by the buffer and by the macro's route to it: one transient a level, each from its own
+    operating point."""
     lines = header_lines("phosc model bench: ring frequency of the drawn core against its current")
     lines += [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS_A}",
               "xbias vdd 0 ibias nref vcas bias",
@@ -186,6 +232,7 @@ def ring_deck(vdd, levels_a, skip_edges, periods):
               "xcore vdd 0 vsg vcas d g5 g4 g3 g2 g1 g0 a phosc_core",
               "xbuffer vdd 0 a fout buffer",
               "cfout fout 0 20f",
+              f"croute a 0 {route_load_f():.4e}",
               f".include {ROOT / 'spice/buffer.spice'}",
               ".ic v(a)={2*vdd/3}",
               ".option trtol=1", ".option klu"]

@@ -192,17 +192,17 @@ foreach inst {xoffset xbias xinverters} {
     }
 }
 
-# ring node: from the core's A pad on m5 across to the channel, down it on m4 to the coupling
-# cell's IN on m2; RING on m5 straight up to the top edge
+# ring node: from the core's A pad on m5 across to the channel, up it on m4 to the coupling
+# cell's IN on m2 and on to the top edge as RING. RING does not rise over the ring itself, whose
+# nodes it would couple to.
 lassign [mid xcore A] xa0 ya0
 lassign [mid xcoupling IN] - yin
 run m5 $xa0 $ya0 $xa $ya0 1.6
 v4 $xa $ya0
-run m4 $xa $ya0 $xa $yin 0.6
+run m4 $xa $ya0 $xa $top 0.6
 stack $xa $yin 2 4
 run m2 $xa $yin [expr {$xc+0.3}] $yin 0.4
-run m5 $xa0 $ya0 $xa0 $top 1.6
-pin RING m5 [expr {$xa0-0.8}] [expr {$top-1.6}] [expr {$xa0+0.8}] $top
+pin RING m4 [expr {$xa-0.3}] [expr {$top-1.2}] [expr {$xa+0.3}] $top
 
 # a port's stub out to a riser at x, raised to m4
 proc out {inst p x} {
@@ -269,9 +269,10 @@ foreach {inst ps} {xcore {G[5] G[4] G[3] G[2] G[1] G[0]} xoffset {O[6] O[5] O[4]
     }
 }
 
-# the outline: a boundary box round everything, so that the LEF's size is the macro's
-box [um 0] [um 0] [um $right] [um $top]
-property FIXED_BBOX [box values]
+# the outline is the cells' and strips' bounding box: the pins reach its four edges
+foreach inst {xcore xcoupling xinverters xoffset xbias} {
+    puts [format "  %s at %.2f, %.2f to %.2f, %.2f" $inst {*}$at($inst)]
+}
 puts [format "phosc_analog: %.2f x %.2f um, %.0f um2" $right $top [expr {$right*$top}]]
 
 select top cell

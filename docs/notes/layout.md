@@ -1,4 +1,65 @@
-# Layout of phosc_core
+# Layout of phosc_analog and phosc_core
+
+Every block of the macro is drawn by a short Magic script of its own (`layout/CELL.tcl`; the
+core's is `layout/core.tcl`), and `layout/macro.tcl` places them into `phosc_analog`. `make layout`
+runs them in the order of the Makefile's `DRAWN` list, each writing `build/layout/CELL.gds` and
+printing its Magic DRC count, then extracts the cells of `MERGED` (the offset DAC, the core and the
+macro) into the netlists the sign-off simulates. The leaves' own notes give their drawings:
+bias.md, offset_dac.md, buffer.md.
+
+## The macro
+
+`layout/macro.tcl` reads the five cells' GDS, finds each port from its label, and places them:
+the core at the left, a 8 um channel with the VSS and VDD straps (m4) and the ring node's riser,
+the buffer level `buffer` (the coupling cell with the inverters 4 um to its right, level with its
+X and VM ports, joined there on m2 and m3), and above the offset DAC and bias a column under the
+inverters; a strip at the right edge holds the risers of NREF, D and VCAS. Strips run on m5 over
+the cells and on m4 in the channel and the right strip; no cell has metal 5 of its own, and the
+core's VSG, VCAS and A are raised to m5 pads for the macro (core.tcl). There is no router.
+
+| instance | cell | lower left (um) | size (um) |
+|---|---|---|---|
+| xcore | phosc_core | 0, 1 | 86.5 x 123.2 |
+| xbuf | buffer (xcoupling, xinverters) | 94.5, 1 | 66.6 x 128.3 |
+| xoffset | offset_dac | 142.1, 1 | 84.7 x 59.9 |
+| xbias | bias | 142.1, 63.9 | 80.8 x 12.0 |
+| whole macro | phosc_analog | 0, 0 | 236.7 x 133.4 (31,584 um2) |
+
+| net | route |
+|---|---|
+| VSS, VDD | m4 straps down the channel, the macro's pins at their top ends; m5 jumpers to the core's spines; each cell's m1 rails run out past its right edge (or into the channel) and rise to m5 straps back to the channel |
+| A (RING) | the core's m5 pad, m5 to the channel, m4 down to the buffer's IN; RING on m5 from the pad to the top edge |
+| D | offset DAC's right edge, m4 riser, m5 over the top of the core to the core's D spine run out of its top edge |
+| NREF | bias to offset DAC on an m4 riser at the right |
+| VCAS | bias's right edge, m4 riser, m5 across the macro to the core's VCAS pad |
+| VSG | the core's m5 pad to the left edge |
+| G[5:0], O[6:0] | m2 from each cell's bottom pin to the bottom edge |
+| IBIAS, FOUT | m2 to the right edge |
+
+The pins, from the LEF that Magic writes (`build/layout/phosc_analog.lef`):
+
+| pin | layer | place (um) |
+|---|---|---|
+| VSG | m5 | left edge, y 103.3 to 104.9 |
+| RING | m5 | top edge, x 55.9 to 57.5 |
+| VSS, VDD | m4 | top edge, x 87.5 to 88.7 and 89.7 to 90.9 |
+| G[5] to G[0] | m2 | bottom edge, x 9.0 to 57.2 at 9.55 pitch |
+| O[6] to O[0] | m2 | bottom edge, x 151.3 to 209.0 at 9.55 pitch |
+| IBIAS | m2 | right edge, y 68.1 to 68.5 |
+| FOUT | m2 | right edge, y 112.7 to 113.1 |
+
+The macro's instances carry the schematic's names (xcore, xbias, xoffset, xbuf with xcoupling and
+xinverters), and the nets that the benches probe are labelled (VCAS, NREF, D at the top; x and vm
+in the buffer level; in_n, y, z and the core's IN, XD, X1 to X3, S1 to S3 in their cells), so the
+flat extraction names them as the sign-off names a probe such as `v(xdut.xcore.x1)`
+(xcore_X1).
+
+The area is 31,584 um2 against an aim of 25,000: the column right of the buffer is as wide as the
+offset DAC (84.7 um) and stands empty between bias and the inverters, and the coupling cell's R_F
+(48 segments of 105 um) takes 5,600 um2. A tighter plan would turn the offset DAC and stack bias
+under it; it was not drawn.
+
+## The core
 
 `layout/core.tcl` (Magic, `make layout`) draws `phosc_core` from the kit's device
 generators and writes `build/layout/phosc_core.gds`. `layout/extract.tcl` then extracts the
