@@ -39,7 +39,7 @@ README_END = "<!-- end of results -->"
 MACRO_GDS = ROOT / "build/layout/phosc_analog.gds"
 MACRO_LEF = ROOT / "build/layout/phosc_analog.lef"
 MACRO_BLOCKS = [("phosc_core", "core"), ("bias", "bias"), ("offset_dac", "offset DAC"),
-                ("buffer_coupling", "buffer coupling"), ("buffer_inverters", "buffer inverters")]
+                ("buffer", "buffer")]
 
 
 def configs():

@@ -10,7 +10,7 @@ bias.md, offset_dac.md, buffer.md.
 ## The macro
 
 `layout/macro.tcl` reads the five cells' GDS, finds each port from its label, and places them:
-the core at the left, a 8 um channel with the VSS and VDD straps (m4) and the ring node's riser,
+the core at the left, an 8 um channel with the VSS and VDD straps (m4) and the ring node's riser,
 the buffer level `buffer` (the coupling cell with the inverters 4 um to its right, level with its
 X and VM ports, joined there on m2 and m3), and above the offset DAC and bias a column under the
 inverters; a strip at the right edge holds the risers of NREF, D and VCAS. Strips run on m5 over
@@ -20,15 +20,15 @@ core's VSG, VCAS and A are raised to m5 pads for the macro (core.tcl). There is 
 | instance | cell | lower left (um) | size (um) |
 |---|---|---|---|
 | xcore | phosc_core | 0, 1 | 86.5 x 123.2 |
-| xbuf | buffer (xcoupling, xinverters) | 94.5, 1 | 66.6 x 128.3 |
-| xoffset | offset_dac | 142.1, 1 | 84.7 x 59.9 |
-| xbias | bias | 142.1, 63.9 | 80.8 x 12.0 |
+| xbuf | buffer (xcoupling, xinverters) | 94.5, 1 | 67.3 x 128.4 |
+| xoffset | offset_dac | 142.3, 1 | 84.7 x 59.9 |
+| xbias | bias | 142.3, 63.9 | 80.8 x 12.0 |
 | whole macro | phosc_analog | 0, 0 | 236.7 x 133.4 (31,584 um2) |
 
 | net | route |
 |---|---|
 | VSS, VDD | m4 straps down the channel, the macro's pins at their top ends; m5 jumpers to the core's spines; each cell's m1 rails run out past its right edge (or into the channel) and rise to m5 straps back to the channel |
-| A (RING) | the core's m5 pad, m5 to the channel, m4 down to the buffer's IN; RING on m5 from the pad to the top edge |
+| A (RING) | the core's m5 pad, m5 to the channel, m4 up the channel past the buffer's IN (m2 stub) to the top edge as RING |
 | D | offset DAC's right edge, m4 riser, m5 over the top of the core to the core's D spine run out of its top edge |
 | NREF | bias to offset DAC on an m4 riser at the right |
 | VCAS | bias's right edge, m4 riser, m5 across the macro to the core's VCAS pad |
@@ -41,7 +41,7 @@ The pins, from the LEF that Magic writes (`build/layout/phosc_analog.lef`):
 | pin | layer | place (um) |
 |---|---|---|
 | VSG | m5 | left edge, y 103.3 to 104.9 |
-| RING | m5 | top edge, x 55.9 to 57.5 |
+| RING | m4 | top edge, x 92.4 to 93.0 |
 | VSS, VDD | m4 | top edge, x 87.5 to 88.7 and 89.7 to 90.9 |
 | G[5] to G[0] | m2 | bottom edge, x 9.0 to 57.2 at 9.55 pitch |
 | O[6] to O[0] | m2 | bottom edge, x 151.3 to 209.0 at 9.55 pitch |
@@ -56,8 +56,31 @@ flat extraction names them as the sign-off names a probe such as `v(xdut.xcore.x
 
 The area is 31,584 um2 against an aim of 25,000: the column right of the buffer is as wide as the
 offset DAC (84.7 um) and stands empty between bias and the inverters, and the coupling cell's R_F
-(48 segments of 105 um) takes 5,600 um2. A tighter plan would turn the offset DAC and stack bias
-under it; it was not drawn.
+(48 segments of 105 um) takes 5,600 um2. No tighter plan was drawn.
+
+### Failures
+
+**Ring frequency 4 % under the model's.** Symptom: with the macro first drawn, model_agreement
+read 6.27 % FS at tt (`signoff sim signoff/phosc.toml model --corner tt`), the transistors' transfer
+4 % below the model's at every point. Cause: the model's ring deck runs the core with the buffer's
+leaves, and the macro adds its own wiring to the ring node: 13.6 fF more on RING than the core's
+A carries (29.9 against 16.3 fF), with RING rising on m5 over the middle ring stage. Fix: RING
+leaves by the channel's riser rather than over the ring (27.0 fF), and the model's ring deck loads
+A with the macro's route, read from the extraction in the sign-off's netlist (RING of the macro
+less A of the core and IN of the coupling cell). The same run then read 0.47 % FS.
+
+**Probes not found in the macro's extraction.** Symptom: buffer_swing gave no value on the drawn
+macro: "no such vector as v(xdut.xbuf_xcoupling_in_n)". Cause: the sign-off turns a probe
+`v(xdut.xbuf.xcoupling.in_n)` into the extraction's name, `xbuf_xcoupling_in_n`, and the flat
+extraction had only Magic's generated names for unlabelled nets. Fix: the macro's instances carry
+the schematic's names and the probed nets are labelled in their cells; `layout/netlist.py` keeps
+a path's '/' as '_'.
+
+**DRC at vias to metal 5.** Symptom: the first macro had 27 Magic DRC errors, via4 width and
+metal 5 width among them. Cause: Magic's via4 contact type is drawn as the 1.18 um contact area,
+not the 0.8 um cut, and coordinates that were not on the 0.01 um grid left slivers between
+overlapping strips. Fix: via4 drawn 1.2 um square with metal 5 1.6 um, every coordinate rounded
+to 0.01 um; the core's m5 pads are 2 um square for metal 5's minimum area. DRC 0.
 
 ## The core
 
