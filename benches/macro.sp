@@ -6,8 +6,9 @@ phosc macro bench: FOUT frequency of the drawn macro at the two ends of the span
 .param vg7=1.1
 vdd vdd 0 {vdd}
 ib vdd ibias 2u
-* electrode: low end for 9 us, then the top of the span for 5 us, 10 ns ramp
-vel vel 0 PWL(0 {vg7-0.205} 9u {vg7-0.205} 9.01u {vg7+0.205} 14u {vg7+0.205})
+* electrode: low end for 11 us (20 periods from 1.5 us down to 2.2 MHz), then the top of the span
+* for 5 us, 10 ns ramp
+vel vel 0 PWL(0 {vg7-0.205} 11u {vg7-0.205} 11.01u {vg7+0.205} 16u {vg7+0.205})
 rel vel vsg 1meg
 * reset codes: offset 64 = 1000000, gain 42 = 101010
 vo6 o6 0 {vdd}
@@ -30,27 +31,27 @@ cfout fout 0 20f
 .control
 set num_threads=1
 save v(ring) v(fout) v(vdd)
-tran 1n 14u
+tran 1n 16u
 let vth = v(vdd)[0] / 2
 let ok = 1
 
 * low end: window from 1.5 us, 20 FOUT periods
 meas tran ta when v(fout)=vth rise=1 td=1.5u
 meas tran tb when v(fout)=vth rise=21 td=1.5u
-if tb > 9u
+if tb > 11u
   let ok = 0
 end
 let f_low = 20 / (tb - ta) / 1e6
 
-* top of the span: window from 10.5 us
-meas tran tc when v(fout)=vth rise=1 td=10.5u
-meas tran td when v(fout)=vth rise=21 td=10.5u
-if td > 14u
+* top of the span: window from 12.5 us
+meas tran tc when v(fout)=vth rise=1 td=12.5u
+meas tran td when v(fout)=vth rise=21 td=12.5u
+if td > 16u
   let ok = 0
 end
 let f_top = 20 / (td - tc) / 1e6
 
-* RING and FOUT rising edges, between the first RING falls after 1.5 us and after 9 us, so that
+* RING and FOUT rising edges, between the first RING falls after 1.5 us and after 10.8 us, so that
 * an edge and its FOUT edge (a few ns later) fall on the same side of the window's ends
 let n = length(time)
 let tt = time[1,n-1]
@@ -60,7 +61,7 @@ let ef = (rr[0,n-2] - rr[1,n-1]) gt 0.5
 let fo = v(fout) gt vth
 let eo = (fo[1,n-1] - fo[0,n-2]) gt 0.5
 let wa = minimum(tt * ef * (tt gt 1.5u) + (1 - ef * (tt gt 1.5u)) * 1)
-let wb = minimum(tt * ef * (tt gt 8.8u) + (1 - ef * (tt gt 8.8u)) * 1)
+let wb = minimum(tt * ef * (tt gt 10.8u) + (1 - ef * (tt gt 10.8u)) * 1)
 let mm = (tt gt wa) * (tt le wb)
 let edges_ring = mean(er * mm) * length(mm)
 let edges_fout = mean(eo * mm) * length(mm)

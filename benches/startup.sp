@@ -31,7 +31,8 @@ cfout fout 0 20f
 .control
 set num_threads=1
 save v(ring) v(fout) v(cnt) v(done) v(vdd)
-tran 1n 19u
+* DONE rises some FOUT periods after GATE falls: 2 us leaves room for 2.5 MHz
+tran 1n 20u
 let vth = v(vdd)[length(v(vdd)) - 1] / 2
 let n = length(time)
 let tt = time[1,n-1]

@@ -335,11 +335,15 @@ def results_table(values):
     return "\n".join(lines)
 
 
-NETLIST_WORDS = ("Netlist, as the sign-off reports it: \"layout\", every cell of the bench drawn and "
-                 "simulated from its extraction; \"schematic\", at least one cell simulated from its "
-                 "schematic (the core is drawn and extracted; see each block's notes); \"configured\", no "
-                 "transistor (RTL, or the stock flow). \"from\": a row of the specification (locked) or "
-                 "of the project. A row of phosc_core.toml or another configuration names it.")
+NETLIST_WORDS = ("Netlist, as the sign-off reports it: \"layout\", a row of a drawn block's own "
+                 "configuration, on its extraction; \"configured\", a row of phosc.toml whose bench "
+                 "takes every cell from its configured netlist: the drawn cells' extractions (the whole "
+                 "macro's, for the macro's rows), or no transistor at all (RTL, the stock flow); "
+                 "\"schematic\", at least one cell simulated from its schematic (the noise row, and the "
+                 "model's rows, whose block decks take the noise density and the gain ratios from the "
+                 "leaf schematics of sense, gain_dac and starve_mirror). \"from\": a row of the "
+                 "specification (locked) or of the project. A row of phosc_core.toml or another "
+                 "configuration names it.")
 
 
 def rows_section(values, run):

@@ -49,3 +49,12 @@ script since replaced by `signoff sim`.
   same figures with KLU in 97 s against 114 s without. `.option bypass=1` was tried on the same
   bench for more speed and refused: it cut the run to 70 s but let the gate wander by up to
   1.25 mV (0.002 mV without).
+
+## 6. The start-up run at ss_cold ended before DONE rose
+- Symptom: in CI's first sign-off run on the drawn macro, row startup gave no value at ss_cold:
+  "measure tdr ... out of interval" (the ring ran, 27 RING and 27 FOUT edges in the gate).
+- Cause: DONE rises three FOUT periods after GATE falls (the synchroniser and the close), and at
+  ss_cold the drawn macro's low end runs at 2.69 MHz (the route to the buffer and FOUT's 20 fF
+  lowered it): DONE came at 19.11 us, past the deck's 19 us end.
+- Fix: the deck runs to 20 us. `signoff sim signoff/phosc.toml startup --corner ss_cold` then
+  read 0.104 counts (27 counts, DONE at 19.11 us).

@@ -110,3 +110,13 @@ hvt pull-up's V_SG), and VCAS must stay flat. A VKEEP taken from VDD through a p
 too far at ff_hot (about 0.3 V over ss_cold). Attempt 4's tracking, with a cascode whose V_GS
 lies between the lvt and the regular device's and a clamp raised about 40 mV at fast process,
 is the nearest to closing. The row stands in signoff/pending.
+
+## 6. The stack and noise benches at the clamp (not done)
+- Symptom: with S1 to S3 held at the macro's clamp (0.39 V) in place of 0.7 V, the noise bench
+  read 623 uV rms and the stack bench's I_R came out at -2.5 uA (scratch runs at tt through
+  `signoff sim`).
+- Cause: at the clamp the keepers conduct, so a source holding S carries the cascode's current
+  less the keeper's, and the keeper's own noise with it.
+- Fix: none yet. Both benches still hold S at 0.7 V, where the keepers are off; they need the
+  cascodes' current apart from the keepers' (a probe on the cascode itself). The item stands in
+  signoff/pending as `stack_noise_clamp`.
