@@ -126,7 +126,7 @@ layout:
 # missing figure.
 MC ?= 0
 JOBS ?= $(shell nproc)
-CORNER_BENCHES ?= transfer count startup buffer_loop trim
+CORNER_BENCHES ?= transfer count startup buffer_loop buffer_swing offset_step trim
 ANALOG_BENCHES := $(filter-out trim,$(CORNER_BENCHES))
 TRIM_BENCH := $(filter trim,$(CORNER_BENCHES))
 CORNER_RUNS := $(if $(ANALOG_BENCHES),build/corners/analog) $(if $(TRIM_BENCH),build/corners/trim)
