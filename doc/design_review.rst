@@ -5,12 +5,17 @@ Each finding of the design reviews is listed with its failing case, its
 severity, the fix (or the reason for none), and the test or run that covers
 it with its result. R1 to R12 come from the review of the plan, R13 to R17
 from the review of the first cut, R18 to R21 from the review of the revised
-plan, and cases 1 to 3 from the second review of the plan. "Sign-off run" is
-``signoff run signoff/phosc.toml`` (or ``signoff/phosc_core.toml``) as
-``.ci/run`` runs it; "sim" is ``signoff sim signoff/phosc.toml BENCH --corner
-C``. Unless a row says otherwise, its figures are from CI's sign-off runs
-(``.ci/run`` on a fresh clone of commit 7676def, 1037 s on 8 cores, both
-configurations SIGNOFF PASS) on the extracted core.
+plan, cases 1 to 3 from the second review of the plan, R22 to R33 from the
+review of the drawn core, the model and the digital block, and R34 to R38
+from the review of the plan's repairs. "Sign-off run" is
+``signoff run signoff/phosc.toml`` (or ``signoff/phosc_core.toml``,
+``signoff/phosc_analog.toml``) as ``.ci/run`` runs it; "sim" is ``signoff sim
+signoff/phosc.toml BENCH --corner C``. Rows R22 to R38 give figures from the
+sign-off runs of ``.ci/run`` on a fresh clone of commit dc763fa (17.6 minutes
+on 8 cores; phosc SIGNOFF OPEN on cascode_margin alone, phosc_core and
+phosc_analog SIGNOFF PASS) on the drawn macro; the rows before them give the
+figures of the run that closed them (commit 7676def, the core drawn, bias, the
+offset DAC and the buffer then schematics), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +169,7 @@ configurations SIGNOFF PASS) on the extracted core.
      - every deck of ``signoff/phosc.toml`` includes only
        ``spice/phosc_analog.spice``; sim output names only bias,
        offset_dac and the buffer's leaves as schematics
-     - every ``signoff sim`` run of a macro bench names only bias, offset_dac, buffer_coupling and buffer_inverters as schematics; the core comes from its extraction
+     - every ``signoff sim`` run of a macro bench names only bias, offset_dac, buffer_coupling and buffer_inverters as schematics; the core comes from its extraction. Since the macro is drawn, no deck includes ``spice/phosc_analog.spice`` either: the macro comes from its extraction (sign-off run of dc763fa, the macro's rows on the configured netlists)
    * - R18
      - the start-up row passed a ring that never starts (empty window, f =
        1 Hz, COUNT 0)
@@ -196,7 +201,7 @@ configurations SIGNOFF PASS) on the extracted core.
      - C_N cut for the wiring; on the extraction the trim's codes keep at
        least 3 codes from each end
      - rows trim_gain_code and trim_offset_code on the extracted core
-     - on the extracted core: gain codes 54 and 10 at ss_cold and ff_hot (3 to 60), offset codes 38 and 84 (8 to 119): met
+     - on the extracted core (7676def): gain codes 54 and 10 at ss_cold and ff_hot (3 to 60), offset codes 38 and 84 (8 to 119): met. On the drawn macro (dc763fa): gain codes 58 and 13, offset codes 35 and 93; the row is met but 58 is 2 codes from the end, short of this fix's 3 (pending, trim_gain_margin)
    * - case 1
      - pass 2 moved 16 codes toward 64 lands on pass 1's offset from 80
        (U is 0/0)
@@ -229,7 +234,110 @@ configurations SIGNOFF PASS) on the extracted core.
      - rows buffer_headroom_high and buffer_headroom_low (bench
        buffer_swing, the running macro at the low end, the top of the span
        and the fmax codes); sim at each corner, schematics of the buffer
-     - highest node 0.025 to 0.032 V over VDD, lowest -0.052 to -0.059 V (sim, four corners): met
+     - highest node 0.020 to 0.023 V over VDD, lowest -0.044 to -0.050 V (sign-off run of dc763fa, four corners, drawn macro): met
+   * - R23
+     - at the keeper clamp the cascodes had 5 to 33 mV too little V_DS
+       (0.137 against 0.142 V of V_DSAT at tt)
+     - moderate
+     - not fixed: four rebalancings of the stack were tried (wider
+       devices, a separate keeper line, nfet-diode biases, self-biased lvt
+       cascodes) and none met both margins within the core's area and the
+       corners' spread (docs/notes/starve_mirror.md, item 5)
+     - rows cascode_margin and ring_floor (bench ``stack_margin``, the
+       running macro at the top of the span, offset 0, gain 63, every
+       corner)
+     - cascode_margin -161.2 to -11.5 mV (at least 50): missed, pending;
+       ring_floor 0.207 to 0.492 V (at least 0.15): met
+   * - R24
+     - the core's row ran on bench sources at VCAS and D that ignore the
+       corner, and on 10 periods a point
+     - moderate
+     - the core bench runs the drawn bias cell and offset DAC at reset
+       codes, 20 periods a point
+     - row core_nonlinearity (``signoff/phosc_core.toml``)
+     - 0.108 to 0.533 % FS (at most 2): met
+   * - R25
+     - FOUT drove no load in any macro bench
+     - minor
+     - every macro bench loads FOUT with 20 fF (the route to the digital
+       block and its clock buffer, an estimate); the buffer benches too
+     - every macro deck and command bench (``cfout fout 0 20f``)
+     - rows count_error 0.522 to 0.716 counts, startup 0.105 to 0.408 counts,
+       supply_current 65.4 uA: met
+   * - R26
+     - bias, offset_dac and the buffer had no wire loads, nor the route from
+       A to the buffer
+     - minor
+     - the whole macro drawn (``layout/macro.tcl``); every macro row of
+       ``signoff/phosc.toml`` simulates its extraction
+     - ``signoff/phosc_analog.toml``: DRC, LVS, extraction, LEF and row
+       macro_span
+     - DRC 0, LVS match, LEF true, macro_span 9.89 to 16.3 MHz (at least
+       8); the macro's rows reported on the configured (drawn) netlists
+   * - R27
+     - the noise row takes IBIAS as noiseless
+     - minor
+     - the datasheet states the IBIAS noise and tolerance the rows assume
+       and the input-referred noise per unit of IBIAS noise
+     - the model bench's IBIAS step (``ibias.sp``); datasheet section on
+       the bias input
+     - -78.6 nV/rtHz at the input per pA/rtHz of IBIAS; 29.5 pA/rtHz would
+       fill the noise row (model bench at tt)
+   * - R28
+     - model_agreement at reset codes only, where a doubled gain unit reads
+       0.000 % FS
+     - moderate
+     - agree_pct is the worst over the reset codes, the model's trimmed
+       codes and offset 0 with gain 63, each a transfer of the macro
+     - row model_agreement; pytest cases with a doubled gain unit and a
+       doubled offset step
+     - 0.471 % FS (at most 1): met; the pytest cases fail the
+       altered models as they must
+   * - R29
+     - the offset fault was caught by the model's law, not by a figure of
+       the design
+     - minor
+     - a row on the drawn offset DAC's worst step error over the 128 codes
+     - row offset_step (every corner); planted fault
+       ``offset_unit_length_step``
+     - 0.0012 to 0.0018 LSB (at most 0.5): met; the fault reads 48 LSB:
+       caught
+   * - R30
+     - every dynamic-range test passed with the slope doubled or the gate
+       time dropped
+     - minor
+     - known-answer test on the linear chain (10,000 counts over 6 S_N in
+       1 ms); the noise band 1 Hz to 1/(2 T_gate)
+     - pytest (tests/test_model.py)
+     - passes; a doubled slope, a dropped gate time or a fixed band fails
+       it
+   * - R31
+     - ``make trim`` passed the file name to the shell unquoted and turned
+       exit 3 into 2; negative and short-gate counts were refused as a dead
+       ring
+     - moderate
+     - the name passed through the environment as one word; negative, zero
+       and short-gate counts refused with their own reasons; the columns,
+       states and exit codes in the README. GNU make exits 2 for any failed
+       recipe, so ``make trim`` prints the trim's status 3 or 2 and
+       ``python3 -m trim`` returns it
+     - pytest (tests/test_trim.py): a name with a space, a name with ``;``,
+       the statuses through make, the refusals
+     - passes
+   * - R32
+     - ``make datasheet`` stopped on a fresh machine and CI never ran it
+     - moderate
+     - ``.ci/run`` installs rsvg-convert and pngquant (Debian) and runs
+       ``make datasheet`` after the sign-off
+     - ``.ci/run``
+     - the datasheet written from CI's run
+   * - R33
+     - the documents gave the same figures several ways, retyped
+     - minor
+     - one results table, generated from one named sign-off run, in the
+       README and the datasheet; limits from the configurations
+     - ``make datasheet``
+     - README and datasheet tables written by docs/datasheet.py from CI's run
    * - R34
      - a capacitor from x to VSS alone loads inverter 0 with 1.17 pF, and
        R_F from y pins x's average at D*VDD, not at the trip
@@ -238,4 +346,37 @@ configurations SIGNOFF PASS) on the extracted core.
        0 sees about 0.08 pF; R_F*C 1.87 us at ff_hot
      - row buffer_straddle (bench buffer_swing); row supply_current; the
        buffer bench (edges, parking, crowbar, R_F*C)
-     - x at least 0.44 V beyond V_M on both sides (sim, four corners); supply 64.5 uA at tt (sim); edges equal from 1 to 60 MHz after IN's first 0.5 us (sim, four corners): met
+     - x 0.414 to 0.442 V beyond V_M on both sides, supply 65.4 uA at tt (sign-off run of dc763fa, drawn macro); edges equal from 1 to 60 MHz after IN's first 0.5 us (buffer bench, sim, four corners): met
+   * - R35
+     - a keeper clamp 150 mV higher stalls the ring at ss_cold; a lower VCAS
+       puts the bottom devices in triode
+     - serious
+     - as R23: the rebalancing was tried four times and did not land; the
+       clamp and VCAS stay as they were
+     - rows cascode_margin and ring_floor at every corner
+     - ring_floor met at every corner; cascode_margin missed (pending, R23)
+   * - R36
+     - compensated mode: COUNT carries f_ref's relative noise in full
+     - serious
+     - concerns the compensated mode (a reference ring), which is not built
+       here
+     - the noise and dynamic-range rows in the compensated mode, when it is
+       built
+     - open, with the compensated mode
+   * - R37
+     - compensated mode: one trim register cannot serve both modes
+     - serious
+     - concerns the compensated mode, which is not built here
+     - the trim rows in each shipped mode, when it is built
+     - open, with the compensated mode
+   * - R38
+     - once the macro is drawn, a patch to the macro's SPICE or to a drawn
+       leaf's schematic alone breaks only LVS
+     - moderate
+     - each circuit fault patches the schematic and the drawing together:
+       the stopped ring in ``spice/phosc_analog.spice`` and
+       ``layout/macro.tcl``, the offset fault in ``xschem/offset_dac.sch``
+       and ``layout/offset_dac.tcl``
+     - the sign-off's fault runs; ``signoff extract`` of each patched copy
+     - LVS matches with either patch (``signoff extract`` on a patched
+       copy); the stopped ring caught by count_error and startup (1200 counts), the offset fault by model_agreement (7.84 % FS) and offset_step (48.0 LSB)
