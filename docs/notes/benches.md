@@ -171,9 +171,18 @@ figures with _pt1 to _pt3, x's extremes, the ring's low level, duty (high share 
 
 ```
 Row core_nonlinearity reads nl_pct (end-point fit, % of the run's span). phosc_core at gain
-code 42, fed by the schematics of bias (VCAS) and offset_dac at code 64 (D), which track the
-corner as in the macro; A carries the buffer's input.
-f from A (rising through vdd/2) over 10 periods after 1.5 us of settling in each point.
+code 42, fed by the drawn bias cell (VCAS) and offset DAC at code 64 (D), which track the
+corner as in the macro; A carries the buffer's input (3.4 fF).
+f from A (rising through vdd/2) over 20 periods after 1.5 us of settling in each point.
+```
+
+## macro (`benches/macro.sp`, signoff/phosc_analog.toml)
+
+```
+Row macro_span reads f_span_mhz (the drawn macro alone, reset codes). FOUT over 20 periods at
+the low end (from 1.5 us, V_G7 - 205 mV held 11 us) and at the top of the span (from 12.5 us);
+prints f_zero_mhz, f_top_mhz, f_span_mhz, and RING and FOUT rising edges over the low end's
+window with their difference, edge_mismatch. FOUT carries 20 fF.
 ```
 
 ## drift (`benches/drift_bench.py`, command)
@@ -193,7 +202,9 @@ magnitude of the two.
 
 The model's block simulations, its agreement with the transistors at three code sets (reset,
 the model's trimmed codes, offset 0 with gain 63) and IBIAS's sensitivity (rows dynamic_range and
-model_agreement, tt; about 280 s of ngspice on one core); described in `docs/notes/model.md`.
+model_agreement, tt; about 260 s of ngspice on one core); the ring's deck loads A with the macro's
+route to the buffer, read from the macro's extraction in the sign-off's netlist. Described in
+`docs/notes/model.md`.
 
 ## logic (`benches/logic.sh`, command) and flow (`flow/run.sh`, command)
 

@@ -216,3 +216,15 @@ group 5 or 0.8 % FS for group 4 with 50 % more, and under 0.5 % FS for groups 0 
   1 Hz to 1/(2 T_gate) from the same gate. Known answers on the linear chain at 1 ms and 2 ms
   (`test_dynamic_range_follows_the_gate`, `test_dynamic_range_known_number`) fail on a doubled
   slope, a dropped gate time or a fixed band.
+
+## 6. The drawn macro ran 4 % under the model
+- Symptom: once the macro was drawn, model_agreement read 6.27 % FS at tt (`signoff sim
+  signoff/phosc.toml model --corner tt`), the model 4 % above the transistors at every point.
+- Cause: the ring's block deck (the drawn core with the buffer's leaves) left out the macro's own
+  wiring on the ring node, 13.6 fF more than the core's A, with RING then rising over the middle
+  stage.
+- Fix: RING leaves the core by the channel (docs/notes/layout.md), and the ring's deck loads A
+  with the macro's route, the capacitance on RING in the macro's extraction less that on the
+  core's A and the coupling cell's IN, read from the sign-off's netlist (`route_load_f` in the
+  bench; a missing subcircuit or a load outside 0 to 100 fF stops the bench). The same run read
+  0.47 % FS, and CI's sign-off run of dc763fa 0.471 % FS.
