@@ -3,15 +3,9 @@
 # `make layout`; writes build/layout/bias.gds.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout draw.tcl]
+set prefix bias_g
 
-# paint and via helpers, coordinates in um (as in core.tcl)
-proc um {v} { format %.3fum $v }
-proc r {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc v1 {x y} { sq m1 $x $y 0.16; sq m2 $x $y 0.16; sq via1 $x $y 0.13 }
 # a tap strip under a rail, its contacts in one 0.17 row at height yc; kept inside the rails
 # so that no implant or well of the cell passes its edges
 proc tapstrip {diff cont x1 y1 x2 y2 yc} {
@@ -19,22 +13,6 @@ proc tapstrip {diff cont x1 y1 x2 y2 yc} {
     r $cont [expr {$x1+0.12}] [expr {$yc-0.085}] [expr {$x2-0.12}] [expr {$yc+0.085}]
     r li [expr {$x1+0.04}] [expr {$yc-0.085}] [expr {$x2-0.04}] [expr {$yc+0.085}]
     r viali [expr {$x1+0.15}] [expr {$yc-0.085}] [expr {$x2-0.15}] [expr {$yc+0.085}]
-}
-proc pin {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
-}
-set ndev 0
-proc dev {type orient cx cy args} {
-    incr ::ndev
-    box 0 0 0 0
-    magic::gencell sky130::$type bias_g$::ndev {*}$args
-    select cell bias_g$::ndev
-    set def [instance list celldef bias_g$::ndev]
-    delete
-    box [um $cx] [um $cy] [um $cx] [um $cy]
-    getcell $def $orient child 0 0
 }
 
 # A one-finger device whose left edge of diffusion is at x; returns its centre. Stripes sit at
@@ -164,19 +142,4 @@ proc bias {} {
 }
 
 bias
-# written before the DRC run (see core.tcl: res_high_po and the full DRC style)
-file mkdir [file join $root build layout]
-cd [file join $root build layout]
-select top cell
-writeall force bias
-gds write bias.gds
-drc style drc(full)
-drc check
-drc catchup
-set nerr [drc list count total]
-puts "bias: DRC errors $nerr"
-if {$nerr > 0} {
-    foreach {why boxes} [drc listall why] { puts "  [llength $boxes] x $why: [lrange $boxes 0 5]" }
-    file delete bias.gds
-}
-quit -noprompt
+finish bias

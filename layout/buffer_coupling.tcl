@@ -3,45 +3,8 @@
 # writes build/layout/buffer_coupling.gds.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-
-# paint and via helpers, coordinates in um (as in core.tcl)
-proc um {v} { format %.3fum $v }
-proc r {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc v1 {x y} { sq m1 $x $y 0.16; sq m2 $x $y 0.16; sq via1 $x $y 0.13 }
-proc v2 {x y} { sq m2 $x $y 0.2; sq m3 $x $y 0.25; sq via2 $x $y 0.14 }
-proc v3 {x y} { sq m3 $x $y 0.25; sq m4 $x $y 0.25; sq via3 $x $y 0.16 }
-proc tap {diff cont x1 y1 x2 y2} {
-    r $diff $x1 $y1 $x2 $y2
-    r $cont [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
-    r li [expr {$x1+0.04}] [expr {$y1+0.12}] [expr {$x2-0.04}] [expr {$y2-0.12}]
-    r viali [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
-    r m1 [expr {$x1+0.09}] [expr {$y1+0.12}] [expr {$x2-0.09}] [expr {$y2-0.12}]
-}
-# an inner net's name, kept by the macro's extraction for the benches' probes
-proc netlabel {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-}
-proc pin {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
-}
-set ndev 0
-proc dev {type orient cx cy args} {
-    incr ::ndev
-    box 0 0 0 0
-    magic::gencell sky130::$type bc_g$::ndev {*}$args
-    select cell bc_g$::ndev
-    set def [instance list celldef bc_g$::ndev]
-    delete
-    box [um $cx] [um $cy] [um $cx] [um $cy]
-    getcell $def $orient child 0 0
-}
+source [file join $root layout draw.tcl]
+set prefix bc_g
 
 proc buffer_coupling {} {
     load buffer_coupling
@@ -157,19 +120,4 @@ proc buffer_coupling {} {
 }
 
 buffer_coupling
-# written before the DRC run (see core.tcl: res_high_po and the full DRC style)
-file mkdir [file join $root build layout]
-cd [file join $root build layout]
-select top cell
-writeall force buffer_coupling
-gds write buffer_coupling.gds
-drc style drc(full)
-drc check
-drc catchup
-set nerr [drc list count total]
-puts "buffer_coupling: DRC errors $nerr"
-if {$nerr > 0} {
-    foreach {why boxes} [drc listall why] { puts "  [llength $boxes] x $why: [lrange $boxes 0 5]" }
-    file delete buffer_coupling.gds
-}
-quit -noprompt
+finish buffer_coupling

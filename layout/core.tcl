@@ -2,59 +2,19 @@
 # Run from the project root by `make layout`; writes build/layout/phosc_core.gds.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout draw.tcl]
+set prefix core_g
 source [file join $root layout gain_array.tcl]
 
-# paint and via helpers, coordinates in um
-proc um {v} { format %.3fum $v }
-proc r {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-# magic wants 0.03 um of metal beyond each via type on one side
-proc v1 {x y} { sq m1 $x $y 0.16; sq m2 $x $y 0.16; sq via1 $x $y 0.13 }
-proc v2 {x y} { sq m2 $x $y 0.2; sq m3 $x $y 0.25; sq via2 $x $y 0.14 }
-proc v3 {x y} { sq m3 $x $y 0.25; sq m4 $x $y 0.25; sq via3 $x $y 0.16 }
-proc v4 {x y} { sq m4 $x $y 0.6; sq m5 $x $y 0.8; sq via4 $x $y 0.6 }
 # a port raised to m5 from a lower metal, for the macro's strips over the core
 proc riser {name from x y} {
     for {set k $from} {$k < 5} {incr k} { v$k $x $y }
     sq m5 $x $y 1.0
     pin $name m5 $x $y
 }
-proc tap {diff cont x1 y1 x2 y2} {
-    r $diff $x1 $y1 $x2 $y2
-    r $cont [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
-    r li [expr {$x1+0.04}] [expr {$y1+0.12}] [expr {$x2-0.04}] [expr {$y2-0.12}]
-    r viali [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
-    r m1 [expr {$x1+0.09}] [expr {$y1+0.12}] [expr {$x2-0.09}] [expr {$y2-0.12}]
-}
-proc ptap {x1 y1 x2 y2} { tap psd psc $x1 $y1 $x2 $y2 }
-proc ntap {x1 y1 x2 y2} { tap nsd nsc $x1 $y1 $x2 $y2 }
-# a name on an inner net, so that the extraction keeps it for the benches' probes
-proc netlabel {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-}
-proc pin {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
-}
 
-# a kit device centred at (cx, cy); MOS gates contacted at the bottom only, so that
+# MOS devices centred at (cx, cy), gates contacted at the bottom only, so that
 # source and drain stripes can leave upwards. The generator's w is one finger's width.
-set ndev 0
-proc dev {type orient cx cy args} {
-    incr ::ndev
-    box 0 0 0 0
-    magic::gencell sky130::$type core_g$::ndev {*}$args
-    select cell core_g$::ndev
-    set def [instance list celldef core_g$::ndev]
-    delete
-    box [um $cx] [um $cy] [um $cx] [um $cy]
-    getcell $def $orient child 0 0
-}
 proc mos {type orient cx cy w l nf} {
     dev $type $orient $cx $cy w $w l $l nf $nf m 1 guard 0 topc 0 botc 1
 }
@@ -388,20 +348,4 @@ proc phosc_core {} {
 }
 
 phosc_core
-# written before the DRC run: once the full DRC style is loaded, Magic no longer writes
-# the high-ohmic poly marker (RPM, 86/20) and res_high_po extracts as plain poly
-file mkdir [file join $root build layout]
-cd [file join $root build layout]
-select top cell
-writeall force phosc_core
-gds write phosc_core.gds
-drc style drc(full)
-drc check
-drc catchup
-set nerr [drc list count total]
-puts "phosc_core: DRC errors $nerr"
-if {$nerr > 0} {
-    foreach {why boxes} [drc listall why] { puts "  [llength $boxes] x $why: [lrange $boxes 0 5]" }
-    file delete phosc_core.gds
-}
-quit -noprompt
+finish phosc_core

@@ -4,24 +4,15 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build layout]
 
+source [file join $root layout draw.tcl]
+# the macro's strips join at computed midpoints: every coordinate on the 0.01 um grid, so that
+# overlapping strips leave no slivers
 proc um {v} { format %.2fum [expr {round($v*100)/100.0}] }
-proc r {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc v1 {x y} { sq m1 $x $y 0.16; sq m2 $x $y 0.16; sq via1 $x $y 0.13 }
-proc v2 {x y} { sq m2 $x $y 0.2; sq m3 $x $y 0.25; sq via2 $x $y 0.14 }
-proc v3 {x y} { sq m3 $x $y 0.25; sq m4 $x $y 0.25; sq via3 $x $y 0.16 }
-proc v4 {x y} { sq m4 $x $y 0.6; sq m5 $x $y 0.8; sq via4 $x $y 0.6 }
 # via stack from one metal up to another at (x, y)
 proc stack {x y from to} {
     for {set k $from} {$k < $to} {incr k} { v$k $x $y }
 }
-proc netlabel {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-}
+# a macro pin is a rectangle of metal at the edge
 proc pin {name layer x1 y1 x2 y2} {
     r $layer $x1 $y1 $x2 $y2
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -275,19 +266,4 @@ foreach inst {xcore xcoupling xinverters xoffset xbias} {
 }
 puts [format "phosc_analog: %.2f x %.2f um, %.0f um2" $right $top [expr {$right*$top}]]
 
-select top cell
-file mkdir $out
-cd $out
-writeall force phosc_analog
-gds write phosc_analog.gds
-lef write phosc_analog.lef -hide
-drc style drc(full)
-drc check
-drc catchup
-set nerr [drc list count total]
-puts "phosc_analog: DRC errors $nerr"
-if {$nerr > 0} {
-    foreach {why boxes} [drc listall why] { puts "  [llength $boxes] x $why: [lrange $boxes 0 5]" }
-    file delete phosc_analog.gds
-}
-quit -noprompt
+finish phosc_analog {lef write phosc_analog.lef -hide}

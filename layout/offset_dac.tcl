@@ -3,6 +3,7 @@
 # Run from the project root by `make layout`; writes build/layout/offset_dac.gds.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout draw.tcl]
 
 # array map, top row first: d MR, f MP, k unit of group MO[k], x spare dummy;
 # point-symmetric about the centre unit (group 0) but for one d. Outside the
@@ -352,19 +353,4 @@ proc offset_dac {} {
 }
 
 offset_dac
-# written before the DRC run (see core.tcl: res_high_po and the full DRC style)
-file mkdir [file join $root build layout]
-cd [file join $root build layout]
-select top cell
-writeall force offset_dac
-gds write offset_dac.gds
-drc style drc(full)
-drc check
-drc catchup
-set nerr [drc list count total]
-puts "offset_dac: DRC errors $nerr"
-if {$nerr > 0} {
-    foreach {why boxes} [drc listall why] { puts "  [llength $boxes] x $why: [lrange $boxes 0 5]" }
-    file delete offset_dac.gds
-}
-quit -noprompt
+finish offset_dac
