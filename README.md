@@ -115,6 +115,9 @@ first alone; drift is a stretch row and gates nothing):
   (docs/notes/starve_mirror.md, item 6).
 - At ss_cold the trim needs gain code 58, inside the row's 3 to 60 but 2 codes from its end,
   where the review asks for 3: the macro's route on the ring node slowed the ring by about 4 %.
+- With mismatch the offset DAC's worst step reaches 1.61 LSB (the model's block decks on 20
+  samples), above the offset_step row's 0.5 LSB, which is held at the corners only
+  (docs/notes/offset_dac.md).
 
 Beyond the rows, in the same run (`.ci/run` on a fresh clone of dc763fa, 17.6 minutes on 8 cores,
 65.8 CPU-min of benches, each bench's time printed at its end):
@@ -128,9 +131,13 @@ Beyond the rows, in the same run (`.ci/run` on a fresh clone of dc763fa, 17.6 mi
   ff_n40C_1v95; FOUT 60 MHz, TCLK 10 MHz.
 
 Also run on a fresh clone of dc763fa, outside the sign-off: `make trim
-COUNTS=tests/cases/trim_lot.csv` (exit 0; codes 46/47, 77/15 and 60/31 for the three dies)
-@EXTRA@. Figures move between runs of the same bench by the scatter of a reading over periods,
-since Magic writes the extraction's capacitors in another order each time (docs/notes/layout.md).
+COUNTS=tests/cases/trim_lot.csv` (exit 0; codes 46/47, 77/15 and 60/31 for the three dies),
+`make corners MC=1 JOBS=4` (11.7 minutes; every row it runs met, the 20 mismatch
+samples at 0.13 to 0.74 % FS) and, on a second clone, `make model JOBS=4` (12.5 minutes;
+`docs/model_records.json`: the model's nonlinearity at all 8,192 codes at most 0.32 % FS, its
+two-point trim over 1,000 model dies at most 1.15 % FS, the mid-scale drift record 8.32 % FS,
+missed as the stretch row is), both at the same time on 8 cores. Figures move between runs of
+the same bench by the scatter of a reading over periods, since Magic writes the extraction's capacitors in another order each time (docs/notes/layout.md).
 The crossings of the specification's ranges outside the four corners (docs/notes/corners.md) were
 run on the design before the macro was drawn and were not run again.
 
