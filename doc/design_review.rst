@@ -11,8 +11,8 @@ from the review of the plan's repairs. "Sign-off run" is
 ``signoff run signoff/phosc.toml`` (or ``signoff/phosc_core.toml``,
 ``signoff/phosc_analog.toml``) as ``.ci/run`` runs it; "sim" is ``signoff sim
 signoff/phosc.toml BENCH --corner C``. Rows R22 to R38 give figures from the
-sign-off runs of ``.ci/run`` on a fresh clone of commit dc763fa (17.6 minutes
-on 8 cores; phosc SIGNOFF OPEN on cascode_margin alone, phosc_core and
+sign-off runs of ``.ci/run`` on a fresh clone of commit 8df1343 (about 17
+minutes on 8 cores; phosc SIGNOFF OPEN on cascode_margin alone, phosc_core and
 phosc_analog SIGNOFF PASS) on the drawn macro; the rows before them give the
 figures of the run that closed them (commit 7676def, the core drawn, bias, the
 offset DAC and the buffer then schematics), unless a row says otherwise.
@@ -169,7 +169,7 @@ offset DAC and the buffer then schematics), unless a row says otherwise.
      - every deck of ``signoff/phosc.toml`` includes only
        ``spice/phosc_analog.spice``; sim output names only bias,
        offset_dac and the buffer's leaves as schematics
-     - every ``signoff sim`` run of a macro bench names only bias, offset_dac, buffer_coupling and buffer_inverters as schematics; the core comes from its extraction. Since the macro is drawn, no deck includes ``spice/phosc_analog.spice`` either: the macro comes from its extraction (sign-off run of dc763fa, the macro's rows on the configured netlists)
+     - every ``signoff sim`` run of a macro bench names only bias, offset_dac, buffer_coupling and buffer_inverters as schematics; the core comes from its extraction. Since the macro is drawn, no deck includes ``spice/phosc_analog.spice`` either: the macro comes from its extraction (sign-off run of 8df1343, the macro's rows on the configured netlists)
    * - R18
      - the start-up row passed a ring that never starts (empty window, f =
        1 Hz, COUNT 0)
@@ -201,7 +201,7 @@ offset DAC and the buffer then schematics), unless a row says otherwise.
      - C_N cut for the wiring; on the extraction the trim's codes keep at
        least 3 codes from each end
      - rows trim_gain_code and trim_offset_code on the extracted core
-     - on the extracted core (7676def): gain codes 54 and 10 at ss_cold and ff_hot (3 to 60), offset codes 38 and 84 (8 to 119): met. On the drawn macro (dc763fa): gain codes 58 and 13, offset codes 35 and 93; the row is met but 58 is 2 codes from the end, short of this fix's 3 (pending, trim_gain_margin)
+     - on the extracted core (7676def): gain codes 54 and 10 at ss_cold and ff_hot (3 to 60), offset codes 38 and 84 (8 to 119): met. On the drawn macro (8df1343): gain codes 58 and 13, offset codes 35 and 93; the row is met but 58 is 2 codes from the end, short of this fix's 3 (pending, trim_gain_margin)
    * - case 1
      - pass 2 moved 16 codes toward 64 lands on pass 1's offset from 80
        (U is 0/0)
@@ -234,7 +234,7 @@ offset DAC and the buffer then schematics), unless a row says otherwise.
      - rows buffer_headroom_high and buffer_headroom_low (bench
        buffer_swing, the running macro at the low end, the top of the span
        and the fmax codes); sim at each corner, schematics of the buffer
-     - highest node 0.020 to 0.023 V over VDD, lowest -0.044 to -0.050 V (sign-off run of dc763fa, four corners, drawn macro): met
+     - highest node 0.020 to 0.023 V over VDD, lowest -0.044 to -0.050 V (sign-off run of 8df1343, four corners, drawn macro): met
    * - R23
      - at the keeper clamp the cascodes had 5 to 33 mV too little V_DS
        (0.137 against 0.142 V of V_DSAT at tt)
@@ -255,14 +255,14 @@ offset DAC and the buffer then schematics), unless a row says otherwise.
      - the core bench runs the drawn bias cell and offset DAC at reset
        codes, 20 periods a point
      - row core_nonlinearity (``signoff/phosc_core.toml``)
-     - 0.108 to 0.533 % FS (at most 2): met
+     - 0.109 to 0.512 % FS (at most 2): met
    * - R25
      - FOUT drove no load in any macro bench
      - minor
      - every macro bench loads FOUT with 20 fF (the route to the digital
        block and its clock buffer, an estimate); the buffer benches too
      - every macro deck and command bench (``cfout fout 0 20f``)
-     - rows count_error 0.522 to 0.716 counts, startup 0.105 to 0.408 counts,
+     - rows count_error 0.518 to 0.718 counts, startup 0.103 to 0.409 counts,
        supply_current 65.4 uA: met
    * - R26
      - bias, offset_dac and the buffer had no wire loads, nor the route from
@@ -291,7 +291,7 @@ offset DAC and the buffer then schematics), unless a row says otherwise.
        codes and offset 0 with gain 63, each a transfer of the macro
      - row model_agreement; pytest cases with a doubled gain unit and a
        doubled offset step
-     - 0.471 % FS (at most 1): met; the pytest cases fail the
+     - 0.52 % FS (at most 1): met; the pytest cases fail the
        altered models as they must
    * - R29
      - the offset fault was caught by the model's law, not by a figure of
@@ -346,7 +346,7 @@ offset DAC and the buffer then schematics), unless a row says otherwise.
        0 sees about 0.08 pF; R_F*C 1.87 us at ff_hot
      - row buffer_straddle (bench buffer_swing); row supply_current; the
        buffer bench (edges, parking, crowbar, R_F*C)
-     - x 0.414 to 0.442 V beyond V_M on both sides, supply 65.4 uA at tt (sign-off run of dc763fa, drawn macro); edges equal from 1 to 60 MHz after IN's first 0.5 us (buffer bench, sim, four corners): met
+     - x 0.414 to 0.442 V beyond V_M on both sides, supply 65.4 uA at tt (sign-off run of 8df1343, drawn macro); edges equal from 1 to 60 MHz after IN's first 0.5 us (buffer bench, sim, four corners): met
    * - R35
      - a keeper clamp 150 mV higher stalls the ring at ss_cold; a lower VCAS
        puts the bottom devices in triode

@@ -227,4 +227,4 @@ group 5 or 0.8 % FS for group 4 with 50 % more, and under 0.5 % FS for groups 0 
   with the macro's route, the capacitance on RING in the macro's extraction less that on the
   core's A and the coupling cell's IN, read from the sign-off's netlist (`route_load_f` in the
   bench; a missing subcircuit or a load outside 0 to 100 fF stops the bench). The same run read
-  0.47 % FS, and CI's sign-off run of dc763fa 0.471 % FS.
+  0.47 % FS, and CI's sign-off run of 8df1343 0.520 % FS.

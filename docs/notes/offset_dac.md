@@ -64,7 +64,7 @@ as one `op` each. LSB = (I(127) - I(0)) / 127; step_error_lsb is the worst |I(k+
 
 By `signoff sim signoff/phosc.toml offset_step --corner C`, on the drawn cell's merged extraction
 (bias from its schematic then), with no mismatch samples: the figures show the steps'
-dependence on V_DS and the switches, not the matching. In CI's sign-off run of dc763fa, bias
+dependence on V_DS and the switches, not the matching. In CI's sign-off run of 8df1343, bias
 drawn too, the row read 0.0012 to 0.0018 LSB.
 
 With mismatch the worst step is far larger. `make model` runs the model's block decks on 20
@@ -72,7 +72,7 @@ fixed-seed samples (`signoff sim signoff/phosc.toml model_blocks --corner tt --s
 fresh clone of dc763fa): the DAC's worst step error read 0.18 to 1.61 LSB (sigma 0.36),
 so some dies exceed the row's 0.5 LSB. The row is held at the corners only, as the
 specification's rows are, and the trim's error after mismatch (row trim_error_mismatch, at most
-0.74 to 1.08 % FS over the same kind of samples) stays far inside its 3 % FS. The units (0.5/8,
+0.74 to 1.08 % FS in the runs of this design) stays far inside its 3 % FS. The units (0.5/8,
 4 um2 of gate) are the cause; larger units would cost array area, and none were drawn.
 
 The planted fault `offset_unit_length` (group 6 at L=4 in the schematic and the drawing together)
