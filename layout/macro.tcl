@@ -83,11 +83,10 @@ foreach c $cells {
 }
 proc width {c} { lassign $::bbox($c) x1 - x2 -; expr {$x2-$x1} }
 
-
 # floorplan: the core at the left, a channel for the supply straps and the ring node, the buffer's
 # coupling cell, then a column of the offset DAC, bias and, level with the coupling cell's X and
-# VM, the inverters; a strip of risers at the right edge. y0 leaves room under the cells for the
-# bottom supply strap.
+# VM, the inverters; a strip of risers at the right edge. y0 keeps the 1.6 um m5 strips over the
+# cells' bottom rails inside the outline.
 set y0 1.0
 set core_w [width phosc_core]
 set xs_vss [expr {$core_w+1.6}]
