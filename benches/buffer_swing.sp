@@ -31,8 +31,8 @@ vg2 g2 0 PWL(0 0 14u 0 14.01u {vdd})
 vg1 g1 0 {vdd}
 vg0 g0 0 PWL(0 0 14u 0 14.01u {vdd})
 * start-up kick: RING held at 2/3 of vdd for the operating point (see the transfer bench)
-.ic v(ring)={2*vdd/3}
-xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
+.ic v(xdut.ring)={2*vdd/3}
+xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout phosc_analog
 * route to the digital block and its clock buffer (estimate)
 cfout fout 0 20f
 * V_M: inverter 1's trip, from a copy of the cell with x = y
@@ -41,7 +41,7 @@ xvm vdm 0 xm vmm vmm om buffer_inverters
 evm xm 0 xvm.y 0 1
 .control
 set num_threads=1
-save v(ring) v(fout) v(vdd) v(xm) v(xdut.xbuf.x) v(xdut.xbuf.vm) v(xdut.xbuf.xcoupling.in_n)
+save v(xdut.ring) v(fout) v(vdd) v(xm) v(xdut.xbuf.x) v(xdut.xbuf.vm) v(xdut.xbuf.xcoupling.in_n)
 + v(xdut.xbuf.xinverters.y) v(xdut.xbuf.xinverters.z)
 tran 1n 19u
 let vsup = v(vdd)[0]
@@ -73,10 +73,10 @@ foreach k 0 1 2
   end
   meas tran xmx max v(xdut.xbuf.x) from=$&t0 to=$&t1
   meas tran xmn min v(xdut.xbuf.x) from=$&t0 to=$&t1
-  meas tran rmn min v(ring) from=$&t0 to=$&t1
-  meas tran ta when v(ring)=vth rise=1 td=$&t0
-  meas tran tf when v(ring)=vth fall=1 td=$&ta
-  meas tran tb when v(ring)=vth rise=2 td=$&t0
+  meas tran rmn min v(xdut.ring) from=$&t0 to=$&t1
+  meas tran ta when v(xdut.ring)=vth rise=1 td=$&t0
+  meas tran tf when v(xdut.ring)=vth fall=1 td=$&ta
+  meas tran tb when v(xdut.ring)=vth rise=2 td=$&t0
   let ov = hi - vsup
   let st = xmx - v_m
   if v_m - xmn < st

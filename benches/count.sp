@@ -30,19 +30,19 @@ vg2 g2 0 0
 vg1 g1 0 {vdd}
 vg0 g0 0 0
 * start-up kick: RING held at 2/3 of vdd for the operating point (see the transfer bench)
-.ic v(ring)={2*vdd/3}
-xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
+.ic v(xdut.ring)={2*vdd/3}
+xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout phosc_analog
 * route to the digital block and its clock buffer (estimate)
 cfout fout 0 20f
 .include benches/counter_bridges.sp
 .control
 set num_threads=1
-save v(ring) v(fout) v(cnt) v(done) v(vdd)
+save v(xdut.ring) v(fout) v(cnt) v(done) v(vdd)
 tran 1n 73u
 let vth = v(vdd)[0] / 2
 let n = length(time)
 let tt = time[1,n-1]
-let rr = v(ring) gt vth
+let rr = v(xdut.ring) gt vth
 let er = (rr[1,n-1] - rr[0,n-2]) gt 0.5
 let ef = (rr[0,n-2] - rr[1,n-1]) gt 0.5
 let fo = v(fout) gt vth

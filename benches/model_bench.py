@@ -328,16 +328,16 @@ def transfer_deck(vdd, v_points, holds, offset_code, gain_code):
               "vel vel 0 PWL(" + " ".join(pwl) + ")", f"rel vel vsg {R_EL_OHM:g}"]
     lines += code_lines("o", offset_code, 7, vdd)
     lines += code_lines("g", gain_code, 6, vdd)
-    lines += [".ic v(ring)={2*vdd/3}", ".option trtol=1", ".option klu",
-              "xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog",
+    lines += [".ic v(xdut.ring)={2*vdd/3}", ".option trtol=1", ".option klu",
+              "xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout phosc_analog",
               "cfout fout 0 20f",
-              ".control", "set num_threads=1", "option numdgt=10", "save v(ring)",
+              ".control", "set num_threads=1", "option numdgt=10", "save v(xdut.ring)",
               f"tran 1n {times[-1]:.9e}", f"let vth = {vdd / 2}"]
     for k in range(len(v_points)):
         start = times[k] + SETTLE_S
         lines += ["let ta = -1", "let tb = -1",
-                  f"meas tran ta when v(ring)=vth rise=1 td={start:.9e}",
-                  f"meas tran tb when v(ring)=vth rise={PERIODS + 1} td={start:.9e}",
+                  f"meas tran ta when v(xdut.ring)=vth rise=1 td={start:.9e}",
+                  f"meas tran tb when v(xdut.ring)=vth rise={PERIODS + 1} td={start:.9e}",
                   f"echo \"transfer {k} $&ta $&tb {start:.9e} {times[k + 1]:.9e}\""]
     lines += [".endc", ".end"]
     return lines

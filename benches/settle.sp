@@ -23,13 +23,13 @@ vg3 g3 0 {vdd}
 vg2 g2 0 0
 vg1 g1 0 {vdd}
 vg0 g0 0 0
-.ic v(ring)={2*vdd/3}
-xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
+.ic v(xdut.ring)={2*vdd/3}
+xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout phosc_analog
 * route to the digital block and its clock buffer (estimate)
 cfout fout 0 20f
 .control
 set num_threads=1
-save v(ring) v(vdd) v(vel) v(vsg)
+save v(xdut.ring) v(vdd) v(vel) v(vsg)
 tran 1n 12u
 let vth = v(vdd)[0] / 2
 foreach d 0.5 1 1.5 2 3 4 6 9
@@ -41,8 +41,8 @@ foreach d 0.5 1 1.5 2 3 4 6 9
 end
 foreach d 1 1.5 2 3 4 6
   let td = 2.01u + $d * 1u
-  meas tran ta when v(ring)=vth rise=1 td=$&td
-  meas tran tb when v(ring)=vth rise=11 td=$&td
+  meas tran ta when v(xdut.ring)=vth rise=1 td=$&td
+  meas tran tb when v(xdut.ring)=vth rise=11 td=$&td
   let f = 10 / (tb - ta) / 1e6
   echo "f_mhz_from_$d = $&f"
 end

@@ -26,8 +26,8 @@ vg3 g3 0 {vdd}
 vg2 g2 0 {vdd}
 vg1 g1 0 {vdd}
 vg0 g0 0 {vdd}
-.ic v(ring)={2*vdd/3}
-xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
+.ic v(xdut.ring)={2*vdd/3}
+xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout phosc_analog
 * route to the digital block and its clock buffer (estimate)
 cfout fout 0 20f
 
@@ -56,7 +56,7 @@ vgpu gpu 0 0
 vdpu dpu 0 {vdd/2}
 .control
 set num_threads=1
-save v(ring) v(vdd) i(vdpu) v(cin) v(cxd) v(cx1) v(cx2) v(cx3) v(cs1) v(cs2) v(cs3)
+save v(xdut.ring) v(vdd) i(vdpu) v(cin) v(cxd) v(cx1) v(cx2) v(cx3) v(cs1) v(cs2) v(cs3)
 save @m.xbd.msky130_fd_pr__nfet_01v8[vdsat] @m.xb1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xb2.msky130_fd_pr__nfet_01v8[vdsat] @m.xb3.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcd.msky130_fd_pr__nfet_01v8[vdsat] @m.xc1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -64,8 +64,8 @@ save @m.xc2.msky130_fd_pr__nfet_01v8[vdsat] @m.xc3.msky130_fd_pr__nfet_01v8[vdsa
 save @m.xb3.msky130_fd_pr__nfet_01v8[id]
 tran 0.5n 5u
 let vth = v(vdd)[0] / 2
-meas tran ta when v(ring)=vth rise=1 td=4u
-meas tran tb when v(ring)=vth rise=11 td=4u
+meas tran ta when v(xdut.ring)=vth rise=1 td=4u
+meas tran tb when v(xdut.ring)=vth rise=11 td=4u
 let mbd = v(cxd) - @m.xbd.msky130_fd_pr__nfet_01v8[vdsat]
 let mb1 = v(cx1) - @m.xb1.msky130_fd_pr__nfet_01v8[vdsat]
 let mb2 = v(cx2) - @m.xb2.msky130_fd_pr__nfet_01v8[vdsat]
@@ -82,7 +82,7 @@ meas tran cd min mcd from=ta to=tb
 meas tran c1 min mc1 from=ta to=tb
 meas tran c2 min mc2 from=ta to=tb
 meas tran c3 min mc3 from=ta to=tb
-meas tran low min v(ring) from=ta to=tb
+meas tran low min v(xdut.ring) from=ta to=tb
 meas tran ir avg @m.xb3.msky130_fd_pr__nfet_01v8[id] from=ta to=tb
 let bottom = min(bd, min(b1, min(b2, b3))) * 1000
 let cascode = min(cd, min(c1, min(c2, c3))) * 1000

@@ -26,17 +26,17 @@ vg0 g0 0 0
 * uic), so the ring leaves its metastable equilibrium at once, as noise makes it do in silicon
 * (from the operating point alone it grows slowly: docs/notes/starve_mirror.md). The start-up
 * from VDD = 0 is the startup deck (benches/startup.sp).
-.ic v(ring)={2*vdd/3}
-xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
+.ic v(xdut.ring)={2*vdd/3}
+xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout phosc_analog
 * route to the digital block and its clock buffer (estimate)
 cfout fout 0 20f
 .control
 set num_threads=1
-save v(ring) v(vdd) i(vdd) i(vbias)
+save v(xdut.ring) v(vdd) i(vdd) i(vbias)
 tran 1n 6.5u
 let vth = v(vdd)[0] / 2
-meas tran ta when v(ring)=vth rise=1 td=4u
-meas tran tb when v(ring)=vth rise=21 td=4u
+meas tran ta when v(xdut.ring)=vth rise=1 td=4u
+meas tran tb when v(xdut.ring)=vth rise=21 td=4u
 meas tran ipin avg i(vdd) from=ta to=tb
 meas tran ibs avg i(vbias) from=ta to=tb
 let idd = -(ipin + ibs) * 1e6

@@ -40,13 +40,13 @@ vg0 g0 0 0
 * uic), so the ring leaves its metastable equilibrium at once, as noise makes it do in silicon
 * (from the operating point alone it grows slowly: docs/notes/starve_mirror.md). The start-up
 * from VDD = 0 is the startup deck (benches/startup.sp).
-.ic v(ring)={2*vdd/3}
-xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog
+.ic v(xdut.ring)={2*vdd/3}
+xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout phosc_analog
 * route to the digital block and its clock buffer (estimate)
 cfout fout 0 20f
 .control
 set num_threads=1
-save v(ring) v(vdd)
+save v(xdut.ring) v(vdd)
 tran 1n 36.6u
 let starts = vector(10)
 let starts[0] = 0
@@ -65,8 +65,8 @@ let ok = 1
 foreach k 0 1 2 3 4 5 6 7 8
   let td = starts[$k] + 1.5u
   let te = starts[$k + 1]
-  meas tran ta when v(ring)=vth rise=1 td=$&td
-  meas tran tb when v(ring)=vth rise=11 td=$&td
+  meas tran ta when v(xdut.ring)=vth rise=1 td=$&td
+  meas tran tb when v(xdut.ring)=vth rise=11 td=$&td
   if tb > te
     let ok = 0
   end

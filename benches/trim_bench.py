@@ -62,19 +62,19 @@ def deck(v_points, holds, settle_s, offset, gain, vdd, temp_c=None):
     lines += [f"vg{5 - i} g{5 - i} 0 {'{vdd}' if b else 0}" for i, b in enumerate(gbits)]
     # start-up kick: RING held at 2/3 of vdd for the operating point (.ic, no uic), as in the
     # transfer bench, so the ring leaves its metastable equilibrium at once
-    lines.append(".ic v(ring)={2*vdd/3}")
+    lines.append(".ic v(xdut.ring)={2*vdd/3}")
     # the default trtol (7) with a 2 ns step put up to 2.3 % on a 10-period frequency
     lines.append(".option trtol=1")
     lines.append(".option klu")
-    lines.append("xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout ring phosc_analog")
+    lines.append("xdut vdd 0 vsg ibias o6 o5 o4 o3 o2 o1 o0 g5 g4 g3 g2 g1 g0 fout phosc_analog")
     # route to the digital block and its clock buffer (estimate)
     lines.append("cfout fout 0 20f")
-    lines += [".control", "set num_threads=1", "save v(ring)", f"tran 1n {times[-1]:.9e}",
+    lines += [".control", "set num_threads=1", "save v(xdut.ring)", f"tran 1n {times[-1]:.9e}",
               f"let vth = {vdd / 2}"]
     for k in range(len(v_points)):
         td = times[k] + settle_s
-        lines += [f"meas tran ta{k} when v(ring)=vth rise=1 td={td:.9e}",
-                  f"meas tran tb{k} when v(ring)=vth rise={PERIODS + 1} td={td:.9e}",
+        lines += [f"meas tran ta{k} when v(xdut.ring)=vth rise=1 td={td:.9e}",
+                  f"meas tran tb{k} when v(xdut.ring)=vth rise={PERIODS + 1} td={td:.9e}",
                   f"let f{k} = {PERIODS} / (tb{k} - ta{k})",
                   f"echo \"point {k} tb = $&tb{k} end = {times[k + 1]:.9e} f = $&f{k}\""]
     lines += [".endc", ".end"]

@@ -182,17 +182,18 @@ foreach inst {xoffset xbias xinverters} {
     }
 }
 
-# ring node: from the core's A pad on m5 across to the channel, up it on m4 to the coupling
-# cell's IN on m2 and on to the top edge as RING. RING does not rise over the ring itself, whose
-# nodes it would couple to.
+# ring node: from the core's A pad on m5 across to the channel, along it on m4 to the coupling
+# cell's IN on m2. It is no pin (R43: a chip's wiring on it would slow the ring past the trim's
+# range); the label RING names it in the extraction for the benches' probes, v(xdut.ring). It does
+# not rise over the ring itself, whose nodes it would couple to.
 lassign [mid xcore A] xa0 ya0
 lassign [mid xcoupling IN] - yin
 run m5 $xa0 $ya0 $xa $ya0 1.6
 v4 $xa $ya0
-run m4 $xa $ya0 $xa $top 0.6
+run m4 $xa $ya0 $xa $yin 0.6
 stack $xa $yin 2 4
 run m2 $xa $yin [expr {$xc+0.3}] $yin 0.4
-pin RING m4 [expr {$xa-0.3}] [expr {$top-1.2}] [expr {$xa+0.3}] $top
+netlabel RING metal4 $xa [expr {($ya0+$yin)/2}]
 
 # a port's stub out to a riser at x, raised to m4
 proc out {inst p x} {

@@ -1,9 +1,10 @@
 * phosc_analog: the whole analog macro (core, bias, offset DAC, buffer).
-* Ports (architecture): VDD VSS VSG IBIAS O[6:0] G[5:0] FOUT RING
+* Ports (architecture): VDD VSS VSG IBIAS O[6:0] G[5:0] FOUT
 *   IBIAS  2 uA from the bench into bias (its only load), O[6:0] offset code, G[5:0] gain code,
-*   FOUT   buffered ring output to the counter, RING  ring node before C_0 (test and bench probe).
+*   FOUT   buffered ring output to the counter. The ring node RING (before C_0) is no port (R43):
+*   benches probe it as v(xdut.ring), named by its label in the drawing.
 .include buffer.spice
-.subckt phosc_analog VDD VSS VSG IBIAS O[6] O[5] O[4] O[3] O[2] O[1] O[0] G[5] G[4] G[3] G[2] G[1] G[0] FOUT RING
+.subckt phosc_analog VDD VSS VSG IBIAS O[6] O[5] O[4] O[3] O[2] O[1] O[0] G[5] G[4] G[3] G[2] G[1] G[0] FOUT
 * reference line NREF for the offset DAC and cascode bias VCAS, from IBIAS alone
 xbias VDD VSS IBIAS NREF VCAS bias
 * pedestal plus 7-bit offset current into D

@@ -11,7 +11,7 @@ pH 10 buffers, taken twice, set the offset and gain codes that a 13-bit trim reg
  electrode --R_EL-- VSG    sense: M_IS, R_S      offset DAC: I_P + O*I_U out of D
                             D: I_M = I_S - I_P - O*I_U
                             gain array: I_R = G(g) * I_M
-                            starving mirror -> 3-stage ring -> RING -> buffer -> FOUT
+                            starving mirror -> 3-stage ring -> buffer -> FOUT
  GATE -> counter (clocked by FOUT) -> COUNT[15:0], DONE, OVF
  TCLK, TDI, TLOAD -> trim register -> O[6:0], G[5:0]
 ```
@@ -32,8 +32,7 @@ Analog macro (`phosc_analog`):
 | IBIAS | input | 2 uA bias current into the macro; the bias block is its only load |
 | O[6:0] | input | offset code, static logic levels (reset 64) |
 | G[5:0] | input | gain code, static logic levels (reset 42) |
-| FOUT | output | buffered ring output, rail to rail, to the counter |
-| RING | output | ring node ahead of the buffer, for test; load it with at most a probe |
+| FOUT | output | buffered ring output, rail to rail, to the counter (the ring node itself is no pin: a chip's wiring on it would slow the ring past the trim's range) |
 
 Digital block (`phosc_digital`):
 
