@@ -28,7 +28,7 @@ core's VSG, VCAS and A are raised to m5 pads for the macro (core.tcl). There is 
 | net | route |
 |---|---|
 | VSS, VDD | m4 straps down the channel, the macro's pins at their top ends; m5 jumpers to the core's spines; each cell's m1 rails run out past its right edge (or into the channel) and rise to m5 straps back to the channel |
-| A (RING) | the core's m5 pad, m5 to the channel, m4 up the channel past the buffer's IN (m2 stub) to the top edge as RING |
+| A (RING) | the core's m5 pad, m5 to the channel, m4 along the channel to the buffer's IN (m2 stub); labelled RING, no pin (R43) |
 | D | offset DAC's right edge, m4 riser, m5 over the top of the core to the core's D spine run out of its top edge |
 | NREF | bias to offset DAC on an m4 riser at the right |
 | VCAS | bias's right edge, m4 riser, m5 across the macro to the core's VCAS pad |
@@ -41,7 +41,6 @@ The pins, from the LEF that Magic writes (`build/layout/phosc_analog.lef`):
 | pin | layer | place (um) |
 |---|---|---|
 | VSG | m5 | left edge, y 103.3 to 104.9 |
-| RING | m4 | top edge, x 92.4 to 93.0 |
 | VSS, VDD | m4 | top edge, x 87.5 to 88.7 and 89.7 to 90.9 |
 | G[5] to G[0] | m2 | bottom edge, x 9.0 to 57.2 at 9.55 pitch |
 | O[6] to O[0] | m2 | bottom edge, x 151.3 to 209.0 at 9.55 pitch |
@@ -75,6 +74,16 @@ macro: "no such vector as v(xdut.xbuf_xcoupling_in_n)". Cause: the sign-off turn
 extraction had only Magic's generated names for unlabelled nets. Fix: the macro's instances carry
 the schematic's names and the probed nets are labelled in their cells; `layout/netlist.py` keeps
 a path's '/' as '_'.
+
+**RING a pin of the macro (R43).** Symptom: the design review found that 6 fF of a chip's wiring
+on the RING pin would push the trim's gain code at ss_cold past its range (58 of 60 on the macro
+of 8df1343, whose own route had already slowed the ring about 4 %). Cause: RING was the ring node
+itself, wired straight to the top edge on m4. Fix: RING is no pin; the ring node runs on m4 only
+as far as the buffer's IN, and its label RING names the net in the extraction, where the benches
+probe it as `v(xdut.ring)` (and start the transients with `.ic v(xdut.ring)`). The LEF that
+`make layout` writes has no RING pin. The shorter strip left the macro's span where it was:
+macro_span 12.52 MHz at tt (`signoff sim signoff/phosc_analog.toml macro --corner tt`, before the
+stack was rebalanced).
 
 **DRC at vias to metal 5.** Symptom: the first macro had 27 Magic DRC errors, via4 width and
 metal 5 width among them. Cause: Magic's via4 contact type is drawn as the 1.18 um contact area,
