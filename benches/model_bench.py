@@ -117,6 +117,17 @@ def tagged(stdout, tag, count, tag_name):
     return values
 
 
+def fall_level_lines():
+    """S1..S3's level where the gain, noise and IBIAS decks hold them: the noise bench's own lines
+    (its per-corner drops from VDD and the behavioural source that picks one), read from
+    benches/noise.sp, so that the model's noise is the noise row's circuit."""
+    deck = (ROOT / "benches/noise.sp").read_text().splitlines()
+    lines = [line for line in deck if line.startswith(".param drop_") or line.startswith("bfall ")]
+    if len(lines) != 2:
+        raise BenchError("benches/noise.sp: expected one '.param drop_' line and one 'bfall' line")
+    return lines + ["vs1 s1 sfall 0", "vs2 s2 sfall 0", "vs3 s3 sfall 0"]
+
+
 def front_deck(vdd, sense_v, offset_codes, pull_a):
     """The drawn core fed by bias and offset_dac as in the macro: V_SG swept at reset codes, the
     offset codes at V_G7, then the core's diode alone (sense off) against a pulled current."""
@@ -150,8 +161,9 @@ def front_deck(vdd, sense_v, offset_codes, pull_a):
 
 
 def gain_deck(vdd, gain_codes):
-    """Schematics of the front end, S1..S3 held where a conducting stage holds them: the gain
-    array's ratio I_R/I_M at each gain code, V_G7, offset 64."""
+    """Schematics of the front end, S1..S3 held where the running macro holds them during a
+    stage's fall (as the noise bench): the gain array's ratio I_R/I_M at each gain code, V_G7,
+    offset 64."""
     lines = header_lines("phosc model bench: gain ratios of gain_dac into starve_mirror")
     lines += [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS_A}",
               "xbias vdd 0 ibias nref vcas bias",
@@ -162,8 +174,8 @@ def gain_deck(vdd, gain_codes):
               "voff doff d 0",
               "xgain vdd 0 d out g5 g4 g3 g2 g1 g0 gain_dac",
               "vin out in 0",
-              "xmirror vdd 0 vcas in s1 s2 s3 starve_mirror",
-              "vs1 s1 0 0.7", "vs2 s2 0 0.7", "vs3 s3 0 0.7"]
+              "xmirror vdd 0 vcas in s1 s2 s3 starve_mirror"]
+    lines += fall_level_lines()
     lines += code_lines("o", design.OFFSET_RESET_CODE, 7, vdd)
     lines += code_lines("g", design.GAIN_RESET_CODE, 6, vdd)
     lines += [".control", "set num_threads=1", "option numdgt=10"]
@@ -265,9 +277,9 @@ def noise_deck(vdd, points_v):
               "xsense vsg d 0 sense",
               "xoffset vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac",
               "xgain vdd 0 d in g5 g4 g3 g2 g1 g0 gain_dac",
-              "xmirror vdd 0 vcas in s1 s2 s3 starve_mirror",
-              "vs1 s1 0 0.7", "vs2 s2 0 0.7", "vs3 s3 0 0.7",
-              "* S1's current as a voltage, 1 V per A, noiseless",
+              "xmirror vdd 0 vcas in s1 s2 s3 starve_mirror"]
+    lines += fall_level_lines()
+    lines += ["* S1's current as a voltage, 1 V per A, noiseless",
               "hout nout 0 vs1 1"]
     lines += code_lines("o", design.OFFSET_RESET_CODE, 7, vdd)
     lines += code_lines("g", design.GAIN_RESET_CODE, 6, vdd)
@@ -297,8 +309,8 @@ def ibias_deck(vdd, v_sg):
               "xsense vsg d 0 sense",
               "xoffset vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac",
               "xgain vdd 0 d in g5 g4 g3 g2 g1 g0 gain_dac",
-              "xmirror vdd 0 vcas in s1 s2 s3 starve_mirror",
-              "vs1 s1 0 0.7", "vs2 s2 0 0.7", "vs3 s3 0 0.7"]
+              "xmirror vdd 0 vcas in s1 s2 s3 starve_mirror"]
+    lines += fall_level_lines()
     lines += code_lines("o", design.OFFSET_RESET_CODE, 7, vdd)
     lines += code_lines("g", design.GAIN_RESET_CODE, 6, vdd)
     lines += [".control", "set num_threads=1", "option numdgt=10",
