@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {bias: the only load on IBIAS (2 uA from the bench, R11). It hands out NREF, an nfet reference line
-carrying 1 uA, for offset_dac, and VCAS, the wide-swing cascode bias of starve_mirror.
-Supply: 2 uA (IBIAS) + 1 uA (PB) + 1 uA (NREF) + 1 uA (VCAS) = 5 uA.} 0 -400 0 0 0.3 0.3 {}
+carrying 1 uA, for offset_dac (the starving mirror makes its own cascode bias from I_R).
+Supply: 2 uA (IBIAS) + 1 uA (PB) + 1 uA (NREF) = 4 uA.} 0 -400 0 0 0.3 0.3 {}
 T {MN0 W/L=2/20: diode for IBIAS 2 uA;
 L of 20 um (the models' longest)
 for low 1/f noise: this chain's noise
@@ -32,24 +32,13 @@ T {MN2 W/L=1/20: NREF diode at 1 uA;
 offset_dac's MN_R (1/20) copies it 1:1} 500 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 100 0 0 {name=MN2 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 100 0 1 {name=l5 lab=VSS}
-T {MP3 W/L=2/20 lvt: copy of MP1,
-1 uA into the VCAS diode} 740 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -100 0 0 {name=MP3 W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 800 -100 0 1 {name=l6 lab=VDD}
-T {MN3 W/L=0.42/12: narrow, long diode;
-VCAS = V_GS(casc) + V_DS(bottom),
-holds the starving mirror's bottom
-devices saturated from 1 to 20 uA} 740 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 100 0 0 {name=MN3 W=0.42 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 100 0 1 {name=l7 lab=VSS}
 C {devices/lab_wire.sym} 420 -40 0 0 {name=l8 lab=PB}
 C {devices/iopin.sym} 0 -200 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 200 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 20 0 1 {name=p3 lab=IBIAS}
 C {devices/iopin.sym} 640 0 0 0 {name=p4 lab=NREF}
-C {devices/iopin.sym} 880 0 0 0 {name=p5 lab=VCAS}
-N 0 -200 800 -200 {}
-N 0 200 800 200 {}
+N 0 -200 560 -200 {}
+N 0 200 560 200 {}
 N 0 20 80 20 {}
 N 80 20 80 70 {}
 N 80 20 160 20 {}
@@ -66,9 +55,6 @@ N 280 -40 320 -40 {}
 N 320 -40 500 -40 {}
 N 500 -40 500 -100 {}
 N 500 -100 520 -100 {}
-N 500 -40 740 -40 {}
-N 740 -40 740 -100 {}
-N 740 -100 760 -100 {}
 N 560 -200 560 -130 {}
 N 560 -70 560 0 {}
 N 560 0 560 30 {}
@@ -77,11 +63,3 @@ N 560 0 640 0 {}
 N 520 100 520 30 {}
 N 520 30 560 30 {}
 N 560 130 560 200 {}
-N 800 -200 800 -130 {}
-N 800 -70 800 0 {}
-N 800 0 800 30 {}
-N 800 30 800 70 {}
-N 800 0 880 0 {}
-N 760 100 760 30 {}
-N 760 30 800 30 {}
-N 800 130 800 200 {}

@@ -5,95 +5,163 @@ V {}
 S {}
 E {}
 T {starve_mirror: cascoded nfet diode at IN (the gain array's output current I_R) and three cascoded outputs
-S1 S2 S3, one into each ring stage's nfet source. Wide-swing: the bottom devices' gates sit at IN, the
-cascodes' at VCAS from bias. Keepers MK1..MK3 (drain VDD, gate VCAS) hold each output at or above about
-0.4 V while its ring stage's nfet is off, so the cascode and bottom stay saturated and the large bottom
-gates are never pulled into triode (without them the outputs fell to 0.1 V each cycle and the charge of
-the bottom devices' C_gd made the ring fast and nonlinear: starve_mirror: design notes, section 1).} -20 -660 0 0 0.3 0.3 {}
-T {MBD, MB1..MB3 (bottom), W/L=12/16: V_OV about 0.25 V at 10 uA keeps gm low (its 1/f noise is
-referred to V_SG times gm*n*R_S/G); 192 um2 each for 1/f noise (11 uV rms each in the noise row)
-and matching} 180 150 0 0 0.2 0.2 {}
-T {MCD, MC1..MC3 (cascode), W/L=4/1: its V_GS stays above the lvt keeper's by more than its own
-V_DSsat, so it stays saturated when the keeper clamps S (W/L of 8 went into triode there and the
-ring bowed convex)} 180 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 1 {name=MCD W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 -140 0 0 {name=l1 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 1 {name=MBD W=12 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=MC1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -140 0 1 {name=l3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB1 W=12 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -140 0 0 {name=MC2 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -140 0 1 {name=l5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=MB2 W=12 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 0 0 1 {name=l6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -140 0 0 {name=MC3 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 -140 0 1 {name=l7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MB3 W=12 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 0 0 1 {name=l8 lab=VSS}
-T {MK1..MK3 (keeper), W/L=4/0.5 nfet_01v8_lvt: its low V_T clamps S above X plus the cascode's
-V_DSsat, so the cascode and bottom never leave saturation and X does not move (a regular-V_T
-keeper clamped too low: the ring bowed -2.4 % at tt); it conducts only while its stage's nfet is off} 380 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -340 0 0 {name=MK1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -340 0 1 {name=l9 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -340 0 0 {name=MK2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 640 -340 0 1 {name=l10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -340 0 0 {name=MK3 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 -340 0 1 {name=l11 lab=VSS}
-C {devices/lab_wire.sym} 180 -70 0 0 {name=l12 lab=XD}
-C {devices/lab_wire.sym} 420 -70 0 0 {name=l13 lab=X1}
-C {devices/lab_wire.sym} 640 -70 0 0 {name=l14 lab=X2}
-C {devices/lab_wire.sym} 860 -70 0 0 {name=l15 lab=X3}
-C {devices/iopin.sym} 40 -420 0 1 {name=p1 lab=VDD}
-C {devices/iopin.sym} 40 120 0 1 {name=p2 lab=VSS}
-C {devices/iopin.sym} 40 -230 0 1 {name=p3 lab=VCAS}
-C {devices/iopin.sym} 40 -190 0 1 {name=p4 lab=IN}
-C {devices/iopin.sym} 480 -280 0 0 {name=p5 lab=S1}
-C {devices/iopin.sym} 700 -280 0 0 {name=p6 lab=S2}
-C {devices/iopin.sym} 920 -280 0 0 {name=p7 lab=S3}
-N 40 -420 860 -420 {}
-N 420 -420 420 -370 {}
-N 640 -420 640 -370 {}
-N 860 -420 860 -370 {}
-N 420 -310 420 -280 {}
-N 420 -280 420 -170 {}
-N 420 -280 480 -280 {}
-N 640 -310 640 -280 {}
-N 640 -280 640 -170 {}
-N 640 -280 700 -280 {}
-N 860 -310 860 -280 {}
-N 860 -280 860 -170 {}
-N 860 -280 920 -280 {}
-N 40 -230 220 -230 {}
-N 220 -230 220 -140 {}
-N 220 -230 380 -230 {}
-N 380 -340 380 -230 {}
-N 380 -230 380 -140 {}
-N 380 -230 600 -230 {}
-N 600 -340 600 -230 {}
-N 600 -230 600 -140 {}
-N 600 -230 820 -230 {}
-N 820 -340 820 -230 {}
-N 820 -230 820 -140 {}
-N 180 -110 180 -30 {}
-N 420 -110 420 -30 {}
-N 640 -110 640 -30 {}
-N 860 -110 860 -30 {}
-N 180 30 180 120 {}
-N 420 30 420 120 {}
-N 640 30 640 120 {}
-N 860 30 860 120 {}
-N 40 120 860 120 {}
-N 40 -190 100 -190 {}
-N 100 -190 180 -190 {}
-N 180 -190 180 -170 {}
-N 100 -190 100 70 {}
-N 100 70 220 70 {}
-N 220 0 220 70 {}
-N 220 70 380 70 {}
-N 380 0 380 70 {}
-N 380 70 600 70 {}
-N 600 0 600 70 {}
-N 600 70 820 70 {}
-N 820 0 820 70 {}
+S1 S2 S3, one into each ring stage's nfet source. Keepers MK1..MK3 (drain VDD, gate VKEEP) feed each
+output while its stage's nfet is off and clamp S a set distance under the level at which the next
+stage's pull-up takes over. The cell makes its own bias lines from copies of I_R, with no op-amp:
+VKEEP from replicas of the ring's pull-up and of the keeper, VCAS from a diode; each has a MIM.
+Rows (benches/stack_margin.sp): cascode_margin, ring_floor, fall_current, bias_ripple; the runs
+behind each size: starve_mirror: design notes.} -20 -760 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -100 -560 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -100 -520 0 1 {name=p2 lab=VSS}
+C {devices/iopin.sym} -100 -480 0 1 {name=p3 lab=IN}
+C {devices/iopin.sym} -100 -440 0 1 {name=p4 lab=S1}
+C {devices/iopin.sym} -100 -400 0 1 {name=p5 lab=S2}
+C {devices/iopin.sym} -100 -360 0 1 {name=p6 lab=S3}
+C {devices/iopin.sym} -100 -320 0 1 {name=p7 lab=VCAS}
+C {devices/iopin.sym} -100 -280 0 1 {name=p8 lab=VKEEP}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=MCD W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -170 0 1 {name=l1 lab=IN}
+C {devices/lab_pin.sym} 180 -140 0 0 {name=l2 lab=VCAS}
+C {devices/lab_pin.sym} 220 -110 0 1 {name=l3 lab=XD}
+C {devices/lab_pin.sym} 220 -140 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MBD W=24 L=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=XD}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=IN}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=MK1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l10 lab=VKEEP}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l11 lab=S1}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=MC1 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=l13 lab=S1}
+C {devices/lab_pin.sym} 380 -140 0 0 {name=l14 lab=VCAS}
+C {devices/lab_pin.sym} 420 -110 0 1 {name=l15 lab=X1}
+C {devices/lab_pin.sym} 420 -140 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB1 W=24 L=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l17 lab=X1}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=IN}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MK2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -330 0 1 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l22 lab=VKEEP}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=l23 lab=S2}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -140 0 0 {name=MC2 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l25 lab=S2}
+C {devices/lab_pin.sym} 580 -140 0 0 {name=l26 lab=VCAS}
+C {devices/lab_pin.sym} 620 -110 0 1 {name=l27 lab=X2}
+C {devices/lab_pin.sym} 620 -140 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MB2 W=24 L=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l29 lab=X2}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l30 lab=IN}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=MK3 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -330 0 1 {name=l33 lab=VDD}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l34 lab=VKEEP}
+C {devices/lab_pin.sym} 820 -270 0 1 {name=l35 lab=S3}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -140 0 0 {name=MC3 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -170 0 1 {name=l37 lab=S3}
+C {devices/lab_pin.sym} 780 -140 0 0 {name=l38 lab=VCAS}
+C {devices/lab_pin.sym} 820 -110 0 1 {name=l39 lab=X3}
+C {devices/lab_pin.sym} 820 -140 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MB3 W=24 L=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l41 lab=X3}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l42 lab=IN}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l44 lab=VSS}
+T {MBD, MB1..MB3 (bottom), W/L=24/12, two fingers: V_DSAT 0.17 V (ss_cold) to 0.24 V (ff_hot) at the
+top of the span leaves room for the cascode under the clamp (row cascode_margin); 288 um2 of gate each
+for 1/f noise and matching} 140 80 0 0 0.2 0.2 {}
+T {MCD, MC1..MC3 (cascode), W/L=8/0.5, two fingers: V_DSAT under 0.1 V at every corner; with the
+bottoms' V_DSAT it fits under the keeper's clamp (row cascode_margin)} 140 -200 0 0 0.2 0.2 {}
+T {MK1..MK3 (keeper), nfet_01v8_lvt W/L=4/0.5: carries I_R while its stage is off; its gate on
+VKEEP, which a replica of it at I_R/8 (MKR) sets, so S clamps where VKEEP's replica puts it} 340 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -460 0 0 {name=MPT W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -430 0 1 {name=l45 lab=G}
+C {devices/lab_pin.sym} 1080 -460 0 0 {name=l46 lab=C}
+C {devices/lab_pin.sym} 1120 -490 0 1 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 1120 -460 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -340 0 0 {name=RK1
+L=30
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1120 -370 0 1 {name=l49 lab=G}
+C {devices/lab_pin.sym} 1120 -310 0 1 {name=l50 lab=R1}
+C {devices/lab_pin.sym} 1100 -340 0 0 {name=l51 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -260 0 0 {name=RK2
+L=30
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1120 -290 0 1 {name=l52 lab=R1}
+C {devices/lab_pin.sym} 1120 -230 0 1 {name=l53 lab=R2}
+C {devices/lab_pin.sym} 1100 -260 0 0 {name=l54 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -180 0 0 {name=RK3
+L=30
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1120 -210 0 1 {name=l55 lab=R2}
+C {devices/lab_pin.sym} 1120 -150 0 1 {name=l56 lab=R3}
+C {devices/lab_pin.sym} 1100 -180 0 0 {name=l57 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -100 0 0 {name=RK4
+L=30
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1120 -130 0 1 {name=l58 lab=R3}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l59 lab=VKEEP}
+C {devices/lab_pin.sym} 1100 -100 0 0 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=MKR W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l61 lab=VKEEP}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l62 lab=G}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l63 lab=C}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 120 0 0 {name=MNK W=3 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 90 0 1 {name=l65 lab=C}
+C {devices/lab_pin.sym} 1080 120 0 0 {name=l66 lab=IN}
+C {devices/lab_pin.sym} 1120 150 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 1120 120 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -60 0 0 {name=CK model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -90 0 1 {name=l69 lab=VKEEP}
+C {devices/lab_pin.sym} 1260 -30 0 1 {name=l70 lab=VSS}
+T {VKEEP: one branch at I_R/8 (MNK). MPT, gate on C, must carry I_R/8, so C sits at the ring's
+takeover level; MKR (a keeper at I_R/8) sets G = C + V_GS; VKEEP = G - I_R/8 * RK. The loop
+C -> MPT -> G -> MKR -> C is negative feedback with one high-impedance node (G); it needs no op-amp} 1360 -560 0 0 0.2 0.2 {}
+T {MPT pfet_01v8_hvt W/L=3/0.35: the ring's pull-up (24/0.35) at I_R/8 and 1/8 of its width:
+C = VDD - V_SG at the pull-up's current density, the takeover level, over process, temperature and VDD} 1360 -470 0 0 0.2 0.2 {}
+T {RK1..RK4 res_high_po_0p35 L=30 each (about 190 kohm): the clamp sits I_R/8 * RK plus the keeper's
+V_GS step (I_R against I_R/8) under the takeover level, 0.20 to 0.24 V at the top of the span} 1360 -300 0 0 0.2 0.2 {}
+T {MKR nfet_01v8_lvt W/L=4/0.5: the keeper's own device at 1/8 of its current, so V_GS(MK) - V_GS(MKR)
+adds a step that, unlike RK's drop, holds up at the low end of the span} 1360 -10 0 0 0.2 0.2 {}
+T {MNK W/L=3/12: an uncascoded 1/8 copy of the bottom devices (gate IN): the generator's current I_R/8} 1360 110 0 0 0.2 0.2 {}
+T {CK MIM 22x22 um (about 1 pF): the keepers' gates take charge from S each cycle; VKEEP ripples
+under 5 mV (row bias_ripple)} 1360 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 300 0 0 {name=MPV W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 330 0 1 {name=l71 lab=VCAS}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l72 lab=C}
+C {devices/lab_pin.sym} 1120 270 0 1 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 1120 300 0 1 {name=l74 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 420 0 0 {name=MCR W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 390 0 1 {name=l75 lab=VCAS}
+C {devices/lab_pin.sym} 1080 420 0 0 {name=l76 lab=VCAS}
+C {devices/lab_pin.sym} 1120 450 0 1 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 1120 420 0 1 {name=l78 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 400 0 0 {name=CV model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 370 0 1 {name=l79 lab=VCAS}
+C {devices/lab_pin.sym} 1260 430 0 1 {name=l80 lab=VSS}
+T {VCAS: MPV copies MPT's I_R/8 into the diode MCR. VCAS = V_GS(MCR), X = VCAS - V_GS(cascode): both
+regular nfets at densities in a fixed ratio, so X follows the bottoms' V_DSAT, about 0.09 to 0.1 V
+above it at every corner (row cascode_margin). At start-up VCAS = 0 leaves IN high, MNK then pulls
+C low and MPV turns on: no stable zero state (row startup)} 1360 240 0 0 0.2 0.2 {}
+T {MPV pfet_01v8_hvt W/L=3/0.35: MPT's copy, I_R/8 into MCR} 1360 300 0 0 0.2 0.2 {}
+T {MCR W/L=0.5/8: a weak diode at I_R/8, so V_GS(MCR) exceeds the cascode's by the bottoms' V_DSAT plus
+about 0.09 V} 1360 400 0 0 0.2 0.2 {}
+T {CV MIM 22x22 um (about 1 pF): the cascodes' gates see S's steps through C_gd; VCAS ripples under
+1 mV (row bias_ripple)} 1360 470 0 0 0.2 0.2 {}
