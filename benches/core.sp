@@ -8,7 +8,7 @@ phosc core bench: frequency of the drawn core against gate voltage over the 410 
 vdd vdd 0 {vdd}
 * the drawn bias cell and offset DAC at its ports, as in the macro (offset code 64 = 1000000)
 ib vdd ibias 2u
-xbias vdd 0 ibias nref vcas bias
+xbias vdd 0 ibias nref bias
 xoffset vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac
 vo6 o6 0 {vdd}
 vo5 o5 0 0
@@ -37,7 +37,7 @@ vg3 g3 0 {vdd}
 vg2 g2 0 0
 vg1 g1 0 {vdd}
 vg0 g0 0 0
-xdut vdd 0 vsg vcas d g5 g4 g3 g2 g1 g0 a phosc_core
+xdut vdd 0 vsg d g5 g4 g3 g2 g1 g0 a phosc_core
 * the buffer's input inverter (3.2 to 3.6 fF, buffer bench)
 ca a 0 3.4f
 * A held at 2/3 of vdd for the operating point, so the ring leaves its metastable point at once

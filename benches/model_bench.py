@@ -133,14 +133,14 @@ def front_deck(vdd, sense_v, offset_codes, pull_a):
     offset codes at V_G7, then the core's diode alone (sense off) against a pulled current."""
     lines = header_lines("phosc model bench: sense and offset currents on the drawn core")
     lines += [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS_A}",
-              "xbias vdd 0 ibias nref vcas bias",
+              "xbias vdd 0 ibias nref bias",
               "xoffset vdd 0 nref doff o6 o5 o4 o3 o2 o1 o0 offset_dac",
               "* ammeter: the offset current into D",
               "voff doff d 0",
               "* bench sink on D for the diode's curve, 0 until then",
               "ipull d 0 0",
               f"vg vsg 0 {V_G7_V}",
-              "xcore vdd 0 vsg vcas d g5 g4 g3 g2 g1 g0 a phosc_core"]
+              "xcore vdd 0 vsg d g5 g4 g3 g2 g1 g0 a phosc_core"]
     lines += code_lines("o", design.OFFSET_RESET_CODE, 7, vdd)
     lines += code_lines("g", design.GAIN_RESET_CODE, 6, vdd)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -166,7 +166,7 @@ def gain_deck(vdd, gain_codes):
     offset 64."""
     lines = header_lines("phosc model bench: gain ratios of gain_dac into starve_mirror")
     lines += [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS_A}",
-              "xbias vdd 0 ibias nref vcas bias",
+              "xbias vdd 0 ibias nref bias",
               f"vg vsg 0 {V_G7_V}",
               "xsense vsg ds 0 sense",
               "vsense d ds 0",
@@ -174,7 +174,7 @@ def gain_deck(vdd, gain_codes):
               "voff doff d 0",
               "xgain vdd 0 d out g5 g4 g3 g2 g1 g0 gain_dac",
               "vin out in 0",
-              "xmirror vdd 0 vcas in s1 s2 s3 starve_mirror"]
+              "xmirror vdd 0 in s1 s2 s3 vcas vkeep starve_mirror"]
     lines += fall_level_lines()
     lines += code_lines("o", design.OFFSET_RESET_CODE, 7, vdd)
     lines += code_lines("g", design.GAIN_RESET_CODE, 6, vdd)
@@ -222,7 +222,8 @@ def node_capacitance_f(netlist, cell, node):
 
 def route_load_f():
     """The macro's wiring on the ring node beyond the core's own A and the buffer's own IN: the
-    strips from the core's A to the buffer and to the RING pin, read from the macro's extraction."""
+    strip from the core's A to the buffer (the net labelled RING, no pin since R43), read from the
+    macro's extraction."""
     netlist = os.environ["SIGNOFF_NETLIST"]
     extra = (node_capacitance_f(netlist, "phosc_analog", "RING")
              - node_capacitance_f(netlist, "phosc_core", "A")
@@ -233,15 +234,14 @@ def route_load_f():
 
 
 def ring_deck(vdd, levels_a, skip_edges, periods):
-    """The drawn core with its sense off and a bench sink pulling I_D from D, VCAS from bias, A
-    loaded by the buffer and by the macro's route to it: one transient a level, each from its own
-    operating point."""
+    """The drawn core with its sense off and a bench sink pulling I_D from D (the starving mirror
+    makes its own VCAS and VKEEP), A loaded by the buffer and by the macro's route to it: one
+    transient a level, each from its own operating point."""
     lines = header_lines("phosc model bench: ring frequency of the drawn core against its current")
-    lines += [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS_A}",
-              "xbias vdd 0 ibias nref vcas bias",
+    lines += [f"vdd vdd 0 {vdd}",
               "vg vsg 0 0",
               f"ipull d 0 {levels_a[0]:.6e}",
-              "xcore vdd 0 vsg vcas d g5 g4 g3 g2 g1 g0 a phosc_core",
+              "xcore vdd 0 vsg d g5 g4 g3 g2 g1 g0 a phosc_core",
               "xbuffer vdd 0 a fout buffer",
               "cfout fout 0 20f",
               f"croute a 0 {route_load_f():.4e}",
@@ -273,11 +273,11 @@ def noise_deck(vdd, points_v):
     lines += [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS_A}",
               f"vel vel 0 dc {points_v[0]:.6f} ac 1",
               f"rel vel vsg {R_EL_OHM:g}",
-              "xbias vdd 0 ibias nref vcas bias",
+              "xbias vdd 0 ibias nref bias",
               "xsense vsg d 0 sense",
               "xoffset vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac",
               "xgain vdd 0 d in g5 g4 g3 g2 g1 g0 gain_dac",
-              "xmirror vdd 0 vcas in s1 s2 s3 starve_mirror"]
+              "xmirror vdd 0 in s1 s2 s3 vcas vkeep starve_mirror"]
     lines += fall_level_lines()
     lines += ["* S1's current as a voltage, 1 V per A, noiseless",
               "hout nout 0 vs1 1"]
@@ -305,11 +305,11 @@ def ibias_deck(vdd, v_sg):
     lines += [f"vdd vdd 0 {vdd}", f"ib vdd ibias {IBIAS_A}",
               f"vel vel 0 dc {v_sg:.6f}",
               f"rel vel vsg {R_EL_OHM:g}",
-              "xbias vdd 0 ibias nref vcas bias",
+              "xbias vdd 0 ibias nref bias",
               "xsense vsg d 0 sense",
               "xoffset vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac",
               "xgain vdd 0 d in g5 g4 g3 g2 g1 g0 gain_dac",
-              "xmirror vdd 0 vcas in s1 s2 s3 starve_mirror"]
+              "xmirror vdd 0 in s1 s2 s3 vcas vkeep starve_mirror"]
     lines += fall_level_lines()
     lines += code_lines("o", design.OFFSET_RESET_CODE, 7, vdd)
     lines += code_lines("g", design.GAIN_RESET_CODE, 6, vdd)

@@ -2,19 +2,20 @@ phosc noise bench: input-referred noise of the sensing branch and mirrors, 1 Hz 
 * .noise of S1's current referred to the electrode, the ring replaced by S1..S3 held; row noise (tt).
 * S is held where the running macro holds S3 during its stage's falls, when the mirror sets the
 * timing (correction to R23): VDD less a drop per corner, each the supply less s_fall_v from
-* `signoff sim signoff/phosc.toml stack_margin --corner C`. Interim, until that
-* bench prints it: tt 0.87 V and ff_hot 1.0 V (the design review's correction to R23), ss at tt's drop; the row runs at tt.
+* `signoff sim signoff/phosc.toml stack_margin --corner C --schematic`
+* on 8b2111a (the rebalanced mirror): s_fall_v 0.858 V at tt, 0.736 ss_cold, 0.764 ss_hot, 0.978 ff_hot;
+* the row runs at tt.
 .param vg7=1.1
-.param drop_tt=0.93 drop_ss_cold=0.93 drop_ss_hot=0.93 drop_ff_hot=0.89
+.param drop_tt=0.942 drop_ss_cold=0.974 drop_ss_hot=0.946 drop_ff_hot=0.912
 vdd vdd 0 {vdd}
 ib vdd ibias 2u
 vel vel 0 dc {vg7+0.205} ac 1
 rel vel vsg 1meg
-xb vdd 0 ibias nref vcas bias
+xb vdd 0 ibias nref bias
 xs vsg d 0 sense
 xo vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac
 xg vdd 0 d in g5 g4 g3 g2 g1 g0 gain_dac
-xm vdd 0 vcas in s1 s2 s3 starve_mirror
+xm vdd 0 in s1 s2 s3 vcas vkeep starve_mirror
 * the corner from the supply and the temperature (ff_hot 1.89 V, tt 1.8 V, ss 1.71 V at 0 or 70 C);
 * a behavioural source makes no noise
 bfall sfall 0 v = {vdd - (vdd > 1.85 ? drop_ff_hot : (vdd > 1.755 ? drop_tt : (temper < 35 ? drop_ss_cold : drop_ss_hot)))}

@@ -2,20 +2,20 @@ phosc stack bench: DC of bias, sense, offset_dac, gain_dac and starve_mirror
 * DC of the front end without the ring (R3, R9, R11); figures: docs/notes/benches.md.
 * S1..S3 are held where the running macro holds S3 during its stage's falls, when the mirror sets
 * the timing (correction to R23): VDD less a drop per corner, each the supply less s_fall_v from
-* `signoff sim signoff/phosc.toml stack_margin --corner C`. Interim, until that
-* bench prints it: tt 0.87 V and ff_hot 1.0 V (the design review's correction to R23), ss at tt's drop.
+* `signoff sim signoff/phosc.toml stack_margin --corner C --schematic`
+* on 8b2111a (the rebalanced mirror): s_fall_v 0.858 V at tt, 0.736 ss_cold, 0.764 ss_hot, 0.978 ff_hot.
 .param vg7=1.1
-.param drop_tt=0.93 drop_ss_cold=0.93 drop_ss_hot=0.93 drop_ff_hot=0.89
+.param drop_tt=0.942 drop_ss_cold=0.974 drop_ss_hot=0.946 drop_ff_hot=0.912
 vdd vdd 0 {vdd}
 ib vdd ibias 2u
 vg vsg 0 {vg7}
-xb vdd 0 ibias nref vcas bias
+xb vdd 0 ibias nref bias
 xs vsg ds 0 sense
 vsense d ds 0
 xo vdd 0 nref do o6 o5 o4 o3 o2 o1 o0 offset_dac
 voff do d 0
 xg vdd 0 d in g5 g4 g3 g2 g1 g0 gain_dac
-xm vdd 0 vcas in s1 s2 s3 starve_mirror
+xm vdd 0 in s1 s2 s3 vcas vkeep starve_mirror
 * the corner from the supply and the temperature (ff_hot 1.89 V, tt 1.8 V, ss 1.71 V at 0 or 70 C)
 bfall sfall 0 v = {vdd - (vdd > 1.85 ? drop_ff_hot : (vdd > 1.755 ? drop_tt : (temper < 35 ? drop_ss_cold : drop_ss_hot)))}
 vs1 s1 sfall 0
@@ -49,6 +49,8 @@ let t = -i(vdn) * 1e6
 set nref_ua = $&t
 let t = v(vcas)
 set vcas_v = $&t
+let t = v(vkeep)
+set vkeep_v = $&t
 let t = v(sfall)
 set s_hold_v = $&t
 alter vg dc = 0.895
@@ -132,6 +134,7 @@ echo "ip_ua = $ip_ua"
 echo "iu_na = $iu_na"
 echo "nref_ua = $nref_ua"
 echo "vcas_v = $vcas_v"
+echo "vkeep_v = $vkeep_v"
 echo "s_hold_v = $s_hold_v"
 echo "vx_hi_mv = $vx_hi_mv"
 .endc
