@@ -1,4 +1,4 @@
-# bias (Magic): the nfet row (MN0 to MN3) over the VSS rail, the pfet_lvt row (MP1 to MP3)
+# bias (Magic): the nfet row (MN0 to MN2) over the VSS rail, the pfet_lvt row (MP1, MP2)
 # under the VDD rail, a dummy at each end of each row. Run from the project root by
 # `make layout`; writes build/layout/bias.gds.
 
@@ -67,36 +67,33 @@ proc bias {} {
     # channel tracks (m1) to the ports at the right edge, 1.6 apart
     set yI 4.4
     set yN 6.0
-    set yV 7.6
 
-    # nfet row: dummy, MN0 2/20, MN1 1/20, MN2 1/20, MN3 0.42/12, dummy; dummies L 1, each as
-    # wide as its neighbour, all of it on VSS
+    # nfet row: dummy, MN0 2/20, MN1 1/20, MN2 1/20, dummy; dummies L 1, each as wide as its
+    # neighbour, all of it on VSS
     set x 0.4
     set cd0 [nfet $x 2 1];       set x [expr {$cd0 + 0.79 + $g}]
     set cn0 [nfet $x 2 20];      set x [expr {$cn0 + 10.29 + $g}]
     set cn1 [nfet $x 1 20];      set x [expr {$cn1 + 10.29 + $g}]
     set cn2 [nfet $x 1 20];      set x [expr {$cn2 + 10.29 + $g}]
-    set cn3 [nfet $x 0.42 12];   set x [expr {$cn3 + 6.29 + $g}]
-    set cd1 [nfet $x 0.42 1];    set xn [expr {$cd1 + 0.79}]
-    foreach {c l} [list $cd0 1 $cn0 20 $cn1 20 $cn2 20 $cn3 12 $cd1 1] { nsrc $c $l }
-    foreach {c l} [list $cd0 1 $cn0 20 $cn2 20 $cn3 12 $cd1 1] { ndiode $c $l }
+    set cd1 [nfet $x 1 1];       set xn [expr {$cd1 + 0.79}]
+    foreach {c l} [list $cd0 1 $cn0 20 $cn1 20 $cn2 20 $cd1 1] { nsrc $c $l }
+    foreach {c l} [list $cd0 1 $cn0 20 $cn2 20 $cd1 1] { ndiode $c $l }
     foreach c [list $cd0 $cd1] { nsrc [expr {$c + 1.29}] 1 }
     # MN0's and MN1's gates: IBIAS
     r m1 [expr {$cn0-9.98}] [expr {$ytn+0.16}] [expr {$cn1+9.98}] [expr {$ytn+0.44}]
 
     # pfet row, 2 um right of the nfet row so that no drain riser meets another: dummy,
-    # MP1, MP2, MP3 (2/20 each), dummy; dummies 2/1, all of it on VDD
+    # MP1, MP2 (2/20 each), dummy; dummies 2/1, all of it on VDD
     set x 2.4
     set cq0 [pfet $x 2 1];       set x [expr {$cq0 + 0.79 + $g}]
     set cp1 [pfet $x 2 20];      set x [expr {$cp1 + 10.29 + $g}]
     set cp2 [pfet $x 2 20];      set x [expr {$cp2 + 10.29 + $g}]
-    set cp3 [pfet $x 2 20];      set x [expr {$cp3 + 10.29 + $g}]
     set cq1 [pfet $x 2 1]
-    foreach {c l} [list $cq0 1 $cp1 20 $cp2 20 $cp3 20 $cq1 1] { psrc $c $l }
+    foreach {c l} [list $cq0 1 $cp1 20 $cp2 20 $cq1 1] { psrc $c $l }
     foreach {c l} [list $cq0 1 $cp1 20 $cq1 1] { pdiode $c $l }
     foreach c [list $cq0 $cq1] { psrc [expr {$c + 1.29}] 1 }
-    # the gates of MP1 to MP3: PB
-    r m1 [expr {$cp1-9.98}] [expr {$ypb-0.435}] [expr {$cp3+9.98}] [expr {$ypb-0.205}]
+    # the gates of MP1 and MP2: PB
+    r m1 [expr {$cp1-9.98}] [expr {$ypb-0.435}] [expr {$cp2+9.98}] [expr {$ypb-0.205}]
     box [um $cp2] [um [expr {$ypb-0.32}]] [um $cp2] [um [expr {$ypb-0.32}]]
     label PB c m1
 
@@ -116,22 +113,18 @@ proc bias {} {
     set dn0 [expr {$cn0+10.145}]
     set dn1 [expr {$cn1+10.145}]
     set dn2 [expr {$cn2+10.145}]
-    set dn3 [expr {$cn3+6.145}]
     set dp2 [expr {$cp2+10.145}]
-    set dp3 [expr {$cp3+10.145}]
     set ymn0 [expr {$ytn-1.0}]
     set ymn1 [expr {$ytn-0.5}]
-    set ymn3 [expr {$ytn-0.21}]
     set ymp [expr {$ypb+1.0}]
     set ypg [expr {$ypb-0.32}]
-    foreach {x y1 y2} [list $dn0 $ymn0 $yI  $dn1 $ymn1 $ypg  $dn2 $ymn1 $yN  $dn3 $ymn3 $yV \
-                           $dp2 $ymp $yN  $dp3 $ymp $yV] {
+    foreach {x y1 y2} [list $dn0 $ymn0 $yI  $dn1 $ymn1 $ypg  $dn2 $ymn1 $yN  $dp2 $ymp $yN] {
         v1 $x $y1
         v1 $x $y2
         r m2 [expr {$x-0.16}] $y1 [expr {$x+0.16}] $y2
     }
     # tracks, each ending in a v1 and an m2 stub at the right edge
-    foreach {name y x0} [list IBIAS $yI $dn0 NREF $yN $dp2 VCAS $yV $dp3] {
+    foreach {name y x0} [list IBIAS $yI $dn0 NREF $yN $dp2] {
         set xv [expr {$W-0.5}]
         r m1 [expr {$x0-0.16}] [expr {$y-0.16}] [expr {$xv+0.16}] [expr {$y+0.16}]
         v1 $xv $y

@@ -73,29 +73,32 @@ proc sense {sx sy} {
     return [list D [list $x(2) [expr {$sy+3.8}]] VSS [list $vx $vtop]]
 }
 
-# Bottom devices of the starving mirror: W 12 L 16 each, as two W 6 fingers in two rows,
+# Bottom devices of the starving mirror: W 24 L 12 each, as two W 12 fingers in two rows,
 # row A  D 1 2 3, row B  3 2 1 D (turned over, shifted 1.5 um so that no stripe of A
 # meets one of B), all sources on VSS, all gates on IN. The drains X_D, X_1..X_3 meet
-# on m2 tracks between the rows. (x0, yA) is the centre of row A's first pair.
+# on m2 tracks between the rows. (x0, yA) is the centre of row A's first pair; h is half a
+# finger's width, p the stripe pitch (L + 0.29).
 proc mirror {x0 yA} {
-    set yB [expr {$yA+10.9}]
-    set ax [list $x0 [expr {$x0+33.5}]]
-    set bx [list [expr {$x0+1.5}] [expr {$x0+35.0}]]
-    foreach x $ax { mos sky130_fd_pr__nfet_01v8 0 $x $yA 6 16 2 }
-    foreach x $bx { mos sky130_fd_pr__nfet_01v8 180 $x $yB 6 16 2 }
-    set t(VSS) [expr {$yA+3.8}]
-    set t(XD) [expr {$yA+4.6}]
-    set t(X1) [expr {$yA+5.4}]
-    set t(X2) [expr {$yA+6.2}]
-    set t(X3) [expr {$yA+7.0}]
+    set h 6.0
+    set p 12.29
+    set yB [expr {$yA+2*$h+4.9}]
+    set ax [list $x0 [expr {$x0+2*$p+0.92}]]
+    set bx [list [expr {$x0+1.5}] [expr {$x0+2*$p+2.42}]]
+    foreach x $ax { mos sky130_fd_pr__nfet_01v8 0 $x $yA 12 12 2 }
+    foreach x $bx { mos sky130_fd_pr__nfet_01v8 180 $x $yB 12 12 2 }
+    set t(VSS) [expr {$yA+$h+0.8}]
+    set t(XD) [expr {$yA+$h+1.6}]
+    set t(X1) [expr {$yA+$h+2.4}]
+    set t(X2) [expr {$yA+$h+3.2}]
+    set t(X3) [expr {$yA+$h+4.0}]
     set a [list XD VSS X1 X2 VSS X3]
     set b [list X3 VSS X2 X1 VSS XD]
     set i 0
     foreach x $ax {
-        foreach d {-16.29 0 16.29} {
+        foreach d [list -$p 0 $p] {
             set sx [expr {$x+$d}]
             set n [lindex $a $i]
-            r m1 [expr {$sx-0.115}] [expr {$yA+3}] [expr {$sx+0.115}] $t($n)
+            r m1 [expr {$sx-0.115}] [expr {$yA+$h}] [expr {$sx+0.115}] $t($n)
             v1 $sx $t($n)
             lappend xs($n) $sx
             incr i
@@ -103,33 +106,37 @@ proc mirror {x0 yA} {
     }
     set i 0
     foreach x $bx {
-        foreach d {-16.29 0 16.29} {
+        foreach d [list -$p 0 $p] {
             set sx [expr {$x+$d}]
             set n [lindex $b $i]
-            r m1 [expr {$sx-0.115}] $t($n) [expr {$sx+0.115}] [expr {$yB-3}]
+            r m1 [expr {$sx-0.115}] $t($n) [expr {$sx+0.115}] [expr {$yB-$h}]
             v1 $sx $t($n)
             lappend xs($n) $sx
             incr i
         }
     }
     # gate bars, joined at the left by the IN strip
-    set xl [expr {$x0-17.6}]
-    r m1 $xl [expr {$yA-3.5}] [expr {[lindex $ax 1]+16.8}] [expr {$yA-3.005}]
-    r m1 $xl [expr {$yB+3.005}] [expr {[lindex $bx 1]+16.125}] [expr {$yB+3.5}]
-    r m1 $xl [expr {$yA-3.5}] [expr {$xl+0.4}] [expr {$yB+3.5}]
+    set xl [expr {$x0-$p-1.31}]
+    r m1 $xl [expr {$yA-$h-0.5}] [expr {[lindex $ax 1]+$p+0.51}] [expr {$yA-$h-0.005}]
+    r m1 $xl [expr {$yB+$h+0.005}] [expr {[lindex $bx 1]+$p-0.165}] [expr {$yB+$h+0.5}]
+    r m1 $xl [expr {$yA-$h-0.5}] [expr {$xl+0.4}] [expr {$yB+$h+0.5}]
     # taps under row A and over row B, joined at the right with the VSS track
-    set xe [expr {[lindex $bx 1]+17.8}]
-    ptap [expr {$x0-16.7}] [expr {$yA-4.9}] [expr {$xe+0.2}] [expr {$yA-4.3}]
-    ptap [expr {$x0-15.0}] [expr {$yB+4.0}] [expr {$xe+0.2}] [expr {$yB+4.6}]
-    r m2 [expr {$x0-16.7}] [expr {$yA-4.8}] [expr {$xe+0.2}] [expr {$yA-4.4}]
-    for {set x [expr {$x0-16.2}]} {$x < $xe} {set x [expr {$x+5.0}]} { v1 $x [expr {$yA-4.6}] }
-    v1 $xe [expr {$yA-4.6}]
-    v1 $xe [expr {$yB+4.3}]
-    r m2 [expr {$xe-0.2}] [expr {$yA-4.8}] [expr {$xe+0.2}] [expr {$yB+4.46}]
+    set xe [expr {[lindex $bx 1]+$p+1.51}]
+    ptap [expr {$x0-$p-0.41}] [expr {$yA-$h-1.9}] [expr {$xe+0.2}] [expr {$yA-$h-1.3}]
+    ptap [expr {$x0-$p+1.29}] [expr {$yB+$h+1.0}] [expr {$xe+0.2}] [expr {$yB+$h+1.6}]
+    r m2 [expr {$x0-$p-0.41}] [expr {$yA-$h-1.8}] [expr {$xe+0.2}] [expr {$yA-$h-1.4}]
+    for {set x [expr {$x0-$p+0.09}]} {$x < $xe} {set x [expr {$x+5.0}]} { v1 $x [expr {$yA-$h-1.6}] }
+    v1 $xe [expr {$yA-$h-1.6}]
+    # the VSS track and the upper tap to an m3 riser at the right edge (the X tracks cross it
+    # on m2); the lower tap's line leaves to the VSS spine
+    v1 $xe [expr {$yB+$h+1.3}]
+    v2 $xe [expr {$yB+$h+1.3}]
+    v2 $xe $t(VSS)
+    r m3 [expr {$xe-0.2}] [expr {$yA-$h+2.3}] [expr {$xe+0.2}] [expr {$yB+$h+1.3}]
     lappend xs(VSS) $xe
-    return [list yB $yB tracks [array get t] spans [array get xs] inx [expr {$xl+0.2}] \
-        in [list [expr {[lindex $ax 1]+16.5}] [expr {$yA-3.25}]] \
-        vss [list $xe [expr {$yA-4.6}]]]
+    return [list yB $yB h $h tracks [array get t] spans [array get xs] inx [expr {$xl+0.2}] \
+        in [list [expr {[lindex $ax 1]+$p+0.21}] [expr {$yA-$h-0.25}]] \
+        vss [list $xe [expr {$yA-$h-1.6}]] right [expr {$xe+0.2}] top [expr {$yB+$h+1.6}]]
 }
 
 # One ring stage at (xs, ys), the centre of its pfet: MP (hvt, W 24 as two 12 um fingers,
@@ -163,27 +170,140 @@ proc stage {xs ys} {
     r m3 [expr {$xs-1.0}] [expr {$ys+3.3}] [expr {$xs+1.0}] [expr {$ys+9.4}]
 }
 
-# Cascode (W 4, L 1) and keeper (lvt, W 4, L 0.5) of output k, centred at (xc, yc):
-# gates on the VCAS bar below, source stripe up to X_k, the S_k strap between them,
-# keeper drain up to VDD. Without the keeper it is the diode's cascode, drain up to IN.
+# Cascode (W 8 L 0.5 as two fingers) and keeper (lvt, W 4, L 0.5) of output k, centred at
+# (xc, yc): the cascode's outer stripes are its drain S_k, joined on an m2 strap with the
+# keeper's source; its middle stripe, the source X_k, rises to the X_k riser. The cascode's gate
+# pads join below it and drop to the VCAS bar (m1, 2.8 to 3.2 um below yc); the keeper's gate
+# rises through a via and drops on m2 to the VKEEP line (3.6 to 4.0 um below yc), crossing the
+# bar. The keeper's drain rises to VDD. Without the keeper it is the diode's cascode, its
+# outer stripes up to IN.
 proc cascode {xc yc keeper} {
-    mos sky130_fd_pr__nfet_01v8 0 $xc $yc 4 1 1
-    r m1 [expr {$xc-0.76}] [expr {$yc+2}] [expr {$xc-0.53}] [expr {$yc+4.16}]
+    mos sky130_fd_pr__nfet_01v8 0 $xc $yc 4 0.5 2
+    r m1 [expr {$xc-0.625}] [expr {$yc-2.235}] [expr {$xc+0.625}] [expr {$yc-2.005}]
+    r m1 [expr {$xc-0.2}] [expr {$yc-3.2}] [expr {$xc+0.2}] [expr {$yc-2.005}]
+    # X_k: the middle stripe up to the riser's via
+    r m1 [expr {$xc-0.115}] [expr {$yc+2}] [expr {$xc+0.115}] [expr {$yc+4.16}]
+    v1 $xc [expr {$yc+4.0}]
+    v2 $xc [expr {$yc+4.0}]
     if {!$keeper} {
-        r m1 [expr {$xc+0.53}] [expr {$yc+2}] [expr {$xc+0.76}] [expr {$yc+4.96}]
-        v1 [expr {$xc+0.645}] [expr {$yc+4.8}]
-        v2 [expr {$xc+0.645}] [expr {$yc+4.8}]
+        foreach d {-0.79 0.79} {
+            r m1 [expr {$xc+$d-0.115}] [expr {$yc+2}] [expr {$xc+$d+0.115}] [expr {$yc+4.96}]
+            v1 [expr {$xc+$d}] [expr {$yc+4.8}]
+            v2 [expr {$xc+$d}] [expr {$yc+4.8}]
+        }
         return
     }
-    set xk [expr {$xc+1.83}]
+    set xk [expr {$xc+2.3}]
     mos sky130_fd_pr__nfet_01v8_lvt 0 $xk $yc 4 0.5 1
-    r m1 [expr {$xc+0.53}] [expr {$yc+2}] [expr {$xc+0.76}] [expr {$yc+2.9}]
-    r m1 [expr {$xk-0.51}] [expr {$yc+2}] [expr {$xk-0.28}] [expr {$yc+2.9}]
-    r m1 [expr {$xc+0.53}] [expr {$yc+2.55}] [expr {$xk-0.28}] [expr {$yc+2.95}]
-    v1 [expr {$xc+1.04}] [expr {$yc+2.75}]
+    foreach x [list [expr {$xc-0.79}] [expr {$xc+0.79}] [expr {$xk-0.395}]] {
+        r m1 [expr {$x-0.115}] [expr {$yc+2}] [expr {$x+0.115}] [expr {$yc+2.91}]
+        v1 $x [expr {$yc+2.75}]
+    }
+    r m2 [expr {$xc-0.95}] [expr {$yc+2.59}] [expr {$xk-0.235}] [expr {$yc+2.91}]
+    v1 $xk [expr {$yc-2.12}]
+    r m2 [expr {$xk-0.16}] [expr {$yc-4.0}] [expr {$xk+0.16}] [expr {$yc-2.12}]
     r m1 [expr {$xk+0.28}] [expr {$yc+2}] [expr {$xk+0.51}] [expr {$yc+4.96}]
     v1 [expr {$xk+0.395}] [expr {$yc+4.8}]
     v2 [expr {$xk+0.395}] [expr {$yc+4.8}]
+}
+
+# The starving mirror's bias lines, right of its bottom devices (xr is their right edge, Y
+# the base of the mirror): MNK (3/12) at the bottom, MCR (0.5/8), MKR (lvt 4/0.5), then MPT
+# and MPV (hvt 3/0.35) in one nwell; each device's terminals run out on m1 to one m2 column a
+# net (VDD, C, G, VKEEP, VCAS), and RK (six L 20 segments in series) stands right of the
+# columns. The two MIMs (30 x 16) lie over the bottom devices' left half, bottom plates
+# joined to VSS, top plates out on m4 to the VCAS and VKEEP columns. ycas and ykeep are
+# the heights of the VCAS bar and the VKEEP line under the cascodes, which the columns reach.
+proc biaslines {X Y xr ycas ykeep} {
+    set xe [expr {$xr-0.2}]
+    set cx [dict create VDD [expr {$xr+14.65}] C [expr {$xr+15.65}] G [expr {$xr+16.65}] \
+        K [expr {$xr+17.65}] V [expr {$xr+18.65}]]
+    foreach n {VDD C G K V} { set c($n) [dict get $cx $n] }
+    # a terminal's m1 run from x0 to its column at height y, and its via
+    proc stub {x0 y xc} {
+        r m1 [expr {min($x0,$xc)-0.115}] [expr {$y-0.2}] [expr {max($x0,$xc)+0.16}] [expr {$y+0.2}]
+        v1 $xc $y
+    }
+    # MNK: gate on the mirror's IN bar, extended; source to VSS, drain to C
+    set x [expr {$xr+8.35}]; set y [expr {$Y+3.6}]
+    mos sky130_fd_pr__nfet_01v8 0 $x $y 3 12 1
+    r m1 [expr {$xr-3.0}] [expr {$Y+1.5}] [expr {$x+5.98}] [expr {$Y+1.995}]
+    r m1 [expr {$x-5.98}] [expr {$Y+1.9}] [expr {$x+5.98}] [expr {$Y+2.095}]
+    stub [expr {$x-6.145}] [expr {$Y+4.5}] $xe
+    v2 $xe [expr {$Y+4.5}]
+    stub [expr {$x+6.145}] $y $c(C)
+    set yl(C) $y
+    # MCR: the VCAS diode, gate pad joined to its drain
+    set x [expr {$xr+6.55}]; set y [expr {$Y+8.0}]
+    mos sky130_fd_pr__nfet_01v8 0 $x $y 0.5 8 1
+    r m1 [expr {$x+3.7}] [expr {$y-0.485}] [expr {$x+4.26}] [expr {$y+0.0}]
+    stub [expr {$x-4.145}] [expr {$y+0.2}] $xe
+    v2 $xe [expr {$y+0.2}]
+    stub [expr {$x+4.145}] [expr {$y+0.2}] $c(V)
+    set yl(V) [expr {$y+0.2}]
+    # MKR: gate G, source C (left, out over its top), drain VKEEP
+    set x [expr {$xr+5.25}]; set y [expr {$Y+12.5}]
+    mos sky130_fd_pr__nfet_01v8_lvt 0 $x $y 4 0.5 1
+    r m1 [expr {$x-0.115}] [expr {$y-2.235}] [expr {$c(G)+0.16}] [expr {$y-2.005}]
+    v1 $c(G) [expr {$y-2.12}]
+    set yl(G) [expr {$y-2.12}]
+    stub [expr {$x+0.395}] $y $c(K)
+    set yl(K) $y
+    r m1 [expr {$x-0.51}] [expr {$y+2}] [expr {$x-0.28}] [expr {$y+3.2}]
+    stub [expr {$x-0.395}] [expr {$y+3.0}] $c(C)
+    # MPT and MPV: gates C, sources VDD through the tap, drains G and VCAS
+    set x [expr {$xr+4.75}]
+    foreach {yy d} [list [expr {$Y+22.0}] G [expr {$Y+27.2}] V] {
+        mos sky130_fd_pr__pfet_01v8_hvt 0 $x $yy 3 0.35 1
+        r m1 [expr {$x-0.155}] [expr {$yy-1.755}] [expr {$c(C)+0.16}] [expr {$yy-1.525}]
+        v1 $c(C) [expr {$yy-1.64}]
+        stub [expr {$x+0.32}] [expr {$yy+0.2}] $c($d)
+        r m1 [expr {$x-1.3}] [expr {$yy-0.2}] [expr {$x-0.205}] [expr {$yy+0.2}]
+        set ytop($d) [expr {$yy-1.64}]
+    }
+    set yc(top) [expr {$Y+27.2-1.64}]
+    r nwell [expr {$x-1.9}] [expr {$Y+19.9}] [expr {$x+0.9}] [expr {$Y+29.5}]
+    ntap [expr {$x-1.5}] [expr {$Y+20.7}] [expr {$x-0.9}] [expr {$Y+28.9}]
+    # the tap to the VDD column, and a via stack for the strip to the VDD spine
+    set yv [expr {$Y+24.3}]
+    stub [expr {$x-1.2}] $yv $c(VDD)
+    v2 $c(VDD) $yv
+    # RK: six segments side by side, in series by straps at alternate ends; seg 0 to G, seg 5 to VKEEP
+    set xk [expr {$xr+23.65}]; set yk [expr {$Y+14.0}]
+    dev sky130_fd_pr__res_high_po_0p35 0 $xk $yk w 0.35 l 20 nx 6 m 1 guard 0
+    for {set j 0} {$j < 6} {incr j} { set sx($j) [expr {$xk+($j-2.5)*0.83}] }
+    set bot [expr {$yk-11.0}]
+    set top [expr {$yk+11.0}]
+    foreach {j yy} [list 0 $bot 1 $top 2 $bot 3 $top 4 $bot] {
+        r m1 [expr {$sx($j)-0.125}] [expr {$yy-0.25}] [expr {$sx([expr {$j+1}])+0.125}] [expr {$yy+0.25}]
+    }
+    r m1 [expr {$c(G)-0.16}] [expr {$top-0.9}] [expr {$sx(0)+0.125}] [expr {$top-0.5}]
+    v1 $c(G) [expr {$top-0.7}]
+    set yg2 [expr {$top-0.7}]
+    v1 $sx(5) [expr {$top-0.5}]
+    r m2 [expr {$sx(5)-0.16}] [expr {$top-0.66}] [expr {$sx(5)+0.16}] [expr {$ykeep+0.2}]
+    # columns
+    r m2 [expr {$c(C)-0.16}] [expr {$yl(C)-0.16}] [expr {$c(C)+0.16}] [expr {$ytop(V)+0.16}]
+    r m2 [expr {$c(G)-0.16}] [expr {$yl(G)-0.16}] [expr {$c(G)+0.16}] [expr {$yg2+0.16}]
+    r m2 [expr {$c(K)-0.16}] [expr {$yl(K)-0.16}] [expr {$c(K)+0.16}] [expr {$ykeep+0.2}]
+    r m2 [expr {$c(V)-0.16}] [expr {$yl(V)-0.16}] [expr {$c(V)+0.16}] [expr {$Y+27.4+0.16}]
+    # VCAS rises on m1 from its column's top to the bar
+    r m1 [expr {$c(V)-0.16}] [expr {$Y+27.4-0.16}] [expr {$c(V)+0.16}] [expr {$ycas+0.2}]
+    # the MIMs: VCAS's over the mirror's row A, VKEEP's over row B; top plates out on m4
+    set mx [expr {$X+16.85}]
+    # (capm 1.34 um clear of the gain array's m3 at its top edge, Y - 0.5)
+    foreach {my n yr} [list [expr {$Y+8.9}] V [expr {$Y+10.4}] [expr {$Y+26.5}] K [expr {$Y+20.4}]] {
+        dev sky130_fd_pr__cap_mim_m3_1 180 $mx $my w 30 l 16
+        r m4 [expr {$mx+14.0}] [expr {$yr-0.3}] [expr {$c($n)+0.3}] [expr {$yr+0.3}]
+        v2 $c($n) $yr
+        v3 $c($n) $yr
+    }
+    # bottom plates joined, and to the mirror's VSS line under row A
+    r m3 [expr {$mx-15.2}] [expr {$Y+16.9}] [expr {$mx-12.8}] [expr {$Y+18.5}]
+    r m2 [expr {$mx-15.85}] [expr {$Y+0.2}] [expr {$mx-15.0}] [expr {$Y+0.6}]
+    v2 [expr {$mx-15.65}] [expr {$Y+0.4}]
+    r m3 [expr {$mx-15.9}] [expr {$Y+0.15}] [expr {$mx-15.4}] [expr {$Y+1.0}]
+    return [dict create vcas_x [expr {$c(V)+0.16}] vkeep_x [expr {$sx(5)+0.16}] vdd [list $c(VDD) $yv]]
 }
 
 proc phosc_core {} {
@@ -218,40 +338,51 @@ proc phosc_core {} {
     set X 0.65
     set Y [expr {$gy2-$gy1+0.5}]
 
-    set m [mirror [expr {$X+17.0}] [expr {$Y+5.0}]]
+    set m [mirror [expr {$X+13.6}] [expr {$Y+8.0}]]
     array set mt [dict get $m tracks]
     array set ms [dict get $m spans]
     set yB [dict get $m yB]
-    set s [sense [expr {$X+14.0}] [expr {$Y+34.6}]]
+    set xr [dict get $m right]
 
     set xs1 [expr {$X+46.0}]
     set P 10.0
-    set yR [expr {$Y+41.2}]
-    set yC [expr {$yB+7.5}]
+    set yC [expr {[dict get $m top]+4.1}]
+    set yR [expr {$yC+17.8}]
+    set s [sense [expr {$X+14.0}] [expr {$yR-6.6}]]
     # cascodes under the stages; X_k risers on m3 from the tracks to the cascode sources
     set xcD [expr {$xs1+0.16-4.0}]
     cascode $xcD $yC 0
-    set rx(XD) [expr {$xcD-0.645}]
+    set rx(XD) $xcD
     for {set k 0} {$k < 3} {incr k} {
         set xc [expr {$xs1+$k*$P+0.16}]
         cascode $xc $yC 1
-        set rx(X[expr {$k+1}]) [expr {$xc-0.645}]
+        set rx(X[expr {$k+1}]) $xc
     }
+    # the X nets are the starving mirror's own: labelled with its instance's name, so that a
+    # probe v(xdut.xcore.xstarve.x1) names the same net on the schematic and on the drawing
     foreach n {XD X1 X2 X3} {
         set xlo [tcl::mathfunc::min {*}$ms($n) $rx($n)]
         set xhi [tcl::mathfunc::max {*}$ms($n) $rx($n)]
         r m2 [expr {$xlo-0.2}] [expr {$mt($n)-0.2}] [expr {$xhi+0.2}] [expr {$mt($n)+0.2}]
         v2 $rx($n) $mt($n)
-        netlabel $n metal2 $rx($n) $mt($n)
+        netlabel xstarve_$n metal2 $rx($n) $mt($n)
         r m3 [expr {$rx($n)-0.2}] $mt($n) [expr {$rx($n)+0.2}] [expr {$yC+4.16}]
-        v1 $rx($n) [expr {$yC+4.0}]
-        v2 $rx($n) [expr {$yC+4.0}]
     }
     r m2 [expr {[lindex $ms(VSS) 0]-0.2}] [expr {$mt(VSS)-0.2}] [expr {[lindex $ms(VSS) end]+0.2}] [expr {$mt(VSS)+0.2}]
-    # VCAS bar under all cascodes and keepers
-    r m1 [expr {$xcD-0.48}] [expr {$yC-2.5}] [expr {$xs1+2*$P+0.16+2.06}] [expr {$yC-2.005}]
-    # the riser stands where no strip of the cascodes crosses the bar
-    riser VCAS 1 [expr {$xcD+10.0}] [expr {$yC-2.25}]
+    # a substrate tap over the cascodes, within 15 um of the ring's nfets (LU.2), joined to the
+    # mirror's upper tap by an m4 drop left of the ring's tracks
+    set yt [expr {$yC+5.8}]
+    ptap [expr {$xcD+0.7}] [expr {$yt-0.3}] [expr {$xs1+2*$P+5.5}] [expr {$yt+0.3}]
+    set xt [expr {$xcD+1.19}]
+    set ymt [expr {[dict get $m top]-0.3}]
+    foreach y [list $yt $ymt] { v1 $xt $y; v2 $xt $y; v3 $xt $y }
+    r m4 [expr {$xt-0.3}] [expr {$ymt-0.25}] [expr {$xt+0.3}] [expr {$yt+0.25}]
+    # the bias lines under the cascodes: VCAS (m1) to their gates, VKEEP (m2) to the keepers'
+    set b [biaslines $X $Y $xr [expr {$yC-3.0}] [expr {$yC-3.8}]]
+    r m1 [expr {$xcD-0.8}] [expr {$yC-3.2}] [dict get $b vcas_x] [expr {$yC-2.8}]
+    netlabel VCAS metal1 [expr {$xcD+2.0}] [expr {$yC-3.0}]
+    r m2 [expr {$xs1+0.16+2.3-0.16}] [expr {$yC-4.0}] [dict get $b vkeep_x] [expr {$yC-3.6}]
+    netlabel VKEEP metal2 [expr {$xs1+5.0}] [expr {$yC-3.8}]
 
     # ring: three stages at pitch P; below them n1 and n2 share one m3 row, A (the way
     # back) has its own row 1 um away, each strip only as long as it must be
@@ -275,14 +406,22 @@ proc phosc_core {} {
         r m2 [expr {$xs+1.04}] [expr {$yC+2.75}] [expr {$xs+1.36}] [expr {$yR-9.3}]
         netlabel S[expr {$k+1}] metal2 [expr {$xs+1.2}] [expr {$yR-9.6}]
     }
-    riser A 3 [expr {$xs1+$P}] $tr(A)
+    # A's pad for the macro stands 3 um under the cascodes, on an m4 drop from its track, where
+    # the macro's strip to the channel meets none of the buffer's rails
+    set xa [expr {$xs1+$P}]
+    set ya [expr {$yC-3.0}]
+    v3 $xa $tr(A)
+    r m4 [expr {$xa-0.3}] $ya [expr {$xa+0.3}] [expr {$tr(A)+0.25}]
+    v4 $xa $ya
+    sq m5 $xa $ya 1.0
+    pin A m5 $xa $ya
     # nwell and its VDD tap over the pfets
     set xe [expr {$xs1+2*$P+5.5}]
     r nwell [expr {$xs1-2.5}] [expr {$yR-6.4}] [expr {$xe+0.7}] [expr {$yR+7.6}]
     ntap [expr {$xs1-2.0}] [expr {$yR+6.6}] [expr {$xe+0.4}] [expr {$yR+7.2}]
     # VDD: keeper drains (m3) and the tap, joined by m4 at the right
     set yV [expr {$yC+4.8}]
-    r m3 [expr {$xs1+0.16+1.83+0.395-0.2}] [expr {$yV-0.2}] [expr {$xe+0.2}] [expr {$yV+0.2}]
+    r m3 [expr {$xs1+0.16+2.3+0.395-0.2}] [expr {$yV-0.2}] [expr {$xe+0.2}] [expr {$yV+0.2}]
     v3 $xe $yV
     set yVt [expr {$yR+6.9}]
     v1 $xe $yVt
@@ -305,7 +444,7 @@ proc phosc_core {} {
     r m1 [expr {$inx-0.2}] $yB [expr {$inx+0.2}] [expr {$yV+0.16}]
     v1 $inx $yV
     v2 $inx $yV
-    r m3 [expr {$inx-0.2}] [expr {$yV-0.2}] [expr {$xcD+0.645}] [expr {$yV+0.2}]
+    r m3 [expr {$inx-0.2}] [expr {$yV-0.2}] [expr {$xcD+1.04}] [expr {$yV+0.2}]
     netlabel IN metal3 [expr {$inx+1.0}] $yV
     lassign [dict get $m in] inrx inry
     v1 $inrx $inry
@@ -316,7 +455,8 @@ proc phosc_core {} {
     set yD [expr {$yS+1.1}]
     v2 $dx $dy
     r m3 [expr {$dx-0.2}] $dy [expr {$dx+0.2}] $yD
-    set strips [list VSS $bvy $bvx VSS $yS $svx VDD $yV $xe IN $inry $inrx D $yD $dx]
+    lassign [dict get $b vdd] gvx gvy
+    set strips [list VSS $bvy $bvx VSS $yS $svx VDD $yV $xe VDD $gvy $gvx IN $inry $inrx D $yD $dx]
     foreach {p n} {VSS VSS VDD VDD OUT IN D D} {
         lassign $gport($p) x1 y1 x2 y2 layer
         if {$x2 < $gx2+$ox-1.0} { error "gain_dac port $p is not on the array's right edge" }
@@ -339,7 +479,10 @@ proc phosc_core {} {
         set top($n) [expr {[tcl::mathfunc::max {*}$ys($n)]+1.0}]
         r m4 [expr {$sp($n)-0.3}] [expr {[tcl::mathfunc::min {*}$ys($n)]-0.25}] [expr {$sp($n)+0.3}] $top($n)
     }
-    foreach n {VSS VDD D} { pin $n m4 $sp($n) [expr {$top($n)-0.4}] }
+    # VDD's pin 7 um under the cascodes, so that the macro's jumper (3 um under it) runs between
+    # bias and the buffer's rails
+    foreach n {VSS D} { pin $n m4 $sp($n) [expr {$top($n)-0.4}] }
+    pin VDD m4 $sp(VDD) [expr {$yC-7.0}]
     foreach p {G[5] G[4] G[3] G[2] G[1] G[0]} {
         lassign $gport($p) x1 y1 x2 y2 layer
         r $layer $x1 $y1 $x2 $y2

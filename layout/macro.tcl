@@ -221,17 +221,6 @@ v4 $x $ydt
 run m5 $x $ydt $xd $ydt 1.6
 netlabel D metal5 [expr {($x+$xd)/2}] $ydt
 
-# VCAS from bias down its riser and across on m5 to the core's VCAS pad
-lassign [mid xcore VCAS] xv0 yv0
-foreach y $rails {
-    if {abs($y-$yv0) < 2.5} { error "floorplan: a rail strap at $y meets the VCAS strip at $yv0" }
-}
-set y1 [out xbias VCAS $xv]
-run m4 $xv $y1 $xv $yv0 0.6
-v4 $xv $yv0
-run m5 $xv0 $yv0 $xv $yv0 1.6
-netlabel VCAS metal5 [expr {($xv0+$xv)/2}] $yv0
-
 # IBIAS on m2 to the right edge
 lassign [mid xbias IBIAS] x y
 run m2 $x $y $right $y 0.4
