@@ -1,7 +1,9 @@
 phosc offset_step bench: the offset DAC's current into D at each of its 128 codes
 * bias and offset_dac alone; D held at vdd - 0.64 V, the gain array's diode V_SG at the top of the
 * span (stack bench at tt: vsg_diode_v 0.636 V). LSB as the end-point slope; the worst step error
-* |I(k+1) - I(k) - LSB| / LSB over the 127 steps (R29). Figures: docs/notes/offset_dac.md
+* |I(k+1) - I(k) - LSB| / LSB over the 127 steps (R29), and the least step (I(k+1) - I(k)) / LSB,
+* below zero where the DAC steps backwards (R42). Rows: offset_step (step_error_lsb, every corner),
+* offset_step_mismatch (step_error_lsb over the 20 mismatch samples at tt). Figures: docs/notes/offset_dac.md
 vdd vdd 0 {vdd}
 ib vdd ibias 2u
 xbias vdd 0 ibias nref vcas bias
@@ -65,6 +67,8 @@ let lsb = ($i127 - $i0) / 127
 set lsb_v = $&lsb
 set worst = 0
 set kw = 0
+set least = 1e9
+set kl = 0
 set k = 0
 set prev = $i0
 foreach ik $ilist
@@ -75,6 +79,13 @@ foreach ik $ilist
       set worst = $&e
       let t = $k - 1
       set kw = $&t
+    end
+    let st = ($ik - $prev) / $lsb_v
+    let l = $least
+    if st < l
+      set least = $&st
+      let t = $k - 1
+      set kl = $&t
     end
   end
   set prev = $ik
@@ -92,5 +103,7 @@ echo "i0_ua = $i0_ua"
 echo "i127_ua = $i127_ua"
 echo "worst_step_from = $kw"
 echo "step_error_lsb = $worst"
+echo "least_step_from = $kl"
+echo "least_step_lsb = $least"
 .endc
 .end
