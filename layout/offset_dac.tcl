@@ -1,355 +1,461 @@
-# offset_dac (Magic): 309 pfet_01v8_lvt 0.5/8 units (MR, MP and the seven binary groups) and 6 spares
-# in a common-centroid array inside a dummy ring, the code switches below it, MN_R at the right.
+# offset_dac (Magic): 127 pfet_01v8_lvt 0.9/16 units (fifteen unary elements of 8, binary groups of
+# 1, 2 and 4) in a common-centroid array with dummies, the reference MR and pedestal MP as one row of
+# 4.6/4.5 fingers above it, MN_R below it, and a column of decoder and switch rows at its right.
 # Run from the project root by `make layout`; writes build/layout/offset_dac.gds.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout draw.tcl]
+set prefix ofs_g
 
-# array map, top row first: d MR, f MP, k unit of group MO[k], x spare dummy;
-# point-symmetric about the centre unit (group 0) but for one d. Outside the
-# centre row, rows pair up (0-1, 2-3 ... from the bottom, 23-24 ... above the
-# centre) and share one poly contact, so the two units of a pair share a gate net.
-set ::ofs_map {
-    ff5d65x
-    fd5f65x
-    ff6fdff
-    fd6fffd
-    f6d6f6f
-    d6f6f6f
-    d4f45ff
-    d4f45ff
-    fff3645
-    ffd3645
-    5f6ffdf
-    5f6ffdf
-    6f5ff6d
-    6f5ff6d
-    f6f2fd6
-    f6f2fd6
-    fff66fd
-    dff66fd
-    fd6f5ff
-    ff6d5ff
-    6f4f365
-    6f4f365
-    xd101dx
-    563f4f6
-    563f4d6
-    ff5d6ff
-    ff5f6df
-    df66ffd
-    df66fff
-    6df2f6f
-    6df2f6f
-    d6ff5f6
-    d6ff5f6
-    fdff6f5
-    fdff6f5
-    5463dff
-    5463fff
-    ff54f4d
-    ff54f4d
-    f6f6f6d
-    f6f6d6f
-    dfff6df
-    ffdf6ff
-    x56f5df
-    x56d5ff
+# --- decoder cells -------------------------------------------------------------------------------
+# A row is 2.48 high: VSS rail (p-tap) at 0, nfets 0.52 to 0.94, gate contacts 1.13 to 1.30 on poly
+# stubs, pfets 1.535 to 1.955, VDD rail (n-tap) at 2.48. All devices 0.42/0.15. A flipped row (f=1)
+# has VDD at its bottom. Pins are metal1 pads at y 1.215 (gates) and 1.745 (switch diffusions);
+# metal1 tracks t1 (0.34-0.52), t2 (0.66-0.86) under the pads and tu (1.535-1.715) over them.
+set rowh 2.48
+proc cy {f y0 y} { expr {$f ? $y0 + $::rowh - $y : $y0 + $y} }
+proc cr {f x0 y0 layer x1 y1 x2 y2} {
+    r $layer [expr {$x0+$x1}] [cy $f $y0 $y1] [expr {$x0+$x2}] [cy $f $y0 $y2]
 }
-
-proc ofs_rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
+# diffusion contact with its li at node column xc, on the nfet (n) or pfet (p) diffusion
+proc dcon {f x0 y0 kind xc} {
+    if {$kind eq "n"} { set c ndc; set a 0.58; set b 0.88 } else { set c pdc; set a 1.595; set b 1.895 }
+    cr $f $x0 $y0 $c [expr {$xc-0.085}] $a [expr {$xc+0.085}] $b
+    cr $f $x0 $y0 li [expr {$xc-0.085}] [expr {$a-0.08}] [expr {$xc+0.085}] [expr {$b+0.08}]
 }
-
-# via1 or via2 centred at x, y
-proc ofs_via {type x y} {
-    set h [expr {$type eq "via1" ? 0.13 : 0.14}]
-    ofs_rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+proc torail {f x0 y0 kind xc} {
+    if {$kind eq "n"} { cr $f $x0 $y0 li [expr {$xc-0.085}] 0 [expr {$xc+0.085}] 0.96 } else {
+        cr $f $x0 $y0 li [expr {$xc-0.085}] 1.515 [expr {$xc+0.085}] $::rowh }
 }
-
-# n- or p-tap strip with li, mcon and metal1
-proc ofs_tap {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {set d nsubdiff; set c nsubdiffcont} else {set d psubdiff; set c psubdiffcont}
-    ofs_rect $d $x1 $y1 $x2 $y2
-    if {($x2 - $x1) > ($y2 - $y1)} {
-        set m [expr {($y1 + $y2) / 2.0}]
-        ofs_rect $c [expr {$x1 + 0.12}] [expr {$m - 0.085}] [expr {$x2 - 0.12}] [expr {$m + 0.085}]
-        ofs_rect locali [expr {$x1 + 0.04}] [expr {$m - 0.085}] [expr {$x2 - 0.04}] [expr {$m + 0.085}]
-        ofs_rect mcon [expr {$x1 + 0.12}] [expr {$m - 0.085}] [expr {$x2 - 0.12}] [expr {$m + 0.085}]
-        ofs_rect metal1 $x1 [expr {$m - 0.2}] $x2 [expr {$m + 0.2}]
+# gate (left edge xg) over both diffusions (np) or the pfet's (p), its contact on a stub to the
+# left (l) or right (r); returns the contact's x
+proc gate {f x0 y0 xg which stub} {
+    set lo [expr {$which eq "p" ? 1.05 : 0.39}]
+    cr $f $x0 $y0 poly $xg $lo [expr {$xg+0.15}] 2.085
+    if {$stub eq "l"} { set a [expr {$xg-0.285}]; set pc [expr {$xg-0.15}] } else { set a $xg; set pc [expr {$xg+0.3}] }
+    cr $f $x0 $y0 poly $a 1.05 [expr {$a+0.435}] 1.38
+    cr $f $x0 $y0 pc [expr {$pc-0.085}] 1.13 [expr {$pc+0.085}] 1.30
+    cr $f $x0 $y0 li [expr {$pc-0.165}] 1.13 [expr {$pc+0.165}] 1.30
+    return $pc
+}
+proc m1pad {f x0 y0 x y} {
+    cr $f $x0 $y0 viali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    cr $f $x0 $y0 m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+}
+proc cwell {f x0 y0 w} { cr $f $x0 $y0 nwell -0.2 1.355 [expr {$w+0.2}] $::rowh }
+# NAND2 or NOR2, 1.38 wide: A the left gate (the stack's rail side), B the right; pins 0.265 (A),
+# 1.145 (B), 0.705 (Y)
+proc gate2 {kind f x0 y0} {
+    cr $f $x0 $y0 ndiff 0.15 0.52 1.26 0.94
+    cr $f $x0 $y0 pdiff 0.15 1.535 1.26 1.955
+    cwell $f $x0 $y0 1.38
+    gate $f $x0 $y0 0.415 np l
+    gate $f $x0 $y0 0.845 np r
+    dcon $f $x0 $y0 n 0.275; torail $f $x0 $y0 n 0.275
+    dcon $f $x0 $y0 p 0.275; torail $f $x0 $y0 p 0.275
+    if {$kind eq "nand"} {
+        dcon $f $x0 $y0 n 1.135
+        dcon $f $x0 $y0 p 0.705
+        dcon $f $x0 $y0 p 1.135; torail $f $x0 $y0 p 1.135
+        cr $f $x0 $y0 li 0.62 0.50 1.22 0.96
     } else {
-        set m [expr {($x1 + $x2) / 2.0}]
-        ofs_rect $c [expr {$m - 0.085}] [expr {$y1 + 0.12}] [expr {$m + 0.085}] [expr {$y2 - 0.12}]
-        ofs_rect locali [expr {$m - 0.085}] [expr {$y1 + 0.04}] [expr {$m + 0.085}] [expr {$y2 - 0.04}]
-        ofs_rect mcon [expr {$m - 0.085}] [expr {$y1 + 0.12}] [expr {$m + 0.085}] [expr {$y2 - 0.12}]
-        ofs_rect metal1 [expr {$m - 0.2}] $y1 [expr {$m + 0.2}] $y2
+        dcon $f $x0 $y0 n 0.705
+        dcon $f $x0 $y0 n 1.135; torail $f $x0 $y0 n 1.135
+        dcon $f $x0 $y0 p 1.135
+        cr $f $x0 $y0 li 0.62 1.515 1.22 1.975
+    }
+    cr $f $x0 $y0 li 0.62 0.50 0.79 1.975
+    foreach x {0.265 0.705 1.145} { m1pad $f $x0 $y0 $x 1.215 }
+}
+# inverter, 0.96 wide: pins 0.265 (A), 0.705 (Y)
+proc inv {f x0 y0} {
+    cr $f $x0 $y0 ndiff 0.15 0.52 0.83 0.94
+    cr $f $x0 $y0 pdiff 0.15 1.535 0.83 1.955
+    cwell $f $x0 $y0 0.96
+    gate $f $x0 $y0 0.415 np l
+    dcon $f $x0 $y0 n 0.275; torail $f $x0 $y0 n 0.275
+    dcon $f $x0 $y0 p 0.275; torail $f $x0 $y0 p 0.275
+    dcon $f $x0 $y0 n 0.705
+    dcon $f $x0 $y0 p 0.705
+    cr $f $x0 $y0 li 0.62 0.50 0.79 1.975
+    foreach x {0.265 0.705} { m1pad $f $x0 $y0 $x 1.215 }
+}
+# switch pair, 1.38 wide, pfets only: PREF -[TB]- PG -[T]- VDD (MS and MU); pins 0.265 (TB),
+# 1.145 (T) at y 1.215, 0.275 (PREF) and 0.705 (PG) at y 1.745
+proc sw {f x0 y0} {
+    cr $f $x0 $y0 pdiff 0.15 1.535 1.26 1.955
+    cwell $f $x0 $y0 1.38
+    gate $f $x0 $y0 0.415 p l
+    gate $f $x0 $y0 0.845 p r
+    dcon $f $x0 $y0 p 0.275
+    dcon $f $x0 $y0 p 0.705
+    dcon $f $x0 $y0 p 1.135; torail $f $x0 $y0 p 1.135
+    foreach x {0.265 1.145} { m1pad $f $x0 $y0 $x 1.215 }
+    foreach x {0.275 0.705} { m1pad $f $x0 $y0 $x 1.745 }
+}
+# a metal1 track (t1, t2, tu) from x1 to x2 in a row, with stubs from the pads at the listed x
+proc track {f y0 t x1 x2 stubs} {
+    switch -- $t { t1 {set a 0.34; set b 0.52} t2 {set a 0.66; set b 0.86} tu {set a 1.535; set b 1.715} }
+    cr $f 0 $y0 m1 [expr {min($x1,$x2)-0.13}] $a [expr {max($x1,$x2)+0.13}] $b
+    foreach x $stubs {
+        if {$t eq "tu"} { cr $f 0 $y0 m1 [expr {$x-0.13}] 1.215 [expr {$x+0.13}] $b } else {
+            cr $f 0 $y0 m1 [expr {$x-0.13}] $a [expr {$x+0.13}] 1.215 }
     }
 }
-
-# a kit device as cell ofs_gN, its instance deleted; returns the cell's name
-set ::ofs_n 0
-proc ofs_dev {type args} {
-    set n ofs_g[incr ::ofs_n]
-    box 0 0 0 0
-    magic::gencell sky130::$type $n {*}$args
-    select cell $n
-    set def [instance list celldef $n]
-    delete
-    cellname rename $def $n
-    return $n
+# via1 at cell coordinates
+proc cv1 {f y0 x y} { v1 $x [cy $f $y0 $y] }
+# a row's rails from x1 to x2: VSS p-tap at its bottom, VDD n-tap at its top (the reverse flipped)
+proc rail {kind x1 x2 yc} {
+    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
+    r $d $x1 [expr {$yc-0.25}] $x2 [expr {$yc+0.25}]
+    r $c [expr {$x1+0.12}] [expr {$yc-0.085}] [expr {$x2-0.12}] [expr {$yc+0.085}]
+    r li $x1 [expr {$yc-0.085}] $x2 [expr {$yc+0.085}]
+    r viali [expr {$x1+0.12}] [expr {$yc-0.085}] [expr {$x2-0.12}] [expr {$yc+0.085}]
+    r m1 $x1 [expr {$yc-0.2}] $x2 [expr {$yc+0.2}]
+    if {$kind eq "n"} { r nwell [expr {$x1-0.18}] [expr {$yc-0.43}] [expr {$x2+0.18}] [expr {$yc+0.43}] }
 }
 
-proc ofs_place {cell x y {orient 0}} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell $orient child 0 0
+# --- the array map --------------------------------------------------------------------------------
+# 4 columns x 33 rows inside a ring of dummies; rows 1-16 and 18-33 pair up (t then b) on a shared
+# gate contact, row 17 is the centre row. Pair slot p (0-15) of a column: rows 1+2p, 2+2p below the
+# centre (p < 8), 18+2(p-8), 19+2(p-8) above. Unary element Uj (8 units, 4 pairs) sits in columns
+# 0 and 3 (j odd) or 1 and 2 (j even), in slots s and s+8 of the first and their point reflections
+# 15-s, 7-s in the second, so that every element's centroid is the array's centre. B2 takes slot 7
+# of column 1 and 8 of column 2; B1 the centre row of columns 0 and 3, B0 that of column 1; the
+# rest are spares (x) wired as dummies.
+proc place_net {c i} {
+    if {$i == 17} { return [lindex {PB1 PB0 x PB1} $c] }
+    set p [expr {$i < 17 ? ($i - 1) / 2 : 8 + ($i - 18) / 2}]
+    set sigma {0 4 2 6 1 5 3 7}
+    if {$c == 3 || $c == 2} { set p [expr {15 - $p}]; set c [expr {3 - $c}] }
+    set s [expr {$p % 8}]
+    set e [lsearch $sigma $s]
+    if {$c == 0} { return PT[expr {2 * $e + 1}] }
+    if {$e == 7} { return [expr {$p == 7 ? "PB2" : "x"}] }
+    return PT[expr {2 * $e + 2}]
 }
-
-proc ofs_label {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
-}
-
-# the units and their stubs to the column lines
-proc ofs_units {unitv x0 px nc rows} {
-    upvar 1 $unitv unit
-    set nr [expr {[llength $rows] / 2}]
-    for {set j 0} {$j < $nc} {incr j} {
-        set xc [expr {$x0 + $j * $px}]
-        set i 0
-        foreach {yc o} $rows {
-            ofs_place $unit($o) $xc $yc
-            if {$j == 0 || $j == $nc - 1 || $i == 0 || $i == $nr - 1} {
-                set t x
-            } else {
-                set t [string index [lindex $::ofs_map [expr {$nr - 2 - $i}]] [expr {$j - 1}]]
-            }
-            switch -- $t {
-                d {set g PREF; set dr PREF}
-                f {set g PREF; set dr D}
-                x {set g VDD; set dr VDD}
-                default {set g $t; set dr D}
-            }
-            if {$o eq "t" || $i == 0} {
-                # gate strip (one per pair) to its line
-                set gy [expr {$o eq "t" ? $yc + 0.39 : $yc - 0.39}]
-                set gx [expr {$xc + $::ofs_off($g)}]
-                ofs_rect metal1 [expr {$gx - 0.2}] [expr {$gy - 0.13}] [expr {$gx + 0.2}] [expr {$gy + 0.13}]
-                ofs_via via1 $gx $gy
-            } elseif {$g ne $pg} {
-                error "offset_dac: map lines [expr {$nr - 2 - $i}] and [expr {$nr - 1 - $i}] (0 at the top),\
-                    column [expr {$j - 1}], share a poly contact but name gates $g and $pg"
-            }
-            set pg $g
-            # source and drain stubs, the same for every unit
-            set sy [expr {$o eq "t" ? $yc - 0.12 : $yc + 0.12}]
-            set sx [expr {$xc + $::ofs_off(VDD)}]
-            set dx [expr {$xc + $::ofs_off($dr)}]
-            ofs_rect metal1 [expr {$xc - 4.26}] [expr {$sy - 0.21}] [expr {$sx + 0.2}] [expr {$sy + 0.21}]
-            ofs_rect metal1 [expr {$dx - 0.2}] [expr {$sy - 0.21}] [expr {$xc + 4.26}] [expr {$sy + 0.21}]
-            ofs_via via1 $sx $sy
-            ofs_via via1 $dx $sy
-            incr i
-        }
-    }
-}
-
-# code switch of bit k at xs: MIN, MS, MU, MIP from the bottom, as in the gain array
-proc ofs_switch {swv k xc yv yn ys yu yip yb} {
-    upvar 1 $swv sw
-    set p [expr {$xc + $::ofs_off($k)}]
-    set xd [expr {$xc + $::ofs_off(PREF)}]
-    set xs [expr {$p - 1.4}]
-    set xv [expr {$xs - 1.4}]
-    set xg [expr {$xs - 0.8}]
-    set xb [expr {$xs + 0.8}]
-    ofs_place $sw(t) $xs $yip
-    ofs_place $sw(t) $xs $yu
-    ofs_place $sw(b) $xs $ys
-    ofs_place $sw(n) $xs $yn
-    # MIP and MU: source to VDD, gate to O[k]; drains to GB and PG
-    foreach yd [list $yip $yu] dl [list $xb $p] {
-        ofs_rect metal1 [expr {$xv - 0.2}] [expr {$yd - 0.39}] [expr {$xs - 0.105}] [expr {$yd + 0.03}]
-        ofs_via via1 $xv [expr {$yd - 0.18}]
-        ofs_rect metal1 [expr {$xs + 0.105}] [expr {$yd - 0.39}] [expr {$dl + 0.2}] [expr {$yd + 0.03}]
-        ofs_via via1 $dl [expr {$yd - 0.18}]
-        ofs_rect metal1 [expr {$xg - 0.2}] [expr {$yd + 0.19}] [expr {$xs + 0.145}] [expr {$yd + 0.51}]
-        ofs_via via1 $xg [expr {$yd + 0.35}]
-    }
-    # MS: PG over the top, PREF to the right, gate GB from below
-    ofs_rect metal1 [expr {$xs - 0.335}] [expr {$ys + 0.39}] [expr {$xs - 0.105}] [expr {$ys + 0.87}]
-    ofs_rect metal1 [expr {$xs - 0.335}] [expr {$ys + 0.55}] [expr {$p + 0.2}] [expr {$ys + 0.87}]
-    ofs_via via1 $p [expr {$ys + 0.71}]
-    ofs_rect metal1 [expr {$xs + 0.105}] [expr {$ys - 0.03}] [expr {$xd + 0.2}] [expr {$ys + 0.39}]
-    ofs_via via1 $xd [expr {$ys + 0.18}]
-    ofs_rect metal1 [expr {$xs - 0.145}] [expr {$ys - 0.51}] [expr {$xb + 0.2}] [expr {$ys - 0.19}]
-    ofs_via via1 $xb [expr {$ys - 0.35}]
-    # MIN: source down to the VSS rail, drain GB, gate O[k]
-    ofs_rect metal1 [expr {$xs - 0.335}] [expr {$yv + 0.2}] [expr {$xs - 0.105}] [expr {$yn - 0.365}]
-    ofs_rect metal1 [expr {$xs + 0.105}] [expr {$yn - 0.365}] [expr {$xb + 0.2}] [expr {$yn + 0.055}]
-    ofs_via via1 $xb [expr {$yn - 0.155}]
-    ofs_rect metal1 [expr {$xg - 0.2}] [expr {$yn + 0.2}] [expr {$xs + 0.145}] [expr {$yn + 0.49}]
-    ofs_via via1 $xg [expr {$yn + 0.345}]
-    # local lines: VDD from the ring, GB, and O[k] down to the edge
-    ofs_rect metal2 [expr {$xv - 0.15}] [expr {$yu - 0.45}] [expr {$xv + 0.15}] [expr {$yb + 0.2}]
-    ofs_via via1 $xv $yb
-    ofs_rect metal2 [expr {$xb - 0.15}] [expr {$yn - 0.32}] [expr {$xb + 0.15}] [expr {$yip + 0.03}]
-    ofs_rect metal2 [expr {$xg - 0.15}] 0 [expr {$xg + 0.15}] [expr {$yip + 0.55}]
-    return $xg
+# the gate lines of a column, left to right
+proc col_nets {c} {
+    if {$c == 0 || $c == 3} { return {PT1 PT3 PT5 PT7 PT9 PT11 PT13 PT15 PB1} }
+    return {PT2 PT4 PT6 PT8 PT10 PT12 PT14 PB2 PB0}
 }
 
 proc offset_dac {} {
+    global rowh
     load offset_dac
     box values -1000um -1000um 1000um 1000um
     select area
     delete
-    # unit with its gate contact on top (t) or at the bottom (b); switches; MN_R
-    set unit(t) [ofs_dev sky130_fd_pr__pfet_01v8_lvt w 0.5 l 8 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
-    set unit(b) [ofs_dev sky130_fd_pr__pfet_01v8_lvt w 0.5 l 8 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1]
-    set sw(t) [ofs_dev sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
-    set sw(b) [ofs_dev sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1]
-    set sw(n) [ofs_dev sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
-    set mnr [ofs_dev sky130_fd_pr__nfet_01v8 w 1 l 20 nf 1 m 1 guard 0 topc 1 botc 1 full_metal 1]
 
-    # columns at the diffusion space; metal2 lines over each column
-    set px 8.85
-    set nc 9
-    set nr 47
-    array set ::ofs_off {VDD -3.5 6 -2.8 5 -2.1 4 -1.4 3 -0.7 2 0.0 1 0.7 0 1.4 PREF 2.3 D 3.0}
+    # --- floorplan (um) ---
+    set px 16.85
     set xl 0.5
-    set x0 [expr {$xl + 4.85}]
-    set xr [expr {$x0 + ($nc - 1) * $px + 4.85}]
-    # MN_R upright right of the n-well, its p-tap strip at the right edge
-    set cx [expr {$xr + 1.6}]
-    set xtp [expr {$cx + 1.6}]
-    set xe [expr {$xtp + 0.5}]
-    # switch rows from the bottom edge: VSS rail, MIN, MS, MU, MIP, tap ring
+    set xc0 11.19
+    set xr [expr {$xc0 + 3*$px + 10.69}]
+    set xs [expr {$xr + 0.97}]
+    set xe [expr {$xs + 8.6}]
     set yv 0.25
-    set yn [expr {$yv + 1.05}]
-    set ys [expr {$yn + 1.3}]
-    set yu [expr {$ys + 1.4}]
-    set yip [expr {$yu + 1.3}]
-    set yb [expr {$yip + 1.25}]
+    set ys0 0.55
+    set ym 1.45
+    set yb 2.6
+    # column line offsets: VDD, nine gate lines, PREF, D
+    set off(VDD) -5.4
+    set off(PREF) 3.6
+    set off(D) 4.5
 
-    # rows: a pair is t then b, 0.78 apart, sharing the poly contact; n-tap
-    # rows before rows 15 and 32 keep every p-diffusion within 15 um of a tap (LU.3)
-    set rc 22
-    set y [expr {$yb + 1.03}]
+    # --- MN_R (W/L 1/20) along the bottom under columns 0 and 1: source to VSS, drain to PREF,
+    # gate contact on top to NREF ---
+    set xm [expr {$xc0 + $px + $off(PREF) - 10.145}]
+    dev sky130_fd_pr__nfet_01v8 0 $xm $ym w 1 l 20 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1
+    r m1 [expr {$xm-10.26}] $yv [expr {$xm-10.03}] [expr {$ym-0.655}]
+    v1 [expr {$xm+10.145}] [expr {$ym-0.155}]
+    set xnref [expr {$xm-8.0}]
+    v1 $xnref [expr {$ym+0.62}]
+    r m2 [expr {$xnref-0.1}] $yv [expr {$xnref+0.1}] [expr {$ym+0.62}]
+    v2 $xnref $yv
+    r m3 $xnref [expr {$yv-0.15}] $xe [expr {$yv+0.15}]
+
+    # --- array rows ---
+    set unit(t) [dev_cell sky130_fd_pr__pfet_01v8_lvt w 0.9 l 16 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
+    set unit(b) [dev_cell sky130_fd_pr__pfet_01v8_lvt w 0.9 l 16 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1]
+    set end(t) [dev_cell sky130_fd_pr__pfet_01v8_lvt w 0.9 l 1 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
+    set end(b) [dev_cell sky130_fd_pr__pfet_01v8_lvt w 0.9 l 1 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1]
+    set nr 35
+    set y [expr {$yb + 1.25}]
     set rows {}
     set taps {}
     for {set i 0} {$i < $nr} {incr i} {
-        set r [expr {$i - 1}]
-        if {$i == 0} {
-            set o b
-        } elseif {$i == $nr - 1 || $r == $rc} {
-            set o t
-        } else {
-            set o [expr {(($r < $rc ? $r : $r - $rc - 1) % 2) ? "b" : "t"}]
+        if {$i == 0} { set o b } elseif {$i == 17 || $i == 34 || $i == 18} { set o t } else {
+            set o [expr {(($i < 17 ? $i - 1 : $i - 18) % 2) ? "b" : "t"}]
         }
         if {$i > 0} {
-            set y [expr {$y + ($o eq "t" ? ($po eq "t" ? 1.325 : 1.33) : 0.78)}]
-        }
-        if {$i == 15 || $i == 32} {
-            lappend taps [expr {$y - 1.33 + 1.065}]
-            set y [expr {$y + 0.8}]
+            if {$o eq "b"} { set d 1.18 } elseif {$po eq "t"} { set d 1.725 } else { set d 1.73 }
+            if {$i == 9 || $i == 26} {
+                lappend taps [expr {$y + 0.63 + 0.52}]
+                set d 2.35
+            }
+            set y [expr {$y + $d}]
         }
         lappend rows $y $o
         set po $o
     }
-    set yt [expr {[lindex $rows end-1] + 1.03}]
-    set ytop [expr {$yt + 0.45}]
+    set yt [expr {[lindex $rows end-1] + 1.34}]
 
-    ofs_units unit $x0 $px $nc $rows
+    # units and end dummies, with their stubs to the column lines
+    set i 0
+    foreach {yc o} $rows {
+        set sy [expr {$o eq "t" ? $yc - 0.18 : $yc + 0.18}]
+        set gy [expr {$o eq "t" ? $yc + 0.59 : $yc - 0.59}]
+        for {set c 0} {$c < 4} {incr c} {
+            set xc [expr {$xc0 + $c * $px}]
+            place_cell $unit($o) $xc $yc
+            set n [expr {($i == 0 || $i == 34) ? "x" : [place_net $c $i]}]
+            set xv [expr {$xc + $off(VDD)}]
+            if {$n eq "x"} {
+                r m1 [expr {$xc-8.26}] [expr {$sy-0.21}] [expr {$xc+8.26}] [expr {$sy+0.21}]
+                v1 $xv $sy
+                v1 $xv $gy
+                continue
+            }
+            set xg [expr {$xc - 4.5 + 0.9 * [lsearch [col_nets $c] $n]}]
+            set xd [expr {$xc + $off(D)}]
+            r m1 [expr {$xc-8.26}] [expr {$sy-0.21}] [expr {$xv+0.16}] [expr {$sy+0.21}]
+            r m1 [expr {$xd-0.16}] [expr {$sy-0.21}] [expr {$xc+8.26}] [expr {$sy+0.21}]
+            v1 $xv $sy
+            v1 $xd $sy
+            v1 $xg $gy
+            lappend ::rows_of($c,$n) $gy
+        }
+        # end dummies: gate, source and drain on one metal1 plate, tied to the ring
+        foreach xd [list [expr {$xc0 - 9.35}] [expr {$xc0 + 3*$px + 9.35}]] {
+            place_cell $end($o) $xd $yc
+            r m1 [expr {$xd-0.76}] [expr {min($sy, $gy)-0.23}] [expr {$xd+0.76}] [expr {max($sy, $gy)+0.23}]
+            set xt [expr {$xd < $xc0 ? $xl : $xr}]
+            r m1 [expr {min($xt, $xd)}] [expr {$sy-0.21}] [expr {max($xt, $xd)}] [expr {$sy+0.21}]
+        }
+        incr i
+    }
 
-    # n-tap ring and rows to VDD, one n-well for the array and the switches
-    ofs_tap n [expr {$xl - 0.25}] [expr {$yb - 0.25}] [expr {$xr + 0.25}] [expr {$yb + 0.25}]
-    ofs_tap n [expr {$xl - 0.25}] [expr {$yt - 0.25}] [expr {$xr + 0.25}] [expr {$yt + 0.25}]
-    ofs_tap n [expr {$xl - 0.25}] [expr {$yb - 0.25}] [expr {$xl + 0.25}] [expr {$yt + 0.25}]
-    ofs_tap n [expr {$xr - 0.25}] [expr {$yb - 0.25}] [expr {$xr + 0.25}] [expr {$yt + 0.25}]
+    # n-tap ring and inner tap rows, one n-well for the array and the MR/MP row
+    ntap [expr {$xl-0.25}] [expr {$yb-0.25}] [expr {$xr+0.25}] [expr {$yb+0.25}]
+    ntap [expr {$xl-0.25}] [expr {$yt-0.25}] [expr {$xr+0.25}] [expr {$yt+0.25}]
+    ntap [expr {$xl-0.25}] [expr {$yb-0.25}] [expr {$xl+0.25}] [expr {$yt+0.25}]
+    ntap [expr {$xr-0.25}] [expr {$yb-0.25}] [expr {$xr+0.25}] [expr {$yt+0.25}]
     foreach y $taps {
-        ofs_tap n [expr {$xl - 0.25}] [expr {$y - 0.25}] [expr {$xr + 0.25}] [expr {$y + 0.25}]
+        ntap [expr {$xl-0.25}] [expr {$y-0.25}] [expr {$xr+0.25}] [expr {$y+0.25}]
     }
-    ofs_rect nwell [expr {$xl - 0.5}] [expr {$ys - 0.35}] [expr {$xr + 0.5}] $ytop
 
-    # column lines: VDD from ring to ring, the others over the inner rows; in
-    # a switch column its own gate line and PREF reach down to the switch
-    set ylo [expr {[lindex $rows 2] - 0.5}]
-    set yhi [expr {[lindex $rows end-3] + 0.5}]
-    for {set j 0} {$j < $nc} {incr j} {
-        set xc [expr {$x0 + $j * $px}]
-        set x [expr {$xc + $::ofs_off(VDD)}]
-        ofs_rect metal2 [expr {$x - 0.15}] [expr {$yb - 0.25}] [expr {$x + 0.15}] [expr {$yt + 0.25}]
-        ofs_via via1 $x $yb
-        ofs_via via1 $x $yt
-        if {$j == 0 || $j == $nc - 1} continue
-        set k [expr {7 - $j}]
-        foreach n {6 5 4 3 2 1 0 PREF D} {
-            set x [expr {$xc + $::ofs_off($n)}]
-            set lo $ylo
-            if {$n eq $k} {set lo [expr {$ys + 0.5}]}
-            if {$n eq "PREF"} {set lo [expr {$ys - 0.03}]}
-            ofs_rect metal2 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $yhi
+    # --- MR (3 fingers) and MP (9 fingers) of 4.6/4.5 in one row over the array, gate contacts
+    # below: MR's drains and every gate on the PREF strip, MP's drains on an m2 line (D), sources
+    # up to the VDD rail ---
+    set yg [expr {$yt + 3.05}]
+    set ytop [expr {$yg + 3.3}]
+    set xmr 9.0
+    set xmp [expr {$xmr + 7.33 + 0.4 + 21.7}]
+    dev sky130_fd_pr__pfet_01v8_lvt 0 $xmr $yg w 4.59 l 4.5 nf 3 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 0
+    dev sky130_fd_pr__pfet_01v8_lvt 0 $xmp $yg w 4.66 l 4.5 nf 9 m 1 guard 0 topc 0 botc 1 full_metal 1 viasrc 0 viadrn 0
+    set ygs [expr {$yg - 2.47}]
+    r m1 [expr {$xmr-7.0}] [expr {$ygs-0.15}] [expr {$xmp+21.4}] [expr {$ygs+0.17}]
+    set ydl [expr {$yg + 0.18}]
+    foreach {xd nf w} [list $xmr 3 4.59 $xmp 9 4.66] {
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [expr {$xd - $nf * 4.79 / 2.0 + $k * 4.79}]
+            set top [expr {$yg + 0.18 + $w/2.0}]
+            set bot [expr {$yg + 0.18 - $w/2.0}]
+            r viali [expr {$x-0.085}] [expr {$bot+0.06}] [expr {$x+0.085}] [expr {$top-0.06}]
+            r m1 [expr {$x-0.115}] $bot [expr {$x+0.115}] $top
+            if {$k % 2 == 0} {
+                r m1 [expr {$x-0.115}] $top [expr {$x+0.115}] [expr {$ytop-0.2}]
+            } elseif {$xd == $xmr} {
+                r m1 [expr {$x-0.115}] [expr {$ygs}] [expr {$x+0.115}] $bot
+            } else {
+                v1 $x $ydl
+            }
         }
     }
+    r m2 [expr {$xc0 + $off(D) - 0.2}] [expr {$ydl-0.16}] [expr {$xmp + 9*4.79/2.0 + 0.16}] [expr {$ydl+0.16}]
+    # the VDD rail along the top; the ring's sides reach it
+    r m1 0 [expr {$ytop-0.6}] $xe $ytop
+    r m1 [expr {$xl-0.2}] $yt [expr {$xl+0.2}] $ytop
+    r m1 [expr {$xr-0.2}] $yt [expr {$xr+0.2}] $ytop
+    r nwell 0 [expr {$yb-0.45}] [expr {$xs-0.2}] [expr {$ytop-0.2}]
 
-    # metal3 buses over the lowest rows, one a net; D to the right edge, PREF to MN_R
-    set bus {D PREF 0 1 2 3 4 5 6}
-    set ybus [expr {[lindex $rows 2] + 0.22}]
-    for {set b 0} {$b < 9} {incr b} {
-        set n [lindex $bus $b]
-        set y [expr {$ybus + 0.68 * $b}]
-        set xa [expr {$x0 + $px + $::ofs_off($n) - 0.3}]
-        switch -- $n {
-            D {set xz $xe}
-            PREF {set xz [expr {$cx + 0.25}]}
-            default {set xz [expr {$x0 + ($nc - 2) * $px + $::ofs_off($n) + 0.3}]}
-        }
-        ofs_rect metal3 $xa [expr {$y - 0.18}] $xz [expr {$y + 0.18}]
-        for {set j 1} {$j < $nc - 1} {incr j} {
-            ofs_via via2 [expr {$x0 + $j * $px + $::ofs_off($n)}] $y
-        }
-        set bus_y($n) $y
+    # --- the decoder column: rows r = 0.. at y0 = yv + r rowh, flipped on odd r ---
+    # x offsets from xs of a tile: S gate 0, T gate 1.38, inverter 2.76, switch pair 3.72
+    # vertical m2 lines: b2 (O[5]) 0.265, B3N 1.645, b1 (O[4]) 2.3, U1 2.8, U3 3.3, PREF 3.94,
+    # O[3] 5.2, O[6] 5.8, O[0] 6.4, O[1] 7.0, O[2] 7.6; VSS spine 8.2
+    foreach {n x} {b2 0.265 b3n 1.645 b1 2.3 u1 2.8 u3 3.3 pref 3.94 o3 5.2 o6 5.8 o0 6.4 o1 7.0 o2 7.6} {
+        set lx($n) [expr {$xs + $x}]
     }
-
-    # code switches, bit k under column 7-k, on its gate and PREF lines
-    for {set k 0} {$k < 7} {incr k} {
-        set opin($k) [ofs_switch sw $k [expr {$x0 + (7 - $k) * $px}] $yv $yn $ys $yu $yip $yb]
+    set tiles {1 9 2 10 3 11 4 12 5 13 6 14 7 15}
+    set nrow 23
+    for {set k 0} {$k <= $nrow} {incr k} {
+        set yk [expr {$ys0 + $k * $rowh}]
+        if {$k == 0} {
+            # row 0's VSS is the bottom rail: li from the cells' rail side down to it
+            r li [expr {$xs+0.05}] 0.12 [expr {$xs+7.9}] [expr {$yk+0.085}]
+        } elseif {$k % 2 == 0} { rail p [expr {$xs+0.05}] [expr {$xs+8.45}] $yk } else {
+            rail n [expr {$xr+0.6}] [expr {$xs+7.4}] $yk
+            r m1 $xr [expr {$yk-0.2}] [expr {$xr+0.8}] [expr {$yk+0.2}]
+        }
+        # each row's pfet half under one n-well across the column
+        if {$k < $nrow} {
+            set f [expr {$k % 2}]
+            cr $f 0 [expr {$ys0 + $k*$rowh}] nwell [expr {$xs-0.2}] 1.355 [expr {$xs+7.6}] $rowh
+        }
     }
+    # VSS spine at the right edge
+    ptap [expr {$xs+7.95}] 0.8 [expr {$xs+8.45}] [expr {$ys0 + $nrow*$rowh + 0.25}]
+    r m1 [expr {$xs+8.04}] 0 [expr {$xs+8.36}] 1.0
+    for {set r 0} {$r < 18} {incr r} {
+        set f [expr {$r % 2}]
+        set y0 [expr {$ys0 + $r * $rowh}]
+        set x0 $xs
+        if {$r < 14} {
+            set j [lindex $tiles $r]
+            set k [expr {$j % 8}]
+            # S gate: NOR(b2, B) for k < 4, NAND(b2, B) for k > 4, B from U1, b1 or U3; k = 4: not b2
+            if {$k == 4} { inv $f $x0 $y0 } else {
+                gate2 [expr {$k < 4 ? "nor" : "nand"}] $f $x0 $y0
+                set lb [lindex {- u1 b1 u3 - u1 b1 u3} $k]
+                cv1 $f $y0 [expr {$x0+1.145}] 1.215
+                r m2 [expr {$x0+1.045}] [cy $f $y0 0.9] [expr {$x0+1.245}] [cy $f $y0 1.215]
+                v2 [expr {$x0+1.145}] [cy $f $y0 0.9]
+                r m3 [expr {$x0+1.145}] [expr {[cy $f $y0 0.9]-0.15}] $lx($lb) [expr {[cy $f $y0 0.9]+0.15}]
+                v2 $lx($lb) [cy $f $y0 0.9]
+            }
+            cv1 $f $y0 $lx(b2) 1.215
+            # T gate: NAND(B3N, S) for j < 8, NOR(B3N, S) for j > 8
+            gate2 [expr {$j < 8 ? "nand" : "nor"}] $f [expr {$x0+1.38}] $y0
+            cv1 $f $y0 $lx(b3n) 1.215
+            track $f $y0 tu [expr {$x0+0.705}] [expr {$x0+2.525}] [list [expr {$x0+0.705}] [expr {$x0+2.525}]]
+            set net PT$j
+            set tin [expr {$x0+2.085}]
+        } else {
+            set j [expr {$r - 15}]
+            set net [expr {$r == 14 ? "PT8" : "PB$j"}]
+            set tin $lx([expr {$r == 14 ? "o6" : "o$j"}])
+            cv1 $f $y0 $tin 0.5
+        }
+        inv $f [expr {$x0+2.76}] $y0
+        sw $f [expr {$x0+3.72}] $y0
+        # T to the inverter and MU (t1), TB to MS (t2)
+        track $f $y0 t1 [expr {min($tin, $x0+3.025)}] [expr {max($tin, $x0+4.865)}] [list [expr {$x0+3.025}] [expr {$x0+4.865}] {*}[expr {$r < 14 ? $tin : ""}]]
+        track $f $y0 t2 [expr {$x0+3.465}] [expr {$x0+3.985}] [list [expr {$x0+3.465}] [expr {$x0+3.985}]]
+        # PREF on its line; PG up to the row's bus level and on m3 into the array
+        cv1 $f $y0 $lx(pref) 1.745
+        set xpg [expr {$x0+4.48}]
+        cv1 $f $y0 $xpg 1.745
+        r m2 [expr {$xpg-0.1}] [cy $f $y0 1.745] [expr {$xpg+0.1}] [cy $f $y0 1.95]
+        v2 $xpg [cy $f $y0 1.95]
+        set ::bus($net) [cy $f $y0 1.95]
+        set ::bus_x($net) $xpg
+    }
+    # the predecoder: B3N = not O[6], B1N = not O[4], B0N = not O[3], U3 = nor(B1N, B0N),
+    # U1 = nand(B1N, B0N); B1N and B0N on local lines at 4.65 and 4.205
+    set lx(b1n) [expr {$xs+4.65}]
+    set lx(b0n) [expr {$xs+4.205}]
+    set r 18; set f 0; set y0 [expr {$ys0 + $r*$rowh}]
+    inv $f [expr {$xs+0.94}] $y0
+    cv1 $f $y0 $lx(b3n) 1.215
+    track $f $y0 tu [expr {$xs+1.205}] $lx(o6) [list [expr {$xs+1.205}]]
+    cv1 $f $y0 $lx(o6) 1.625
+    set r 19; set f 1; set y0 [expr {$ys0 + $r*$rowh}]
+    inv $f [expr {$xs+2.035}] $y0
+    cv1 $f $y0 $lx(b1) 1.215
+    track $f $y0 tu [expr {$xs+2.74}] $lx(b1n) [list [expr {$xs+2.74}]]
+    cv1 $f $y0 $lx(b1n) 1.625
+    set r 20; set f 0; set y0 [expr {$ys0 + $r*$rowh}]
+    inv $f [expr {$xs+3.5}] $y0
+    track $f $y0 tu [expr {$xs+3.765}] $lx(o3) [list [expr {$xs+3.765}]]
+    cv1 $f $y0 $lx(o3) 1.625
+    cv1 $f $y0 $lx(b0n) 1.215
+    foreach {r kind xg ln} [list 21 nor [expr {$xs+2.595}] u3 22 nand [expr {$xs+2.095}] u1] {
+        set f [expr {$r % 2}]; set y0 [expr {$ys0 + $r*$rowh}]
+        gate2 $kind $f $xg $y0
+        cv1 $f $y0 $lx($ln) 1.215
+        track $f $y0 tu [expr {$xg+0.265}] $lx(b1n) [list [expr {$xg+0.265}]]
+        cv1 $f $y0 $lx(b1n) 1.625
+        track $f $y0 t2 [expr {$xg+1.145}] $lx(b0n) [list [expr {$xg+1.145}]]
+        cv1 $f $y0 $lx(b0n) 0.76
+    }
+    # the vertical lines
+    set ytile [expr {$ys0 + 14*$rowh}]
+    proc vline {x y1 y2} { r m2 [expr {$x-0.1}] [expr {min($y1,$y2)}] [expr {$x+0.1}] [expr {max($y1,$y2)}] }
+    vline $lx(b2) 0 [expr {$ys0 + 13*$rowh + 1.3}]
+    vline $lx(b3n) [expr {$ys0 + 0.9}] [expr {$ys0 + 18*$rowh + 1.3}]
+    vline $lx(b1) 0 [expr {$ys0 + 19*$rowh + 1.3}]
+    vline $lx(u1) [expr {$ys0 + 0.8}] [expr {$ys0 + 22*$rowh + 1.3}]
+    vline $lx(u3) [expr {$ys0 + 0.8}] [expr {$ys0 + 22*$rowh - 1.1}]
+    vline $lx(pref) [expr {$ys0 + 1.5}] [expr {$ys0 + 17*$rowh + 2.0}]
+    vline $lx(o3) 0 [expr {$ys0 + 20*$rowh + 1.7}]
+    vline $lx(o6) 0 [expr {$ys0 + 18*$rowh + 1.7}]
+    foreach j {0 1 2} { vline $lx(o$j) 0 [expr {$ys0 + (16+$j)*$rowh - 0.3}] }
+    vline $lx(b1n) [expr {$ys0 + 19*$rowh + 0.6}] [expr {$ys0 + 22*$rowh + 1.7}]
+    vline $lx(b0n) [expr {$ys0 + 20*$rowh + 1.0}] [expr {$ys0 + 22*$rowh + 1.7}]
 
-    # MN_R (W/L 1/20) upright: drain at the bottom to PREF, source at the top to
-    # the p-tap strip, gate contacts on both sides, NREF from the right one
-    set cy [expr {$bus_y(PREF) + 10.7}]
-    ofs_place $mnr $cx $cy 90
-    ofs_rect metal1 [expr {$cx - 0.3}] [expr {$cy - 10.65}] [expr {$cx + 0.3}] [expr {$cy - 10.1}]
-    ofs_via via1 $cx [expr {$cy - 10.4}]
-    ofs_rect metal2 [expr {$cx - 0.16}] [expr {$cy - 10.56}] [expr {$cx + 0.16}] [expr {$cy - 10.24}]
-    ofs_rect metal2 [expr {$cx - 0.15}] [expr {$bus_y(PREF) - 0.2}] [expr {$cx + 0.15}] [expr {$cy - 10.25}]
-    ofs_via via2 $cx $bus_y(PREF)
-    ofs_rect metal1 [expr {$cx - 0.3}] [expr {$cy + 10.1}] [expr {$cx + 0.3}] [expr {$cy + 10.95}]
-    ofs_rect metal1 [expr {$cx - 0.3}] [expr {$cy + 10.55}] [expr {$xtp + 0.2}] [expr {$cy + 10.95}]
-    ofs_tap p [expr {$xtp - 0.25}] [expr {$yv - 0.25}] [expr {$xtp + 0.25}] [expr {$cy + 11.0}]
-    set xgt [expr {$cx + 0.64}]
-    ofs_rect metal1 [expr {$xgt - 0.13}] [expr {$cy - 0.2}] [expr {$xgt + 0.13}] [expr {$cy + 0.2}]
-    ofs_via via1 $xgt $cy
-    ofs_rect metal2 [expr {$xgt - 0.16}] [expr {$cy - 0.16}] [expr {$xgt + 0.16}] [expr {$cy + 0.16}]
-    ofs_rect metal2 [expr {$xgt - 0.15}] [expr {$cy - 0.15}] $xe [expr {$cy + 0.15}]
+    # --- column lines and buses ---
+    set ybus(PREF) [expr {$ys0 + 2*$rowh}]
+    set ybus(D) [expr {$ys0 + 4*$rowh}]
+    for {set c 0} {$c < 4} {incr c} {
+        set xc [expr {$xc0 + $c * $px}]
+        vline [expr {$xc + $off(VDD)}] $yb $yt
+        v1 [expr {$xc + $off(VDD)}] $yb
+        v1 [expr {$xc + $off(VDD)}] $yt
+        set xd [expr {$xc + $off(D)}]
+        set xp [expr {$xc + $off(PREF)}]
+        vline $xd [expr {$yb + 0.5}] [expr {$c < 3 ? $ydl : $yt - 0.5}]
+        v2 $xd $ybus(D)
+        vline $xp [expr {$c == 1 ? $ym - 0.3 : $ybus(PREF)}] [expr {$c < 3 ? $ygs : $yt - 0.5}]
+        v2 $xp $ybus(PREF)
+        if {$c < 3} { v1 $xp $ygs }
+        foreach n [col_nets $c] {
+            if {![info exists ::rows_of($c,$n)]} continue
+            set xg [expr {$xc - 4.5 + 0.9 * [lsearch [col_nets $c] $n]}]
+            set ys [concat $::rows_of($c,$n) $::bus($n)]
+            vline $xg [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
+            v2 $xg $::bus($n)
+            if {![info exists bus_x0($n)] || $xg < $bus_x0($n)} { set bus_x0($n) $xg }
+        }
+    }
+    foreach n [array names ::bus] {
+        r m3 [expr {$bus_x0($n)-0.25}] [expr {$::bus($n)-0.15}] $::bus_x($n) [expr {$::bus($n)+0.15}]
+    }
+    r m3 [expr {$xc0 + $off(PREF) - 0.25}] [expr {$ybus(PREF)-0.15}] $lx(pref) [expr {$ybus(PREF)+0.15}]
+    v2 $lx(pref) $ybus(PREF)
+    r m3 [expr {$xc0 + $off(D) - 0.25}] [expr {$ybus(D)-0.15}] $xe [expr {$ybus(D)+0.15}]
 
-    # rails: VSS (p-tap) along the bottom edge, VDD (the ring's top tap) along the top
-    ofs_tap p [expr {$xl - 0.25}] [expr {$yv - 0.25}] [expr {$xe - 0.25}] [expr {$yv + 0.25}]
-    ofs_rect metal1 0 [expr {$yv - 0.2}] $xe [expr {$yv + 0.2}]
-    ofs_rect metal1 0 [expr {$yt - 0.2}] $xe $ytop
+    # the VSS rail along the bottom edge
+    ptap 0 0 $xe 0.5
+    r m1 0 0 $xe 0.6
 
     # ports in the schematic's order
-    ofs_label VDD metal1 0 [expr {$yt - 0.2}] $xe $ytop
-    ofs_label VSS metal1 0 [expr {$yv - 0.2}] $xe [expr {$yv + 0.2}]
-    ofs_label NREF metal2 [expr {$xe - 0.6}] [expr {$cy - 0.15}] $xe [expr {$cy + 0.15}]
-    ofs_label D metal3 [expr {$xe - 0.6}] [expr {$bus_y(D) - 0.18}] $xe [expr {$bus_y(D) + 0.18}]
-    for {set k 6} {$k >= 0} {incr k -1} {
-        ofs_label "O\[$k\]" metal2 [expr {$opin($k) - 0.15}] 0 [expr {$opin($k) + 0.15}] 0.3
+    pin VDD m1 [expr {$xe/2}] [expr {$ytop-0.3}]
+    pin VSS m1 [expr {$xe/2}] 0.3
+    pin NREF m3 [expr {$xe-0.3}] $yv
+    pin D m3 [expr {$xe-0.3}] $ybus(D)
+    foreach j {6 5 4 3 2 1 0} n {o6 b2 b1 o3 o2 o1 o0} {
+        pin "O\[$j\]" m2 $lx($n) 0.15
     }
+    foreach n {PREF} { netlabel $n metal2 [expr {$xc0 + $off(PREF)}] [expr {$ybus(PREF)+1.0}] }
     select clear
     puts [format "offset_dac: size %.2f x %.2f um" $xe $ytop]
+}
+
+# a kit device as a cell of its own (not placed); returns its name
+proc dev_cell {type args} {
+    incr ::ndev
+    set name $::prefix$::ndev
+    box 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    select cell $name
+    set def [instance list celldef $name]
+    delete
+    return $def
+}
+proc place_cell {def x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $def 0 child 0 0
 }
 
 offset_dac
