@@ -208,10 +208,10 @@ proc cascode {xc yc keeper} {
 }
 
 # The starving mirror's bias lines, right of its bottom devices (xr is their right edge, Y
-# the base of the mirror): MNK (3/12) at the bottom, MCR (0.5/8), MKR (lvt 4/0.5), then MPT
-# and MPV (hvt 3/0.35) in one nwell; each device's terminals run out on m1 to one m2 column a
-# net (VDD, C, G, VKEEP, VCAS), and RK (six L 20 segments in series) stands right of the
-# columns. The two MIMs (30 x 16) lie over the bottom devices' left half, bottom plates
+# the base of the mirror): MNK (3/12) at the bottom, MCR (0.5/8), MKR (lvt 32/0.5 as eight
+# fingers), then MPT and MPV (hvt 3/0.35) in one nwell; each device's terminals run out on m1
+# to one m2 column a net (VDD, C, G, VKEEP, VCAS), and RK (two L 15 segments in series) stands
+# right of the columns. The two MIMs (30 x 16) lie over the bottom devices' left half, bottom plates
 # joined to VSS, top plates out on m4 to the VCAS and VKEEP columns. ycas and ykeep are
 # the heights of the VCAS bar and the VKEEP line under the cascodes, which the columns reach.
 proc biaslines {X Y xr ycas ykeep} {
@@ -241,16 +241,25 @@ proc biaslines {X Y xr ycas ykeep} {
     v2 $xe [expr {$y+0.2}]
     stub [expr {$x+4.145}] [expr {$y+0.2}] $c(V)
     set yl(V) [expr {$y+0.2}]
-    # MKR: gate G, source C (left, out over its top), drain VKEEP
+    # MKR: eight fingers of 4/0.5; gate pads joined to G; even stripes (source, C) by vias and an
+    # m2 strap into the C column, odd stripes (drain, VKEEP) on an m1 strap out to the VKEEP column
     set x [expr {$xr+5.25}]; set y [expr {$Y+12.5}]
-    mos sky130_fd_pr__nfet_01v8_lvt 0 $x $y 4 0.5 1
-    r m1 [expr {$x-0.115}] [expr {$y-2.235}] [expr {$c(G)+0.16}] [expr {$y-2.005}]
+    mos sky130_fd_pr__nfet_01v8_lvt 0 $x $y 4 0.5 8
+    r m1 [expr {$x-3.625}] [expr {$y-2.235}] [expr {$c(G)+0.16}] [expr {$y-2.005}]
     v1 $c(G) [expr {$y-2.12}]
     set yl(G) [expr {$y-2.12}]
-    stub [expr {$x+0.395}] $y $c(K)
-    set yl(K) $y
-    r m1 [expr {$x-0.51}] [expr {$y+2}] [expr {$x-0.28}] [expr {$y+3.2}]
-    stub [expr {$x-0.395}] [expr {$y+3.0}] $c(C)
+    for {set i 0} {$i <= 8} {incr i} {
+        set sx [expr {$x+($i-4)*0.79}]
+        if {$i % 2 == 0} {
+            r m1 [expr {$sx-0.115}] [expr {$y+2}] [expr {$sx+0.115}] [expr {$y+2.5}]
+            v1 $sx [expr {$y+2.4}]
+        } else {
+            r m1 [expr {$sx-0.115}] [expr {$y+2}] [expr {$sx+0.115}] [expr {$y+3.3}]
+        }
+    }
+    r m2 [expr {$x-3.32}] [expr {$y+2.24}] [expr {$c(C)+0.16}] [expr {$y+2.56}]
+    stub [expr {$x-2.37}] [expr {$y+3.1}] $c(K)
+    set yl(K) [expr {$y+3.1}]
     # MPT and MPV: gates C, sources VDD through the tap, drains G and VCAS
     set x [expr {$xr+4.75}]
     foreach {yy d} [list [expr {$Y+22.0}] G [expr {$Y+27.2}] V] {
@@ -268,23 +277,22 @@ proc biaslines {X Y xr ycas ykeep} {
     set yv [expr {$Y+24.3}]
     stub [expr {$x-1.2}] $yv $c(VDD)
     v2 $c(VDD) $yv
-    # RK: six segments side by side, in series by straps at alternate ends; seg 0 to G, seg 5 to VKEEP
+    # RK: two L 15 segments side by side, in series by a strap at the bottom; seg 0 to G, seg 1 to VKEEP
     set xk [expr {$xr+23.65}]; set yk [expr {$Y+14.0}]
-    dev sky130_fd_pr__res_high_po_0p35 0 $xk $yk w 0.35 l 20 nx 6 m 1 guard 0
-    for {set j 0} {$j < 6} {incr j} { set sx($j) [expr {$xk+($j-2.5)*0.83}] }
-    set bot [expr {$yk-11.0}]
-    set top [expr {$yk+11.0}]
-    foreach {j yy} [list 0 $bot 1 $top 2 $bot 3 $top 4 $bot] {
-        r m1 [expr {$sx($j)-0.125}] [expr {$yy-0.25}] [expr {$sx([expr {$j+1}])+0.125}] [expr {$yy+0.25}]
-    }
-    r m1 [expr {$c(G)-0.16}] [expr {$top-0.9}] [expr {$sx(0)+0.125}] [expr {$top-0.5}]
+    dev sky130_fd_pr__res_high_po_0p35 0 $xk $yk w 0.35 l 15 nx 2 m 1 guard 0
+    set sx0 [expr {$xk-0.415}]
+    set sx1 [expr {$xk+0.415}]
+    set bot [expr {$yk-8.5}]
+    set top [expr {$yk+8.5}]
+    r m1 [expr {$sx0-0.125}] [expr {$bot-0.25}] [expr {$sx1+0.125}] [expr {$bot+0.25}]
+    r m1 [expr {$c(G)-0.16}] [expr {$top-0.9}] [expr {$sx0+0.125}] [expr {$top-0.5}]
     v1 $c(G) [expr {$top-0.7}]
     set yg2 [expr {$top-0.7}]
-    v1 $sx(5) [expr {$top-0.5}]
-    r m2 [expr {$sx(5)-0.16}] [expr {$top-0.66}] [expr {$sx(5)+0.16}] [expr {$ykeep+0.2}]
+    v1 $sx1 [expr {$top-0.3}]
+    r m2 [expr {$sx1-0.16}] [expr {$top-0.46}] [expr {$sx1+0.16}] [expr {$ykeep+0.2}]
     # columns
     r m2 [expr {$c(C)-0.16}] [expr {$yl(C)-0.16}] [expr {$c(C)+0.16}] [expr {$ytop(V)+0.16}]
-    r m2 [expr {$c(G)-0.16}] [expr {$yl(G)-0.16}] [expr {$c(G)+0.16}] [expr {$yg2+0.16}]
+    r m2 [expr {$c(G)-0.16}] [expr {$yl(G)-0.16}] [expr {$c(G)+0.16}] [expr {max($yg2, $ytop(G)+1.64+0.2)+0.16}]
     r m2 [expr {$c(K)-0.16}] [expr {$yl(K)-0.16}] [expr {$c(K)+0.16}] [expr {$ykeep+0.2}]
     r m2 [expr {$c(V)-0.16}] [expr {$yl(V)-0.16}] [expr {$c(V)+0.16}] [expr {$Y+27.4+0.16}]
     # VCAS rises on m1 from its column's top to the bar
@@ -303,7 +311,7 @@ proc biaslines {X Y xr ycas ykeep} {
     r m2 [expr {$mx-15.85}] [expr {$Y+0.2}] [expr {$mx-15.0}] [expr {$Y+0.6}]
     v2 [expr {$mx-15.65}] [expr {$Y+0.4}]
     r m3 [expr {$mx-15.9}] [expr {$Y+0.15}] [expr {$mx-15.4}] [expr {$Y+1.0}]
-    return [dict create vcas_x [expr {$c(V)+0.16}] vkeep_x [expr {$sx(5)+0.16}] vdd [list $c(VDD) $yv]]
+    return [dict create vcas_x [expr {$c(V)+0.16}] vkeep_x [expr {$sx1+0.16}] vdd [list $c(VDD) $yv]]
 }
 
 proc phosc_core {} {

@@ -86,76 +86,62 @@ C {devices/lab_pin.sym} 1120 -430 0 1 {name=l45 lab=G}
 C {devices/lab_pin.sym} 1080 -460 0 0 {name=l46 lab=C}
 C {devices/lab_pin.sym} 1120 -490 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 1120 -460 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -340 0 0 {name=RK1
-L=30
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -300 0 0 {name=RK1
+L=15
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1120 -370 0 1 {name=l49 lab=G}
-C {devices/lab_pin.sym} 1120 -310 0 1 {name=l50 lab=R1}
-C {devices/lab_pin.sym} 1100 -340 0 0 {name=l51 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -260 0 0 {name=RK2
-L=30
+C {devices/lab_pin.sym} 1120 -330 0 1 {name=l49 lab=G}
+C {devices/lab_pin.sym} 1120 -270 0 1 {name=l50 lab=R1}
+C {devices/lab_pin.sym} 1100 -300 0 0 {name=l51 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -180 0 0 {name=RK2
+L=15
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1120 -290 0 1 {name=l52 lab=R1}
-C {devices/lab_pin.sym} 1120 -230 0 1 {name=l53 lab=R2}
-C {devices/lab_pin.sym} 1100 -260 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -180 0 0 {name=RK3
-L=30
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1120 -210 0 1 {name=l55 lab=R2}
-C {devices/lab_pin.sym} 1120 -150 0 1 {name=l56 lab=R3}
-C {devices/lab_pin.sym} 1100 -180 0 0 {name=l57 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1120 -100 0 0 {name=RK4
-L=30
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1120 -130 0 1 {name=l58 lab=R3}
-C {devices/lab_pin.sym} 1120 -70 0 1 {name=l59 lab=VKEEP}
-C {devices/lab_pin.sym} 1100 -100 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=MKR W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -30 0 1 {name=l61 lab=VKEEP}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l62 lab=G}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=l63 lab=C}
-C {devices/lab_pin.sym} 1120 0 0 1 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 1120 -210 0 1 {name=l52 lab=R1}
+C {devices/lab_pin.sym} 1120 -150 0 1 {name=l53 lab=VKEEP}
+C {devices/lab_pin.sym} 1100 -180 0 0 {name=l54 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=MKR W=32 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l55 lab=VKEEP}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l56 lab=G}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l57 lab=C}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l58 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 120 0 0 {name=MNK W=3 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 90 0 1 {name=l65 lab=C}
-C {devices/lab_pin.sym} 1080 120 0 0 {name=l66 lab=IN}
-C {devices/lab_pin.sym} 1120 150 0 1 {name=l67 lab=VSS}
-C {devices/lab_pin.sym} 1120 120 0 1 {name=l68 lab=VSS}
+C {devices/lab_pin.sym} 1120 90 0 1 {name=l59 lab=C}
+C {devices/lab_pin.sym} 1080 120 0 0 {name=l60 lab=IN}
+C {devices/lab_pin.sym} 1120 150 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 1120 120 0 1 {name=l62 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -60 0 0 {name=CK model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -90 0 1 {name=l69 lab=VKEEP}
-C {devices/lab_pin.sym} 1260 -30 0 1 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} 1260 -90 0 1 {name=l63 lab=VKEEP}
+C {devices/lab_pin.sym} 1260 -30 0 1 {name=l64 lab=VSS}
 T {VKEEP: one branch at I_R/8 (MNK). MPT, gate on C, must carry I_R/8, so C sits at the ring's
-takeover level; MKR (a keeper at I_R/8) sets G = C + V_GS; VKEEP = G - I_R/8 * RK. The loop
-C -> MPT -> G -> MKR -> C is negative feedback with one high-impedance node (G); it needs no op-amp} 1360 -560 0 0 0.2 0.2 {}
+takeover level; MKR sets G = C + V_GS(MKR); VKEEP = G - I_R/8 * RK, and a keeper at I_R clamps S at
+VKEEP - V_GS(MK) = C - I_R/8 * RK - (V_GS(MK) - V_GS(MKR)). The loop C -> MPT -> G -> MKR -> C is
+negative feedback with one high-impedance node (G): a defined operating point with no op-amp} 1360 -560 0 0 0.2 0.2 {}
 T {MPT pfet_01v8_hvt W/L=3/0.35: the ring's pull-up (24/0.35) at I_R/8 and 1/8 of its width:
 C = VDD - V_SG at the pull-up's current density, the takeover level, over process, temperature and VDD} 1360 -470 0 0 0.2 0.2 {}
-T {RK1..RK4 res_high_po_0p35 L=30 each (about 190 kohm): the clamp sits I_R/8 * RK plus the keeper's
-V_GS step (I_R against I_R/8) under the takeover level, 0.20 to 0.24 V at the top of the span} 1360 -300 0 0 0.2 0.2 {}
-T {MKR nfet_01v8_lvt W/L=4/0.5: the keeper's own device at 1/8 of its current, so V_GS(MK) - V_GS(MKR)
-adds a step that, unlike RK's drop, holds up at the low end of the span} 1360 -10 0 0 0.2 0.2 {}
+T {RK1, RK2 res_high_po_0p35 L=15 each: with MKR's V_GS step, the clamp sits about 0.2 V under the
+takeover level at the top of the span (row ring_floor); a drop in proportion to I_R, kept small} 1360 -300 0 0 0.2 0.2 {}
+T {MKR nfet_01v8_lvt W/L=32/0.5, eight fingers of the keeper's 4/0.5: at I_R/8 it runs at 1/64 of the
+keeper's current density, so V_GS(MK) - V_GS(MKR) gives most of the clamp's distance under the
+takeover level, and it holds at the low end of the span where RK's drop fades (row nonlinearity)} 1360 -10 0 0 0.2 0.2 {}
 T {MNK W/L=3/12: an uncascoded 1/8 copy of the bottom devices (gate IN): the generator's current I_R/8} 1360 110 0 0 0.2 0.2 {}
 T {CK MIM 22x22 um (about 1 pF): the keepers' gates take charge from S each cycle; VKEEP ripples
 under 5 mV (row bias_ripple)} 1360 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 300 0 0 {name=MPV W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 330 0 1 {name=l71 lab=VCAS}
-C {devices/lab_pin.sym} 1080 300 0 0 {name=l72 lab=C}
-C {devices/lab_pin.sym} 1120 270 0 1 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 1120 300 0 1 {name=l74 lab=VDD}
+C {devices/lab_pin.sym} 1120 330 0 1 {name=l65 lab=VCAS}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l66 lab=C}
+C {devices/lab_pin.sym} 1120 270 0 1 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 1120 300 0 1 {name=l68 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 420 0 0 {name=MCR W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 390 0 1 {name=l75 lab=VCAS}
-C {devices/lab_pin.sym} 1080 420 0 0 {name=l76 lab=VCAS}
-C {devices/lab_pin.sym} 1120 450 0 1 {name=l77 lab=VSS}
-C {devices/lab_pin.sym} 1120 420 0 1 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 1120 390 0 1 {name=l69 lab=VCAS}
+C {devices/lab_pin.sym} 1080 420 0 0 {name=l70 lab=VCAS}
+C {devices/lab_pin.sym} 1120 450 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 1120 420 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 400 0 0 {name=CV model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 370 0 1 {name=l79 lab=VCAS}
-C {devices/lab_pin.sym} 1260 430 0 1 {name=l80 lab=VSS}
+C {devices/lab_pin.sym} 1260 370 0 1 {name=l73 lab=VCAS}
+C {devices/lab_pin.sym} 1260 430 0 1 {name=l74 lab=VSS}
 T {VCAS: MPV copies MPT's I_R/8 into the diode MCR. VCAS = V_GS(MCR), X = VCAS - V_GS(cascode): both
 regular nfets at densities in a fixed ratio, so X follows the bottoms' V_DSAT, about 0.09 to 0.1 V
 above it at every corner (row cascode_margin). At start-up VCAS = 0 leaves IN high, MNK then pulls
