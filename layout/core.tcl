@@ -295,6 +295,9 @@ proc biaslines {X Y xr ycas ykeep} {
     r m2 [expr {$c(G)-0.16}] [expr {$yl(G)-0.16}] [expr {$c(G)+0.16}] [expr {max($yg2, $ytop(G)+1.64+0.2)+0.16}]
     r m2 [expr {$c(K)-0.16}] [expr {$yl(K)-0.16}] [expr {$c(K)+0.16}] [expr {$ykeep+0.2}]
     r m2 [expr {$c(V)-0.16}] [expr {$yl(V)-0.16}] [expr {$c(V)+0.16}] [expr {$Y+27.4+0.16}]
+    # the labels of the two lines, on their columns
+    netlabel VCAS metal2 $c(V) [expr {$Y+16.0}]
+    netlabel VKEEP metal2 $c(K) [expr {$Y+16.0}]
     # VCAS rises on m1 from its column's top to the bar
     r m1 [expr {$c(V)-0.16}] [expr {$Y+27.4-0.16}] [expr {$c(V)+0.16}] [expr {$ycas+0.2}]
     # the MIMs: VCAS's over the mirror's row A, VKEEP's over row B; top plates out on m4
@@ -388,9 +391,7 @@ proc phosc_core {} {
     # the bias lines under the cascodes: VCAS (m1) to their gates, VKEEP (m2) to the keepers'
     set b [biaslines $X $Y $xr [expr {$yC-3.0}] [expr {$yC-3.8}]]
     r m1 [expr {$xcD-0.8}] [expr {$yC-3.2}] [dict get $b vcas_x] [expr {$yC-2.8}]
-    netlabel VCAS metal1 [expr {$xcD+2.0}] [expr {$yC-3.0}]
     r m2 [expr {$xs1+0.16+2.3-0.16}] [expr {$yC-4.0}] [dict get $b vkeep_x] [expr {$yC-3.6}]
-    netlabel VKEEP metal2 [expr {$xs1+5.0}] [expr {$yC-3.8}]
 
     # ring: three stages at pitch P; below them n1 and n2 share one m3 row, A (the way
     # back) has its own row 1 um away, each strip only as long as it must be
