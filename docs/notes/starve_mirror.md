@@ -1,122 +1,183 @@
 # starve_mirror: design notes
 
-Cell: `xschem/starve_mirror.sch`. Runs: the transfer bench (`benches/transfer.sp`) on the whole
-macro at tt, and stand-alone decks of the ring with this mirror (fixed I_R into IN) while designing.
+Cell: `xschem/starve_mirror.sch` (ports VDD VSS IN S1 S2 S3 VCAS VKEEP), drawn inside the core by
+`layout/core.tcl` (procedures `mirror`, `cascode`, `biaslines`). Its rows are on the running drawn
+macro at the top of the span, offset 0, gain 63 (`benches/stack_margin.sp`): cascode_margin,
+ring_floor, fall_current, bias_ripple.
 
-## 1. Outputs collapsed each cycle: the ring ran fast and bowed
-- Symptom: the first whole-macro transfer run at tt gave 15.4 to 49.5 MHz (span 34 MHz) and a
-  nonlinearity of +5.6 % FS, where the ring bench with ideal sinks gave 17 MHz at 9 uA. A stand-alone
-  deck at I_R = 10 uA gave 50 MHz; S1 swung from 0.11 V to 0.80 V every cycle and the bottom
-  device's drain (X1) from 0.10 V to 0.30 V.
-- Cause: while a ring stage's nfet is off, its mirror output has nowhere to take I_R from, so S and
-  then X fall until the cascode and the bottom device (W/L 12/16) are in triode. The bottom
-  device's gate-drain capacitance in triode (about half of 192 um2 of gate) is then charged from
-  the ring node when the stage turns on: the fall is no longer starved by I_R alone.
-- Fix: keepers MK1..MK3 (drain VDD, gate VCAS, source Sk) that feed the output while its stage
-  is off, so S never falls below about VCAS - V_GS(keeper).
+## The design as it stands
 
-## 2. A regular-V_T keeper clamped too low: the ring bowed convex
-- Symptom: with keepers of nfet_01v8 4/0.5 the transfer at tt bowed -2.42 % FS (limit 2 %); the
-  ring's f/I_R rose from 2.24 to 2.26 MHz/uA over the top half of the span.
-- Cause: the clamp (VCAS - V_GS of the keeper) sat well under X + V_DSAT of the cascode
-  (cascode W/L 8/1, as strong as the keeper), so at the higher currents the cascode went deep
-  into triode and X moved.
-- Fix: keepers of nfet_01v8_lvt (lower V_T) and cascodes of W/L 4/1 (higher V_GS). This raised
-  the clamp and cured the bow (transfer at tt: -0.23 % FS, `python3 benches/run_deck.py tt
-  benches/transfer.sp`, a script since replaced by `signoff sim`), but it did not bring the
-  cascodes into saturation at the clamp, as this item once said: on the running macro the
-  cascodes sit 5 to 29 mV and the bottom devices 11 to 160 mV short of their V_DSAT (item 5).
-- A weaker ring pull-up (pfet W 8 or 4 instead of 24) was tried first, with the regular keeper: it
-  made the ring faster and more convex (-2.5 % and -2.0 % FS at tt), and was dropped.
+A cascoded nfet diode at IN takes the gain array's current I_R; three cascoded outputs S1 to S3
+sink it from the ring stages' nfet sources. While a stage's nfet is off its keeper (drain VDD,
+gate VKEEP) feeds S, which then rests at the keeper's clamp, under the level at which the next
+stage's pull-up takes over (the takeover level, VDD less the pull-up's V_SG at I_R). The stack
+needs that clamp at least V_DSAT(bottom) + V_DSAT(cascode) + 0.1 V, and ring_floor needs RING's
+low level at least 0.15 V under the takeover level. The cell makes both of its bias lines from
+copies of I_R, so they follow I_R, process, temperature and VDD; neither needs an op-amp.
 
-## 3. The ring starts slowly from its operating point with the keepers
+| device | size | why |
+|---|---|---|
+| MBD, MB1..MB3 (bottom) | nfet 24/12, two fingers | V_DSAT 0.168 V (ss_cold) to 0.237 V (ff_hot) at the top of the span, so that the cascode fits under the clamp; 288 um2 of gate each for 1/f noise and matching |
+| MCD, MC1..MC3 (cascode) | nfet 8/0.5, two fingers | V_DSAT 0.075 to 0.099 V |
+| MK1..MK3 (keeper) | nfet_01v8_lvt 4/0.5 | carries I_R while its stage is off; off at the falls' level of S |
+| MNK | nfet 3/12 | an uncascoded 1/8 copy of the bottoms (gate IN): the VKEEP generator's current, I_R/8 |
+| MPT | pfet_01v8_hvt 3/0.35 | the ring's pull-up (24/0.35) at 1/8 of its width and current: its gate C sits at the takeover level |
+| MKR | nfet_01v8_lvt 32/0.5, eight fingers | the keeper's own fingers at I_R/8, 1/64 of the keeper's current density |
+| RK1, RK2 | res_high_po_0p35, L 15 each | a drop of I_R/8 * RK added to MKR's step |
+| CK | MIM 30 x 16 um (about 1 pF) | VKEEP's decoupling |
+| MPV | pfet_01v8_hvt 3/0.35 | MPT's copy: I_R/8 into MCR |
+| MCR | nfet 0.5/8 | VCAS diode |
+| CV | MIM 30 x 16 um (about 1 pF) | VCAS's decoupling |
+
+VKEEP. One branch carries I_R/8 (MNK) through MKR (source C, gate G, drain VKEEP), RK (G to
+VKEEP) and MPT (gate C, drain G). MPT must carry I_R/8, so C settles at VDD less the pull-up's
+V_SG at the pull-up's current density, the takeover level; MKR sets G = C + V_GS(MKR); VKEEP = G -
+I_R/8 * RK. A keeper carrying I_R then clamps S at
+
+    VKEEP - V_GS(MK) = C - I_R/8 * RK - (V_GS(MK at I_R) - V_GS(MKR at I_R/8)).
+
+The loop C -> MPT -> G -> MKR -> C is negative feedback with one high-impedance node, G: its
+operating point is defined. MKR's step (its fingers at 1/64 of the keeper's current density)
+gives most of the distance, and holds it at the low end of the span; RK adds a part in
+proportion to I_R (item 6 says why not more).
+
+VCAS. MPV (gate C) copies I_R/8 into the diode MCR. X, the bottoms' drains, sits at V_GS(MCR) -
+V_GS(cascode): two regular nfets at current densities in a fixed ratio, so X follows the bottoms'
+V_DSAT over process and temperature (85 to 99 mV above it at the four corners, below). There is
+no stable zero state: with VCAS at 0 the diode cascode MCD is off, IN rises, MNK pulls C low
+and MPT and MPV turn on.
+
+### Figures
+
+`signoff sim signoff/phosc.toml stack_margin --corner C` on the drawn macro (configured netlists),
+commit d614610's drawing:
+
+| corner | cascode_margin (mV): least of bottoms, cascodes | ring_floor (V) | fall_current (% , signed) | bias_ripple (mV): VCAS, VKEEP | s_fall_v (V) | X3 - V_DSAT(bottom) (V) | takeover, RING low (V) | f (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 87.9: 87.9, 208.0 | 0.193 | 0.075, +0.075 | 2.06: 0.98, 2.06 | 0.857 | 0.089 | 0.755, 0.562 | 20.9 |
+| ss_cold | 83.4: 83.4, 102.7 | 0.176 | 0.069, +0.069 | 1.88: 0.95, 1.88 | 0.733 | 0.085 | 0.591, 0.415 | 16.0 |
+| ss_hot | 95.6: 95.6, 120.0 | 0.202 | 0.068, +0.068 | 1.67: 0.78, 1.67 | 0.762 | 0.097 | 0.710, 0.508 | 17.3 |
+| ff_hot | 97.3: 97.3, 300.3 | 0.213 | 0.080, +0.080 | 2.18: 0.99, 2.18 | 0.981 | 0.099 | 0.943, 0.730 | 28.4 |
+
+Limits: cascode_margin at least 50 mV, ring_floor at least 0.15 V, fall_current at most 1 %,
+bias_ripple at most 5 mV. s_fall_v is the mean S3 level while RING falls from 0.9 vdd to vdd/2;
+the stack and noise benches hold S there (correction to R23).
+
+Supply (R41): the floor headroom at ss_cold is 0.176 V at 1.71 V and 0.179 V at 1.89 V (`signoff
+sim signoff/phosc.toml stack_margin --corner ss_cold --at vdd=1.89`): it moves 2.4 mV for the
+0.18 V step, against the third of it (60 mV) that R41 allows. The clamp follows VDD through C.
+
+The macro around it, same drawing: transfer (`signoff sim signoff/phosc.toml transfer --corner C`)
+nonlinearity 0.069 / 0.101 / 0.229 / 0.295 % FS, zero_scale 4.30 / 2.58 / 3.50 / 7.28 MHz, span
+11.90 / 9.63 / 9.81 / 15.05 MHz at tt / ss_cold / ss_hot / ff_hot; startup 0.009 / 0.236 / 0.0002
+/ 0.832 counts (ff_hot's is the gate's phase: 72 counts against f*T = 72.83); supply_current
+66.4 uA at tt (65.4 before: +I_R/4 in the generators, -1 uA from bias); fmax 28.4 MHz at ff_hot.
+
+### Drawing
+
+In `phosc_core` above the gain array: the bottoms in two rows (row A  D 1 2 3, row B  3 2 1 D,
+common centroid as before) at the left, 54.6 x 32.4 um; the generators right of them (x 57 to 82):
+MNK, MCR, MKR, then MPT and MPV in one nwell with its tap, each terminal out on m1 to one m2
+column a net (VDD, C, G, VKEEP, VCAS), and RK right of the columns. The two MIMs lie over the
+bottoms' left half (the generators' columns leave no room for 1 pF beside them), bottom plates
+joined and tied to the mirror's VSS line, top plates out on m4 to the VCAS and VKEEP columns.
+The cascodes and keepers stand under the ring stages as before; VCAS reaches their gates on an m1
+bar, VKEEP on an m2 line. A substrate tap over the cascodes keeps the ring's nfets within 15 um of
+one (LU.2). Labels for the benches' probes: IN, S1 to S3, VCAS, VKEEP (nets of the core) and
+xstarve_XD, xstarve_X1 to X3 (the mirror's own nets), so that `v(xdut.xcore.xstarve.x1)` names
+the same net on the schematic and on the drawing. Core 86.45 x 136.41 um, 11,793 um2 (limit
+12,000); `make layout` DRC 0; `signoff extract signoff/phosc_core.toml phosc_core`: circuits match
+uniquely.
+
+## Failures: symptom, cause, fix
+
+### 1. Outputs collapsed each cycle: the ring ran fast and bowed
+- Symptom: the first macro transfer at tt gave 15.4 to 49.5 MHz and +5.6 % FS; S fell to 0.1 V
+  every cycle.
+- Cause: with its stage's nfet off, an output has nowhere to take I_R from; the bottom device
+  went into triode and its C_gd was charged from the ring node.
+- Fix: the keepers.
+
+### 2. A regular-V_T keeper clamped too low
+- Symptom: keepers of nfet_01v8 4/0.5 bowed the transfer -2.42 % FS at tt.
+- Cause: the clamp sat far under X + V_DSAT(cascode); the cascodes went deep into triode.
+- Fix: lvt keepers. Their clamp still did not keep the old stack in saturation (item 5).
+
+### 3. The ring starts slowly from its operating point
 - Symptom: in the transfer bench the first RING edge came at 8.9 us.
-- Cause: at the DC operating point the keepers carry part of I_R, the ring nfets little, so the
-  growth of the ring's unstable equilibrium is slow in simulation.
-- Fix (benches): every transient starts with `.ic v(ring)={2*vdd/3}` (operating point with RING
-  held, no uic), which moves the ring off its equilibrium as noise does in silicon. From VDD = 0
-  the ring starts by itself: the startup deck (VDD and IBIAS ramped from 0 in 2 us, no kick) gives
-  the first RING edge at 2.04 us and a 10 us gate of 50 counts against f*T = 49.8
-  (`python3 benches/run_deck.py tt benches/startup.sp`, a script since replaced by `signoff sim`);
-  the startup bench now runs at every corner as row `startup`.
+- Cause: at the DC operating point the keepers carry part of I_R and the ring grows slowly from
+  its equilibrium.
+- Fix (benches): transients start with `.ic` on the ring node. From VDD = 0 the ring starts by
+  itself (row startup, every corner).
 
-## 4. Noise: the large bottom devices
-- Symptom: the first sizes (bottom W/L 1.5/8) gave 17 uV rms each of the noise row's total.
-- Cause: the mirror's 1/f noise is referred to V_SG by gm * n * R_S / G; a small bottom device has
-  a large gate-referred 1/f noise.
-- Fix: bottom devices W/L 12/16 (192 um2): 11 uV rms each at the top of the span (noise bench, tt).
+### 4. Noise: small bottom devices
+- Symptom: bottoms of 1.5/8 gave 17 uV rms each of the noise row.
+- Cause: the mirror's 1/f noise is referred to V_SG by gm * n * R_S / G.
+- Fix: large bottoms (12/16 then, 24/12 now).
 
-## 5. Cascodes and bottom devices short of saturation in oscillation (R23, R35)
-- Symptom: rows cascode_margin and ring_floor (`benches/stack_margin.sp`; `signoff sim
-  signoff/phosc.toml stack_margin --corner C`, drawn core) at the top of the span, offset 0,
-  gain 63:
+### 5. Cascodes and bottoms short of saturation in oscillation (R23, R35, R39)
+- Symptom: cascode_margin on the drawn macro -67 mV at tt, -11 at ss_cold, -29 at ss_hot, -161 at
+  ff_hot (CI's sign-off run of 8df1343), with bottoms 12/16, cascodes 4/1 and keepers on VCAS.
+- Cause: the bottoms' V_DSAT (0.26 to 0.41 V) and the cascodes' left no room under the ring's
+  floor bound, and a VCAS shared by cascodes and keepers fixed the cascode's V_DS at
+  V_GS(cascode) - V_GS(keeper).
+- Attempts that failed (scratch decks on the schematic, `signoff sim ... --schematic`):
+  1. Bottoms 48/12 with cascodes 16/1 met the margins (43 to 67 mV) but not the area budget.
+  2. Bottoms 24/8, cascodes 6/0.5, ideal VCAS and VKEEP: the margins fit only with VCAS in a
+     window 44 mV wide with the same centre at every corner.
+  3. The same with VCAS and VKEEP from nfet diodes at a fixed 1 uA: the diodes spread 80 to 90 mV
+     over the corners; VCAS left the window, and VKEEP, highest at slow process, missed ring_floor
+     at ss_cold.
+  4. Self-biased lvt cascodes (gates on IN): X sat 0.09 to 0.12 V too low; 74 of the 100 mV
+     needed at ff_hot.
+- Fix: the design above: 24/12 bottoms and 8/0.5 cascodes, VKEEP referred to VDD through the
+  pull-up's replica, VCAS from a diode fed by a copy of I_R.
 
-  | corner | bottom devices (mV) | cascodes (mV) | RING low (V) | takeover (V) | floor headroom (V) |
-  |---|---|---|---|---|---|
-  | tt | -66.6 | -12.2 | 0.399 | 0.755 | 0.356 |
-  | ss_cold | -11.0 | -5.2 | 0.387 | 0.591 | 0.204 |
-  | ss_hot | -28.5 | -28.7 | 0.450 | 0.710 | 0.260 |
-  | ff_hot | -160.3 | -26.6 | 0.442 | 0.943 | 0.500 |
+### 6. A clamp set mostly by RK made the transfer bow
+- Symptom: with MKR 4/0.5 and RK 4 x L 30, every stack row was met on the drawn macro (margin 72.6
+  to 101.4 mV, ring_floor 0.203 to 0.246 V), but the transfer's nonlinearity rose to 0.50 % FS
+  at tt and 0.81 at ss_cold (`signoff sim signoff/phosc.toml transfer --corner C`, drawing of
+  6e5b33e), against 0.18 and 0.16 before.
+- Cause: RK's drop follows I_R, so at the low end of the span the clamp stood only about 0.1 V
+  under the takeover level; the ring's law changed shape over the span.
+- Fix: most of the distance from MKR's V_GS step, which holds over the span: MKR at 1/64 of the
+  keeper's density and RK 2 x L 15. On the schematic at ss_cold (`transfer --schematic`, scratch
+  sizes) the nonlinearity read -1.19 % FS (MKR 4/0.5, RK 120), -0.64 (16/0.5, 60), -0.44
+  (32/0.5, 30), -0.22 (64/0.5, no RK), while ring_floor at ss_cold fell with the step's share:
+  0.206, 0.198, 0.189, 0.179 V in a scratch deck of the mirror and the ring at a fixed I_R.
+  32/0.5 with RK 30 is the compromise. On the drawing: 0.10 % FS at ss_cold, 0.30 at ff_hot
+  (above), ring_floor 0.176 V at ss_cold.
 
-  The margins are V_DS - V_DSAT, the least over 10 periods of the four cascodes and of the four
-  bottom devices. cascode_margin (at least 50 mV) is missed at every corner; ring_floor (at
-  least 0.15 V) is met at every corner.
-- Cause: the stack has no room for both devices. While a stage is off its keeper holds S at
-  VCAS - V_GS(keeper), 0.39 to 0.45 V, and the bottom devices (12/16) need 0.26 V (ss_cold) to
-  0.41 V (ff_hot) of V_DSAT at the top of the span, the cascodes (4/1) 0.13 to 0.19 V. The
-  stack needs S at least V_DSAT(bottom) + V_DSAT(cascode) + 0.1 V, while the ring's floor,
-  which is that clamp, must stay 0.15 V under the level at which the next hvt pull-up takes
-  over, 0.59 V at ss_cold. With a common VCAS for cascodes and keepers the cascode's V_DS at
-  the clamp is V_GS(cascode) - V_GS(keeper), set by sizes alone.
-- Measurement: V_DSAT is read from replicas of the same sizes in the deck, driven by copies of
-  the macro's node voltages at every time point, since the extraction renumbers the devices.
-  The drawn core names the inner nets it probes (IN, XD, X1 to X3, S1 to S3) by labels. On the
-  schematic, the devices' own V_DSAT (a scratch deck with `@m` probes, `signoff sim
-  --schematic` at tt) gave -64.0 and -12.3 mV against the replicas' -66.6 and -12.2 mV on the
-  extraction.
-- Takeover level: the gate voltage at which a replica of the ring's pull-up (hvt 24/0.35,
-  source and body at VDD, drain at VDD/2) sources the stage's I_R, the mean current of the third
-  bottom device over the same periods.
+### 7. The X tracks crossed the mirror's VSS riser
+- Symptom: `layout/netlist.py` refused the core's extraction ("ports with no device or
+  capacitor: VSS"): VSS was one net with X2 and X3.
+- Cause: the narrower mirror put its VSS riser (m2, at its right edge) left of the X2 and X3
+  risers, so their m2 tracks crossed it.
+- Fix: the VSS riser on m3, joined by vias to the VSS track and the upper tap.
 
-Attempts to fix it, each with a scratch deck (not kept) of the macro with a parametric starving
-mirror, VCAS and a separate keeper line VKEEP as ideal sources through 100 kohm (first two) or
-nfet diodes at 1 uA (third), or cascode gates on IN (fourth), run by `signoff sim ... --schematic` at the four corners. Figures are
-the least margin of stage 3 and the diode side (mV) and the floor headroom (V):
+### 8. The taller core put the macro's strips on the buffer's rails
+- Symptom: `make layout` on the macro: 14 met5.2 errors in the channel; by its coordinates the
+  core's VDD jumper also lay over the inverters' VSS rail.
+- Cause: the core grew 13 um; its A pad and VDD pin, and with them the macro's m5 strips to the
+  channel, rose to the height of the buffer's rails.
+- Fix (core.tcl): A's pad on an m4 drop 3 um under the cascodes, VDD's pin 7 um under them.
 
-1. Wider cascodes and bottom devices, VCAS lowered, keepers on the old 1.05 V. Bottom 24/12,
-   cascode 12/1, VCAS 0.95 V: ff_hot 23 and 15 mV; bottom 48/12, cascode 16/1, VCAS 0.92 V:
-   tt 66 and 84, ss_cold 67 and 88, ss_hot 47 and 91, ff_hot 43 and 72 mV, floor headroom
-   0.228 V at ss_cold. The 48/12 bottoms (2,304 um2 of gate for the four) do not fit the core's
-   area budget.
-2. Bottom 24/8 (the gate area of today's 12/16), shorter cascodes 6/0.5 or 4/0.5, VKEEP
-   1.10 V, VCAS 0.93 V: the sum of the two margins is enough at every corner (spare above
-   2 x 50 mV: tt 58, ss_cold 70, ss_hot 47, ff_hot 32 mV for 6/0.5), but splitting it needs
-   VCAS within 0.965 to 1.009 V at all four corners together, a window 44 mV wide with the
-   same centre at every corner.
-3. The same sizes with VCAS and VKEEP from nfet diodes at 1 uA (0.42/8 or 0.42/9 for VCAS,
-   0.42/14 or 0.42/16 for VKEEP): an nfet diode spreads 80 to 90 mV from ff_hot to ss_cold,
-   so VCAS fell out of the window at ff_hot or ss_cold, and VKEEP, highest at slow process,
-   raised the floor at ss_cold to 0.09 to 0.12 V under the takeover level (ring_floor missed).
+### 9. The ring's nfets lost their substrate tap
+- Symptom: LU.2 (n-diffusion more than 15 um from a p-tap) at the three ring nfets, in the
+  macro's DRC.
+- Cause: the taller mirror moved its upper tap away from the ring.
+- Fix: a tap strip over the cascodes, joined to the mirror's upper tap by an m4 drop.
 
-4. Cascodes self-biased from IN (gates on IN, nfet_01v8_lvt, so that X = V_GS(bottom) -
-   V_GS(cascode) follows the bottoms' V_DSAT), bottom 24/8, keepers on bias's VCAS line: the
-   bottoms' margin then moves only 24 mV over the corners (8/0.5 cascode: -38, -30, -54, -53 mV
-   at tt, ss_cold, ff_hot, ss_hot), but X sits 0.09 to 0.12 V too low, and an lvt cascode at
-   L = 1 instead of 0.5 lowers it further. The two margins together leave 0.074 to 0.079 V at
-   ff_hot (keepers 4/0.5 or 6/0.5), short of the 0.1 V that two 50 mV margins need.
+### 10. The takeover sweep took minutes on the schematic
+- Symptom: `stack_margin --schematic` spent over 7 minutes in its DC sweep.
+- Cause: 951 points of the whole macro schematic.
+- Fix: a sweep in 20 mV steps, then one in 1 mV steps around the crossing.
 
-Open: VKEEP must rise from slow to fast process as the takeover level does (it is VDD less the
-hvt pull-up's V_SG), and VCAS must stay flat. A VKEEP taken from VDD through a pfet diode rises
-too far at ff_hot (about 0.3 V over ss_cold). Attempt 4's tracking, with a cascode whose V_GS
-lies between the lvt and the regular device's and a clamp raised about 40 mV at fast process,
-is the nearest to closing. The row stands in signoff/pending.
-
-## 6. The stack and noise benches at the clamp (not done)
-- Symptom: with S1 to S3 held at the macro's clamp (0.39 V) in place of 0.7 V, the noise bench
-  read 623 uV rms and the stack bench's I_R came out at -2.5 uA (scratch runs at tt through
-  `signoff sim`).
-- Cause: at the clamp the keepers conduct, so a source holding S carries the cascode's current
-  less the keeper's, and the keeper's own noise with it.
-- Fix: none yet. Both benches still hold S at 0.7 V, where the keepers are off; they need the
-  cascodes' current apart from the keepers' (a probe on the cascode itself). The item stands in
-  signoff/pending as `stack_noise_clamp`.
+### 11. The stack and noise benches held S at the wrong level
+- Symptom: held at the keeper's clamp, the keepers conducted and the benches no longer read I_R
+  (noise 623 uV rms).
+- Cause: the request was wrong (correction to R23): the mirror sets the timing during the falls.
+- Fix: `stack_margin` prints s_fall_v, the level to hold S at (0.857 V at tt, 0.981 at ff_hot).
+  The stack and noise benches are the ring's (`benches/stack.sp`, `benches/noise.sp`). A scratch
+  copy of the noise bench with the new ports and S at 0.857 V read 33.4 uV rms at tt on the
+  schematic (not a row's figure).
