@@ -211,7 +211,7 @@ proc cascode {xc yc keeper} {
 # the base of the mirror): MNK (3/12) at the bottom, MCR (0.5/8), MKR (lvt 32/0.5 as eight
 # fingers), then MPT and MPV (hvt 3/0.35) in one nwell; each device's terminals run out on m1
 # to one m2 column a net (VDD, C, G, VKEEP, VCAS), and RK (two L 15 segments in series) stands
-# right of the columns. The two MIMs (30 x 16) lie over the bottom devices' left half, bottom plates
+# right of the columns. The two MIMs (30 x 16.5) lie over the bottom devices' left half, bottom plates
 # joined to VSS, top plates out on m4 to the VCAS and VKEEP columns. ycas and ykeep are
 # the heights of the VCAS bar and the VKEEP line under the cascodes, which the columns reach.
 proc biaslines {X Y xr ycas ykeep} {
@@ -303,14 +303,14 @@ proc biaslines {X Y xr ycas ykeep} {
     # the MIMs: VCAS's over the mirror's row A, VKEEP's over row B; top plates out on m4
     set mx [expr {$X+16.85}]
     # (capm 1.34 um clear of the gain array's m3 at its top edge, Y - 0.5)
-    foreach {my n yr} [list [expr {$Y+8.9}] V [expr {$Y+10.4}] [expr {$Y+26.5}] K [expr {$Y+20.4}]] {
-        dev sky130_fd_pr__cap_mim_m3_1 180 $mx $my w 30 l 16
+    foreach {my n yr} [list [expr {$Y+9.15}] V [expr {$Y+10.4}] [expr {$Y+27.25}] K [expr {$Y+20.4}]] {
+        dev sky130_fd_pr__cap_mim_m3_1 180 $mx $my w 30 l 16.5
         r m4 [expr {$mx+14.0}] [expr {$yr-0.3}] [expr {$c($n)+0.3}] [expr {$yr+0.3}]
         v2 $c($n) $yr
         v3 $c($n) $yr
     }
     # bottom plates joined, and to the mirror's VSS line under row A
-    r m3 [expr {$mx-15.2}] [expr {$Y+16.9}] [expr {$mx-12.8}] [expr {$Y+18.5}]
+    r m3 [expr {$mx-15.2}] [expr {$Y+17.4}] [expr {$mx-12.8}] [expr {$Y+19.0}]
     r m2 [expr {$mx-15.85}] [expr {$Y+0.2}] [expr {$mx-15.0}] [expr {$Y+0.6}]
     v2 [expr {$mx-15.65}] [expr {$Y+0.4}]
     r m3 [expr {$mx-15.9}] [expr {$Y+0.15}] [expr {$mx-15.4}] [expr {$Y+1.0}]

@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 1120 90 0 1 {name=l59 lab=C}
 C {devices/lab_pin.sym} 1080 120 0 0 {name=l60 lab=IN}
 C {devices/lab_pin.sym} 1120 150 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1120 120 0 1 {name=l62 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -60 0 0 {name=CK model=cap_mim_m3_1 W=30 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -60 0 0 {name=CK model=cap_mim_m3_1 W=30 L=16.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -90 0 1 {name=l63 lab=VKEEP}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l64 lab=VSS}
 T {VKEEP: one branch at I_R/8 (MNK). MPT, gate on C, must carry I_R/8, so C sits at the ring's
@@ -131,7 +131,7 @@ keeper's current density, so V_GS(MK) - V_GS(MKR) gives most of the clamp's dist
 takeover level and holds it over the span (with a larger RK instead, nonlinearity read 0.81 % FS at
 ss_cold; with this one 0.10)} 1360 -10 0 0 0.2 0.2 {}
 T {MNK W/L=3/12: an uncascoded 1/8 copy of the bottom devices (gate IN): the generator's current I_R/8} 1360 110 0 0 0.2 0.2 {}
-T {CK MIM 30x16 um (about 1 pF): the keepers' gates take charge from S each cycle; VKEEP ripples
+T {CK MIM 30x16.5 um (1.0 pF): the keepers' gates take charge from S each cycle; VKEEP ripples
 1.7 to 2.2 mV peak to peak (row bias_ripple)} 1360 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 300 0 0 {name=MPV W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 330 0 1 {name=l65 lab=VCAS}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1120 390 0 1 {name=l69 lab=VCAS}
 C {devices/lab_pin.sym} 1080 420 0 0 {name=l70 lab=VCAS}
 C {devices/lab_pin.sym} 1120 450 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1120 420 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 400 0 0 {name=CV model=cap_mim_m3_1 W=30 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 400 0 0 {name=CV model=cap_mim_m3_1 W=30 L=16.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 370 0 1 {name=l73 lab=VCAS}
 C {devices/lab_pin.sym} 1260 430 0 1 {name=l74 lab=VSS}
 T {VCAS: MPV copies MPT's I_R/8 into the diode MCR. X = V_GS(MCR) - V_GS(cascode): both regular
@@ -153,5 +153,5 @@ zero state (row startup)} 1360 240 0 0 0.2 0.2 {}
 T {MPV pfet_01v8_hvt W/L=3/0.35: MPT's copy, I_R/8 into MCR} 1360 300 0 0 0.2 0.2 {}
 T {MCR W/L=0.5/8: a weak diode at I_R/8, so V_GS(MCR) exceeds the cascode's by the bottoms' V_DSAT
 plus about 0.09 V} 1360 400 0 0 0.2 0.2 {}
-T {CV MIM 30x16 um (about 1 pF): the cascodes' gates see S's steps through C_gd; VCAS ripples under
+T {CV MIM 30x16.5 um (1.0 pF): the cascodes' gates see S's steps through C_gd; VCAS ripples under
 1 mV (row bias_ripple)} 1360 470 0 0 0.2 0.2 {}
