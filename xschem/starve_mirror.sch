@@ -132,7 +132,7 @@ takeover level and holds it over the span (with a larger RK instead, nonlinearit
 ss_cold; with this one 0.10)} 1360 -10 0 0 0.2 0.2 {}
 T {MNK W/L=3/12: an uncascoded 1/8 copy of the bottom devices (gate IN): the generator's current I_R/8} 1360 110 0 0 0.2 0.2 {}
 T {CK MIM 30x16.5 um (1.0 pF): the keepers' gates take charge from S each cycle; VKEEP ripples
-1.7 to 2.2 mV peak to peak (row bias_ripple)} 1360 -120 0 0 0.2 0.2 {}
+1.6 to 2.1 mV peak to peak (row bias_ripple)} 1360 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 300 0 0 {name=MPV W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 330 0 1 {name=l65 lab=VCAS}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l66 lab=C}

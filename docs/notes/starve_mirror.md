@@ -24,10 +24,10 @@ copies of I_R, so they follow I_R, process, temperature and VDD; neither needs a
 | MPT | pfet_01v8_hvt 3/0.35 | the ring's pull-up (24/0.35) at 1/8 of its width and current: its gate C sits at the takeover level |
 | MKR | nfet_01v8_lvt 32/0.5, eight fingers | the keeper's own fingers at I_R/8, 1/64 of the keeper's current density |
 | RK1, RK2 | res_high_po_0p35, L 15 each | a drop of I_R/8 * RK added to MKR's step |
-| CK | MIM 30 x 16 um (about 1 pF) | VKEEP's decoupling |
+| CK | MIM 30 x 16.5 um (1.0 pF) | VKEEP's decoupling |
 | MPV | pfet_01v8_hvt 3/0.35 | MPT's copy: I_R/8 into MCR |
 | MCR | nfet 0.5/8 | VCAS diode |
-| CV | MIM 30 x 16 um (about 1 pF) | VCAS's decoupling |
+| CV | MIM 30 x 16.5 um (1.0 pF) | VCAS's decoupling |
 
 VKEEP. One branch carries I_R/8 (MNK) through MKR (source C, gate G, drain VKEEP), RK (G to
 VKEEP) and MPT (gate C, drain G). MPT must carry I_R/8, so C settles at VDD less the pull-up's
@@ -50,26 +50,26 @@ and MPT and MPV turn on.
 ### Figures
 
 `signoff sim signoff/phosc.toml stack_margin --corner C` on the drawn macro (configured netlists),
-drawing of commit f3d239d:
+drawing of commit 32ff7aa:
 
 | corner | cascode_margin (mV): least of bottoms, cascodes | ring_floor (V) | fall_current (%, signed) | bias_ripple (mV): VCAS, VKEEP | s_fall_v (V) | X3 - V_DSAT(bottom) (V) | takeover, RING low (V) | f (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 87.9: 87.9, 208.0 | 0.193 | 0.077, +0.077 | 2.06: 0.98, 2.06 | 0.858 | 0.089 | 0.755, 0.562 | 20.9 |
-| ss_cold | 83.4: 83.4, 102.7 | 0.176 | 0.070, +0.070 | 1.89: 0.95, 1.89 | 0.733 | 0.085 | 0.591, 0.415 | 16.0 |
-| ss_hot | 95.6: 95.6, 120.0 | 0.202 | 0.067, +0.067 | 1.66: 0.78, 1.66 | 0.762 | 0.097 | 0.710, 0.508 | 17.3 |
-| ff_hot | 97.3: 97.3, 300.4 | 0.213 | 0.080, +0.080 | 2.18: 0.99, 2.18 | 0.980 | 0.099 | 0.943, 0.730 | 28.4 |
+| tt | 87.9: 87.9, 208.0 | 0.193 | 0.078, +0.078 | 2.01: 0.95, 2.01 | 0.858 | 0.089 | 0.755, 0.562 | 20.9 |
+| ss_cold | 83.4: 83.4, 102.7 | 0.176 | 0.071, +0.071 | 1.83: 0.92, 1.83 | 0.733 | 0.085 | 0.591, 0.415 | 16.0 |
+| ss_hot | 95.6: 95.6, 120.0 | 0.202 | 0.068, +0.068 | 1.61: 0.76, 1.61 | 0.762 | 0.097 | 0.710, 0.508 | 17.3 |
+| ff_hot | 97.3: 97.3, 300.4 | 0.213 | 0.082, +0.082 | 2.12: 0.96, 2.12 | 0.980 | 0.099 | 0.943, 0.730 | 28.4 |
 
 Limits: cascode_margin at least 50 mV, ring_floor at least 0.15 V, fall_current at most 1 %,
 bias_ripple at most 5 mV. s_fall_v is the mean S3 level while RING falls from 0.9 vdd to vdd/2;
 the stack and noise benches hold S there (correction to R23).
 
 Supply (R41): the floor headroom at ss_cold is 0.176 V at 1.71 V and 0.179 V at 1.89 V (`signoff
-sim signoff/phosc.toml stack_margin --corner ss_cold --at vdd=1.89`): it moves 2.3 mV for the
+sim signoff/phosc.toml stack_margin --corner ss_cold --at vdd=1.89`): it moves 2.4 mV for the
 0.18 V step, against the third of it (60 mV) that R41 allows. The clamp follows VDD through C.
 
 The macro around it, same drawing: transfer (`signoff sim signoff/phosc.toml transfer --corner C`)
-nonlinearity 0.065 / 0.097 / 0.232 / 0.389 % FS, zero_scale 4.30 / 2.58 / 3.50 / 7.28 MHz, span
-11.90 / 9.63 / 9.81 / 15.04 MHz at tt / ss_cold / ss_hot / ff_hot; startup 0.009 / 0.237 / 0.005
+nonlinearity 0.103 / 0.095 / 0.239 / 0.365 % FS, zero_scale 4.30 / 2.58 / 3.50 / 7.28 MHz, span
+11.90 / 9.63 / 9.82 / 15.05 MHz at tt / ss_cold / ss_hot / ff_hot; startup 0.008 / 0.237 / 0.0006
 / 0.832 counts (ff_hot's is the gate's phase: 72 counts against f*T = 72.83); supply_current
 66.4 uA at tt (65.4 before: +I_R/4 in the generators, -1 uA from bias); fmax 28.4 MHz at ff_hot.
 
@@ -145,7 +145,7 @@ uniquely.
   sizes) the nonlinearity read -1.19 % FS (MKR 4/0.5, RK 120), -0.64 (16/0.5, 60), -0.44
   (32/0.5, 30), -0.22 (64/0.5, no RK), while ring_floor at ss_cold fell with the step's share:
   0.206, 0.198, 0.189, 0.179 V in a scratch deck of the mirror and the ring at a fixed I_R.
-  32/0.5 with RK 30 is the compromise. On the drawing: 0.10 % FS at ss_cold, 0.39 at ff_hot
+  32/0.5 with RK 30 is the compromise. On the drawing: 0.09 % FS at ss_cold, 0.36 at ff_hot
   (above), ring_floor 0.176 V at ss_cold.
 
 ### 7. The X tracks crossed the mirror's VSS riser
