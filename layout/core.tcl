@@ -208,9 +208,9 @@ proc cascode {xc yc keeper} {
 }
 
 # The starving mirror's bias lines, right of its bottom devices (xr is their right edge, Y
-# the base of the mirror): MNK (3/12) at the bottom, MCR (0.5/8), MKR (lvt 32/0.5 as eight
+# the base of the mirror): MNK (3/12) at the bottom, MCR (1/15.5), MKR (lvt 32/0.5 as eight
 # fingers), then MPT and MPV (hvt 3/0.35) in one nwell; each device's terminals run out on m1
-# to one m2 column a net (VDD, C, G, VKEEP, VCAS), and RK (two L 15 segments in series) stands
+# to one m2 column a net (VDD, C, G, VKEEP, VCAS), and RK (two L 13 segments in series) stands
 # right of the columns. The two MIMs (30 x 16.5) lie over the bottom devices' left half, bottom plates
 # joined to VSS, top plates out on m4 to the VCAS and VKEEP columns. ycas and ykeep are
 # the heights of the VCAS bar and the VKEEP line under the cascodes, which the columns reach.
@@ -233,13 +233,18 @@ proc biaslines {X Y xr ycas ykeep} {
     v2 $xe [expr {$Y+4.5}]
     stub [expr {$x+6.145}] $y $c(C)
     set yl(C) $y
-    # MCR: the VCAS diode, gate pad joined to its drain
-    set x [expr {$xr+6.55}]; set y [expr {$Y+8.0}]
-    mos sky130_fd_pr__nfet_01v8 0 $x $y 0.5 8 1
-    r m1 [expr {$x+3.7}] [expr {$y-0.485}] [expr {$x+4.26}] [expr {$y+0.0}]
-    stub [expr {$x-4.145}] [expr {$y+0.2}] $xe
+    # a substrate tap between MNK and MCR, within 15 um of both (LU.2), to the VSS riser
+    ptap [expr {$xe+0.9}] [expr {$Y+6.1}] [expr {$xr+17.1}] [expr {$Y+6.7}]
+    r m1 [expr {$xe-0.16}] [expr {$Y+6.22}] [expr {$xe+1.1}] [expr {$Y+6.58}]
+    v1 $xe [expr {$Y+6.4}]
+    v2 $xe [expr {$Y+6.4}]
+    # MCR: the VCAS diode (1/15.5), gate pad joined to its drain
+    set x [expr {$xr+8.85}]; set y [expr {$Y+8.0}]
+    mos sky130_fd_pr__nfet_01v8 0 $x $y 1 15.5 1
+    r m1 [expr {$x+7.5}] [expr {$y-0.735}] [expr {$x+8.01}] [expr {$y-0.25}]
+    stub [expr {$x-7.895}] [expr {$y+0.2}] $xe
     v2 $xe [expr {$y+0.2}]
-    stub [expr {$x+4.145}] [expr {$y+0.2}] $c(V)
+    stub [expr {$x+7.895}] [expr {$y+0.2}] $c(V)
     set yl(V) [expr {$y+0.2}]
     # MKR: eight fingers of 4/0.5; gate pads joined to G; even stripes (source, C) by vias and an
     # m2 strap into the C column, odd stripes (drain, VKEEP) on an m1 strap out to the VKEEP column
@@ -277,13 +282,13 @@ proc biaslines {X Y xr ycas ykeep} {
     set yv [expr {$Y+24.3}]
     stub [expr {$x-1.2}] $yv $c(VDD)
     v2 $c(VDD) $yv
-    # RK: two L 15 segments side by side, in series by a strap at the bottom; seg 0 to G, seg 1 to VKEEP
+    # RK: two L 13 segments side by side, in series by a strap at the bottom; seg 0 to G, seg 1 to VKEEP
     set xk [expr {$xr+23.65}]; set yk [expr {$Y+14.0}]
-    dev sky130_fd_pr__res_high_po_0p35 0 $xk $yk w 0.35 l 15 nx 2 m 1 guard 0
+    dev sky130_fd_pr__res_high_po_0p35 0 $xk $yk w 0.35 l 13 nx 2 m 1 guard 0
     set sx0 [expr {$xk-0.415}]
     set sx1 [expr {$xk+0.415}]
-    set bot [expr {$yk-8.5}]
-    set top [expr {$yk+8.5}]
+    set bot [expr {$yk-7.5}]
+    set top [expr {$yk+7.5}]
     r m1 [expr {$sx0-0.125}] [expr {$bot-0.25}] [expr {$sx1+0.125}] [expr {$bot+0.25}]
     r m1 [expr {$c(G)-0.16}] [expr {$top-0.9}] [expr {$sx0+0.125}] [expr {$top-0.5}]
     v1 $c(G) [expr {$top-0.7}]
