@@ -23,10 +23,10 @@ copies of I_R, so they follow I_R, process, temperature and VDD; neither needs a
 | MNK | nfet 3/12 | an uncascoded 1/8 copy of the bottoms (gate IN): the VKEEP generator's current, I_R/8 |
 | MPT | pfet_01v8_hvt 3/0.35 | the ring's pull-up (24/0.35) at 1/8 of its width and current: its gate C sits at the takeover level |
 | MKR | nfet_01v8_lvt 32/0.5, eight fingers | the keeper's own fingers at I_R/8, 1/64 of the keeper's current density |
-| RK1, RK2 | res_high_po_0p35, L 15 each | a drop of I_R/8 * RK added to MKR's step |
+| RK1, RK2 | res_high_po_0p35, L 13 each | a drop of I_R/8 * RK added to MKR's step |
 | CK | MIM 30 x 16.5 um (1.0 pF) | VKEEP's decoupling |
 | MPV | pfet_01v8_hvt 3/0.35 | MPT's copy: I_R/8 into MCR |
-| MCR | nfet 0.5/8 | VCAS diode |
+| MCR | nfet 1/15.5 | VCAS diode; 1 um wide to keep narrow-width V_T out of X (item 12) |
 | CV | MIM 30 x 16.5 um (1.0 pF) | VCAS's decoupling |
 
 VKEEP. One branch carries I_R/8 (MNK) through MKR (source C, gate G, drain VKEEP), RK (G to
@@ -43,35 +43,51 @@ proportion to I_R (item 6 says why not more).
 
 VCAS. MPV (gate C) copies I_R/8 into the diode MCR. X, the bottoms' drains, sits at V_GS(MCR) -
 V_GS(cascode): two regular nfets at current densities in a fixed ratio, so X follows the bottoms'
-V_DSAT over process and temperature (85 to 99 mV above it at the four corners, below). There is
+V_DSAT over process and temperature (61 to 92 mV above it at the four corners, below). There is
 no stable zero state: with VCAS at 0 the diode cascode MCD is off, IN rises, MNK pulls C low
 and MPT and MPV turn on.
 
 ### Figures
 
 `signoff sim signoff/phosc.toml stack_margin --corner C` on the drawn macro (configured netlists),
-drawing of commit 32ff7aa:
+drawing of commit c43e702:
 
 | corner | cascode_margin (mV): least of bottoms, cascodes | ring_floor (V) | fall_current (%, signed) | bias_ripple (mV): VCAS, VKEEP | s_fall_v (V) | X3 - V_DSAT(bottom) (V) | takeover, RING low (V) | f (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 87.9: 87.9, 208.0 | 0.193 | 0.078, +0.078 | 2.01: 0.95, 2.01 | 0.858 | 0.089 | 0.755, 0.562 | 20.9 |
-| ss_cold | 83.4: 83.4, 102.7 | 0.176 | 0.071, +0.071 | 1.83: 0.92, 1.83 | 0.733 | 0.085 | 0.591, 0.415 | 16.0 |
-| ss_hot | 95.6: 95.6, 120.0 | 0.202 | 0.068, +0.068 | 1.61: 0.76, 1.61 | 0.762 | 0.097 | 0.710, 0.508 | 17.3 |
-| ff_hot | 97.3: 97.3, 300.4 | 0.213 | 0.082, +0.082 | 2.12: 0.96, 2.12 | 0.980 | 0.099 | 0.943, 0.730 | 28.4 |
+| tt | 72.4: 72.4, 227.8 | 0.189 | 0.078, +0.078 | 2.00: 0.90, 2.00 | 0.858 | 0.073 | 0.755, 0.566 | 20.9 |
+| ss_cold | 59.4: 59.4, 130.4 | 0.173 | 0.080, +0.080 | 1.83: 0.87, 1.83 | 0.733 | 0.061 | 0.591, 0.418 | 15.9 |
+| ss_hot | 70.6: 70.6, 149.2 | 0.198 | 0.066, +0.066 | 1.61: 0.71, 1.61 | 0.762 | 0.072 | 0.710, 0.512 | 17.3 |
+| ff_hot | 90.7: 90.7, 307.2 | 0.209 | 0.080, +0.080 | 2.10: 0.91, 2.10 | 0.981 | 0.092 | 0.943, 0.734 | 28.3 |
 
 Limits: cascode_margin at least 50 mV, ring_floor at least 0.15 V, fall_current at most 1 %,
 bias_ripple at most 5 mV. s_fall_v is the mean S3 level while RING falls from 0.9 vdd to vdd/2;
 the stack and noise benches hold S there (correction to R23).
 
-Supply (R41): the floor headroom at ss_cold is 0.176 V at 1.71 V and 0.179 V at 1.89 V (`signoff
-sim signoff/phosc.toml stack_margin --corner ss_cold --at vdd=1.89`): it moves 2.4 mV for the
-0.18 V step, against the third of it (60 mV) that R41 allows. The clamp follows VDD through C.
+Crossings (the corners of docs/notes/corners.md and two more; the same drawing and bench: B, C,
+F, G by `--at` on a corner, D and E from a scratch configuration that includes
+`signoff/phosc.toml` and adds those two corners):
+
+| crossing | process, temperature, supply, resistors and capacitors | cascode_margin (mV): bottoms, cascodes | ring_floor (V) | fall_current (%) | bias_ripple (mV) |
+|---|---|---|---|---|---|
+| A | ss, 0 C, 1.89 V, high | 67.2: 67.2, 302.0 | 0.175 | 0.077 | 1.80 |
+| B | ff, 70 C, 1.71 V, low | 80.6: 80.6, 145.5 | 0.207 | 0.068 | 2.14 |
+| C | ff, 0 C, 1.89 V, low | 77.2: 77.2, 304.8 | 0.186 | 0.078 | 2.42 |
+| D | ss, 0 C, 1.71 V, low | 61.2: 73.4, 61.2 | 0.181 | 0.093 | 2.37 |
+| E | ff, 70 C, 1.89 V, high | 72.5: 72.5, 328.7 | 0.202 | 0.072 | 1.62 |
+| F | ff, 0 C, 1.71 V, low | 68.0: 68.0, 134.8 | 0.184 | 0.091 | 2.44 |
+| G | ss, 70 C, 1.89 V, high | 79.0: 79.0, 320.5 | 0.199 | 0.080 | 1.56 |
+
+Supply (R41): the floor headroom at ss_cold is 0.173 V at 1.71 V and 0.175 V at 1.89 V (`signoff
+sim signoff/phosc.toml stack_margin --corner ss_cold --at vdd=1.89`, crossing A): it moves 2.2 mV
+for the 0.18 V step, against the third of it (60 mV) that R41 allows. The clamp follows VDD
+through C.
 
 The macro around it, same drawing: transfer (`signoff sim signoff/phosc.toml transfer --corner C`)
-nonlinearity 0.103 / 0.095 / 0.239 / 0.365 % FS, zero_scale 4.30 / 2.58 / 3.50 / 7.28 MHz, span
-11.90 / 9.63 / 9.82 / 15.05 MHz at tt / ss_cold / ss_hot / ff_hot; startup 0.008 / 0.237 / 0.0006
-/ 0.832 counts (ff_hot's is the gate's phase: 72 counts against f*T = 72.83); supply_current
-66.4 uA at tt (65.4 before: +I_R/4 in the generators, -1 uA from bias); fmax 28.4 MHz at ff_hot.
+nonlinearity 0.090 / 0.091 / 0.266 / 0.284 % FS, zero_scale 4.30 / 2.58 / 3.50 / 7.28 MHz, span
+11.87 / 9.61 / 9.79 / 15.02 MHz at tt / ss_cold / ss_hot / ff_hot; startup 0.002 / 0.228 / 0.0005
+/ 0.229 counts; supply_current 66.4 uA at tt (65.4 before: +I_R/4 in the generators, -1 uA from
+bias); fmax 28.4 MHz at ff_hot. A scratch copy of the noise bench with the new ports and S held
+at 0.858 V read 33.2 uV rms at tt on the schematic (not a row's figure; the bench is the ring's).
 
 ### Drawing
 
@@ -145,8 +161,8 @@ uniquely.
   sizes) the nonlinearity read -1.19 % FS (MKR 4/0.5, RK 120), -0.64 (16/0.5, 60), -0.44
   (32/0.5, 30), -0.22 (64/0.5, no RK), while ring_floor at ss_cold fell with the step's share:
   0.206, 0.198, 0.189, 0.179 V in a scratch deck of the mirror and the ring at a fixed I_R.
-  32/0.5 with RK 30 is the compromise. On the drawing: 0.09 % FS at ss_cold, 0.36 at ff_hot
-  (above), ring_floor 0.176 V at ss_cold.
+  32/0.5 with RK 30 (now 26, item 12) is the compromise. On the drawing: 0.09 % FS at ss_cold,
+  0.28 at ff_hot (above).
 
 ### 7. The X tracks crossed the mirror's VSS riser
 - Symptom: `layout/netlist.py` refused the core's extraction ("ports with no device or
@@ -179,5 +195,16 @@ uniquely.
 - Cause: the request was wrong (correction to R23): the mirror sets the timing during the falls.
 - Fix: `stack_margin` prints s_fall_v, the level to hold S at (0.857 V at tt, 0.981 at ff_hot).
   The stack and noise benches are the ring's (`benches/stack.sp`, `benches/noise.sp`). A scratch
-  copy of the noise bench with the new ports and S at 0.857 V read 33.4 uV rms at tt on the
+  copy of the noise bench with the new ports and S at 0.858 V read 33.2 uV rms at tt on the
   schematic (not a row's figure).
+
+### 12. The cascodes lost their margin at slow process with resistors low
+- Symptom: with MCR 0.5/8 and RK 2 x L 15, all four corners were met, but crossing D (ss, 0 C,
+  1.71 V, resistors and capacitors low) read cascode_margin 30.0 mV (cascodes; bottoms 100 mV).
+- Cause: resistors low raise I_R at the top of the span a third (13.1 against 9.9 uA at
+  ss_cold), which lowers the takeover level and raises the bottoms' V_DSAT; and X stood 104 mV
+  above V_DSAT at D but 78 mV at F (ff, 0 C, same I_R): the narrow diode's (W 0.5) V_T moves with
+  process unlike the cascodes' 4 um fingers.
+- Fix: MCR 1/15.5 (the same ratio at twice the width: X - V_DSAT 76 against 68 mV at D and F in a
+  scratch deck of the mirror and ring at a fixed I_R), set about 20 mV lower, and RK 2 x L 13; the
+  least margin over the corners and crossings is now 59.4 mV (bottoms, ss_cold).
