@@ -103,7 +103,8 @@ one (LU.2). Labels for the benches' probes: IN, S1 to S3, VCAS, VKEEP (nets of t
 xstarve_XD, xstarve_X1 to X3 (the mirror's own nets), so that `v(xdut.xcore.xstarve.x1)` names
 the same net on the schematic and on the drawing. Core 86.45 x 136.41 um, 11,793 um2 (limit
 12,000); `make layout` DRC 0; `signoff extract signoff/phosc_core.toml phosc_core`: circuits match
-uniquely.
+uniquely. The core is 13.2 um taller than before, and the macro with it: 236.71 x 141.41 um,
+33,474 um2 (31,584 before; its VCAS strip from bias is gone).
 
 ## Failures: symptom, cause, fix
 
