@@ -208,17 +208,18 @@ proc cascode {xc yc keeper} {
 }
 
 # The starving mirror's bias lines, right of its bottom devices (xr is their right edge, Y
-# the base of the mirror): MNK (3/12) at the bottom, MCR (1/15.5), MKR (lvt 32/0.5 as eight
-# fingers), then MPT and MPV (hvt 3/0.35) in one nwell; each device's terminals run out on m1
-# to one m2 column a net (VDD, C, G, VKEEP, VCAS), and RK (two L 13 segments in series) stands
-# right of the columns. The two MIMs (30 x 16.5) lie over the bottom devices' left half, bottom plates
+# the base of the mirror): MNK (3/12) at the bottom, MCR (1/16), MKR (lvt 32/0.5 as eight
+# fingers), MNV (3/12) in the band of the X tracks, then MPT (hvt 3/0.35) and MPD, MPE
+# (pfet 2/4) in one nwell; each device's terminals run out on m1 to one m2 column a net (VDD,
+# C, G, VKEEP, VCAS, IN, PD), and RK (two L 13 segments in series) stands right of the
+# columns. The two MIMs (30 x 16.5) lie over the bottom devices' left half, bottom plates
 # joined to VSS, top plates out on m4 to the VCAS and VKEEP columns. ycas and ykeep are
 # the heights of the VCAS bar and the VKEEP line under the cascodes, which the columns reach.
 proc biaslines {X Y xr ycas ykeep} {
     set xe [expr {$xr-0.2}]
     set cx [dict create VDD [expr {$xr+14.65}] C [expr {$xr+15.65}] G [expr {$xr+16.65}] \
-        K [expr {$xr+17.65}] V [expr {$xr+18.65}]]
-    foreach n {VDD C G K V} { set c($n) [dict get $cx $n] }
+        K [expr {$xr+17.65}] V [expr {$xr+18.65}] I [expr {$xr+19.65}] P [expr {$xr+20.65}]]
+    foreach n {VDD C G K V I P} { set c($n) [dict get $cx $n] }
     # a terminal's m1 run from x0 to its column at height y, and its via
     proc stub {x0 y xc} {
         r m1 [expr {min($x0,$xc)-0.115}] [expr {$y-0.2}] [expr {max($x0,$xc)+0.16}] [expr {$y+0.2}]
@@ -234,17 +235,17 @@ proc biaslines {X Y xr ycas ykeep} {
     stub [expr {$x+6.145}] $y $c(C)
     set yl(C) $y
     # a substrate tap between MNK and MCR, within 15 um of both (LU.2), to the VSS riser
-    ptap [expr {$xe+0.9}] [expr {$Y+6.1}] [expr {$xr+17.1}] [expr {$Y+6.7}]
+    ptap [expr {$xe+0.9}] [expr {$Y+6.1}] [expr {$xr+17.6}] [expr {$Y+6.7}]
     r m1 [expr {$xe-0.16}] [expr {$Y+6.22}] [expr {$xe+1.1}] [expr {$Y+6.58}]
     v1 $xe [expr {$Y+6.4}]
     v2 $xe [expr {$Y+6.4}]
-    # MCR: the VCAS diode (1/15.5), gate pad joined to its drain
-    set x [expr {$xr+8.85}]; set y [expr {$Y+8.0}]
-    mos sky130_fd_pr__nfet_01v8 0 $x $y 1 15.5 1
-    r m1 [expr {$x+7.5}] [expr {$y-0.735}] [expr {$x+8.01}] [expr {$y-0.25}]
-    stub [expr {$x-7.895}] [expr {$y+0.2}] $xe
+    # MCR: the VCAS diode (1/16), gate pad joined to its drain
+    set x [expr {$xr+9.1}]; set y [expr {$Y+8.0}]
+    mos sky130_fd_pr__nfet_01v8 0 $x $y 1 16 1
+    r m1 [expr {$x+7.75}] [expr {$y-0.735}] [expr {$x+8.26}] [expr {$y-0.25}]
+    stub [expr {$x-8.145}] [expr {$y+0.2}] $xe
     v2 $xe [expr {$y+0.2}]
-    stub [expr {$x+7.895}] [expr {$y+0.2}] $c(V)
+    stub [expr {$x+8.145}] [expr {$y+0.2}] $c(V)
     set yl(V) [expr {$y+0.2}]
     # MKR: eight fingers of 4/0.5; gate pads joined to G; even stripes (source, C) by vias and an
     # m2 strap into the C column, odd stripes (drain, VKEEP) on an m1 strap out to the VKEEP column
@@ -265,23 +266,50 @@ proc biaslines {X Y xr ycas ykeep} {
     r m2 [expr {$x-3.32}] [expr {$y+2.24}] [expr {$c(C)+0.16}] [expr {$y+2.56}]
     stub [expr {$x-2.37}] [expr {$y+3.1}] $c(K)
     set yl(K) [expr {$y+3.1}]
-    # MPT and MPV: gates C, sources VDD through the tap, drains G and VCAS
+    # MPT: gate C, source VDD through the tap, drain G
     set x [expr {$xr+4.75}]
-    foreach {yy d} [list [expr {$Y+22.0}] G [expr {$Y+27.2}] V] {
-        mos sky130_fd_pr__pfet_01v8_hvt 0 $x $yy 3 0.35 1
-        r m1 [expr {$x-0.155}] [expr {$yy-1.755}] [expr {$c(C)+0.16}] [expr {$yy-1.525}]
-        v1 $c(C) [expr {$yy-1.64}]
-        stub [expr {$x+0.32}] [expr {$yy+0.2}] $c($d)
-        r m1 [expr {$x-1.3}] [expr {$yy-0.2}] [expr {$x-0.205}] [expr {$yy+0.2}]
-        set ytop($d) [expr {$yy-1.64}]
+    set yy [expr {$Y+22.0}]
+    mos sky130_fd_pr__pfet_01v8_hvt 0 $x $yy 3 0.35 1
+    r m1 [expr {$x-0.155}] [expr {$yy-1.755}] [expr {$c(C)+0.16}] [expr {$yy-1.525}]
+    v1 $c(C) [expr {$yy-1.64}]
+    set ytop(C) [expr {$yy-1.64}]
+    stub [expr {$x+0.32}] [expr {$yy+0.2}] $c(G)
+    set ytop(G) [expr {$yy+0.2}]
+    r m1 [expr {$x-1.3}] [expr {$yy-0.2}] [expr {$x-0.205}] [expr {$yy+0.2}]
+    # MPD (diode) and MPE (2/4): VCAS's own current, a copy of MNV's I_R/8; sources to the tap
+    set xp [expr {$xr+7.25}]
+    set yd [expr {$Y+26.0}]
+    set ye [expr {$Y+29.6}]
+    mos sky130_fd_pr__pfet_01v8 0 $xp $yd 2 4 1
+    r m1 [expr {$xp+1.8}] [expr {$yd-1.255}] [expr {$xp+2.26}] [expr {$yd-0.7}]
+    stub [expr {$xp+2.145}] [expr {$yd+0.2}] $c(P)
+    mos sky130_fd_pr__pfet_01v8 0 $xp $ye 2 4 1
+    r m1 [expr {$xp-1.98}] [expr {$ye-1.255}] [expr {$c(P)+0.16}] [expr {$ye-1.025}]
+    v1 $c(P) [expr {$ye-1.14}]
+    set ytop(P) [expr {$ye-1.14}]
+    stub [expr {$xp+2.145}] [expr {$ye+0.2}] $c(V)
+    set ytop(V) [expr {$ye+0.2}]
+    foreach y [list $yd $ye] {
+        r m1 [expr {$x-1.3}] [expr {$y-0.2}] [expr {$xp-2.03}] [expr {$y+0.2}]
     }
-    set yc(top) [expr {$Y+27.2-1.64}]
-    r nwell [expr {$x-1.9}] [expr {$Y+19.9}] [expr {$x+0.9}] [expr {$Y+29.5}]
-    ntap [expr {$x-1.5}] [expr {$Y+20.7}] [expr {$x-0.9}] [expr {$Y+28.9}]
+    r nwell [expr {$x-1.9}] [expr {$Y+19.9}] [expr {$xp+2.9}] [expr {$Y+31.3}]
+    ntap [expr {$x-1.5}] [expr {$Y+20.7}] [expr {$x-0.9}] [expr {$Y+31.0}]
     # the tap to the VDD column, and a via stack for the strip to the VDD spine
     set yv [expr {$Y+24.3}]
     stub [expr {$x-1.2}] $yv $c(VDD)
     v2 $c(VDD) $yv
+    # MNV: a second uncascoded 1/8 copy of the bottoms (gate IN from the IN column), drain PD,
+    # source to the VSS riser under the X2 track
+    set x [expr {$xr+8.35}]; set y [expr {$Y+17.7}]
+    mos sky130_fd_pr__nfet_01v8 0 $x $y 3 12 1
+    r m1 [expr {$x-5.98}] [expr {$y-1.735}] [expr {$c(I)+0.16}] [expr {$y-1.505}]
+    v1 $c(I) [expr {$y-1.62}]
+    set ytop(I) [expr {$y-1.62}]
+    stub [expr {$x-6.145}] [expr {$Y+16.6}] $xe
+    v2 $xe [expr {$Y+16.6}]
+    stub [expr {$x+6.145}] $y $c(P)
+    set yl(P) $y
+    v2 $c(I) [expr {$Y+1.75}]
     # RK: two L 13 segments side by side, in series by a strap at the bottom; seg 0 to G, seg 1 to VKEEP
     set xk [expr {$xr+23.65}]; set yk [expr {$Y+14.0}]
     dev sky130_fd_pr__res_high_po_0p35 0 $xk $yk w 0.35 l 13 nx 2 m 1 guard 0
@@ -296,15 +324,17 @@ proc biaslines {X Y xr ycas ykeep} {
     v1 $sx1 [expr {$top-0.3}]
     r m2 [expr {$sx1-0.16}] [expr {$top-0.46}] [expr {$sx1+0.16}] [expr {$ykeep+0.2}]
     # columns
-    r m2 [expr {$c(C)-0.16}] [expr {$yl(C)-0.16}] [expr {$c(C)+0.16}] [expr {$ytop(V)+0.16}]
-    r m2 [expr {$c(G)-0.16}] [expr {$yl(G)-0.16}] [expr {$c(G)+0.16}] [expr {max($yg2, $ytop(G)+1.64+0.2)+0.16}]
+    r m2 [expr {$c(C)-0.16}] [expr {$yl(C)-0.16}] [expr {$c(C)+0.16}] [expr {$ytop(C)+0.16}]
+    r m2 [expr {$c(G)-0.16}] [expr {$yl(G)-0.16}] [expr {$c(G)+0.16}] [expr {max($yg2, $ytop(G))+0.16}]
     r m2 [expr {$c(K)-0.16}] [expr {$yl(K)-0.16}] [expr {$c(K)+0.16}] [expr {$ykeep+0.2}]
-    r m2 [expr {$c(V)-0.16}] [expr {$yl(V)-0.16}] [expr {$c(V)+0.16}] [expr {$Y+27.4+0.16}]
+    r m2 [expr {$c(V)-0.16}] [expr {$yl(V)-0.16}] [expr {$c(V)+0.16}] [expr {$ytop(V)+0.16}]
+    r m2 [expr {$c(I)-0.2}] [expr {$Y+1.55}] [expr {$c(I)+0.2}] [expr {$ytop(I)+0.16}]
+    r m2 [expr {$c(P)-0.16}] [expr {$yl(P)-0.16}] [expr {$c(P)+0.16}] [expr {$ytop(P)+0.16}]
     # the labels of the two lines, on their columns
     netlabel VCAS metal2 $c(V) [expr {$Y+16.0}]
     netlabel VKEEP metal2 $c(K) [expr {$Y+16.0}]
     # VCAS rises on m1 from its column's top to the bar
-    r m1 [expr {$c(V)-0.16}] [expr {$Y+27.4-0.16}] [expr {$c(V)+0.16}] [expr {$ycas+0.2}]
+    r m1 [expr {$c(V)-0.16}] [expr {$ytop(V)-0.16}] [expr {$c(V)+0.16}] [expr {$ycas+0.2}]
     # the MIMs: VCAS's over the mirror's row A, VKEEP's over row B; top plates out on m4
     set mx [expr {$X+16.85}]
     # (capm 1.34 um clear of the gain array's m3 at its top edge, Y - 0.5)

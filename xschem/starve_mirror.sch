@@ -10,7 +10,7 @@ output while its stage's nfet is off and clamp S under the level at which the ne
 takes over. The cell makes its own bias lines from copies of I_R, with no op-amp: VKEEP from replicas
 of the ring's pull-up and of the keeper, VCAS from a diode; each line carries a MIM. Rows on the drawn
 macro (benches/stack_margin.sp, top of the span, offset 0, gain 63, four corners): cascode_margin
-59 to 91 mV, ring_floor 0.17 to 0.21 V, fall_current under 0.09 %, bias_ripple under 2.2 mV; met
+58 to 80 mV, ring_floor 0.17 to 0.21 V, fall_current under 0.09 %, bias_ripple under 2.2 mV; met
 at seven crossings too (figures and runs: starve_mirror: design notes).} -20 -760 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -100 -560 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -100 -520 0 1 {name=p2 lab=VSS}
@@ -76,10 +76,10 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l42 lab=IN}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l44 lab=VSS}
 T {MBD, MB1..MB3 (bottom), W/L=24/12, two fingers: V_DSAT 0.17 V (ss_cold) to 0.24 V (ff_hot) at the top
-of the span, low enough that the cascode fits under the clamp; they stay 59 to 91 mV above V_DSAT over
+of the span, low enough that the cascode fits under the clamp; they stay 58 to 80 mV above V_DSAT over
 whole periods (row cascode_margin); 288 um2 of gate each for 1/f noise and matching} 140 80 0 0 0.2 0.2 {}
-T {MCD, MC1..MC3 (cascode), W/L=8/0.5, two fingers: V_DSAT 0.075 to 0.1 V; at the clamp they keep 130 mV
-(ss_cold) to 307 mV (ff_hot) above it (row cascode_margin, cascode part)} 140 -200 0 0 0.2 0.2 {}
+T {MCD, MC1..MC3 (cascode), W/L=8/0.5, two fingers: V_DSAT 0.075 to 0.1 V; at the clamp they keep 132 mV
+(ss_cold) to 318 mV (ff_hot) above it (row cascode_margin, cascode part)} 140 -200 0 0 0.2 0.2 {}
 T {MK1..MK3 (keeper), nfet_01v8_lvt W/L=4/0.5: carries I_R while its stage is off; at the falls'
 level of S (s_fall_v) it is off, and the third cascode's fall current stays within 0.09 % of I_R
 (row fall_current)} 340 -420 0 0 0.2 0.2 {}
@@ -129,30 +129,43 @@ RING's low level sits 0.17 to 0.21 V under the takeover level at the top of the 
 T {MKR nfet_01v8_lvt W/L=32/0.5, eight fingers of the keeper's 4/0.5: at I_R/8 it runs at 1/64 of the
 keeper's current density, so V_GS(MK) - V_GS(MKR) gives most of the clamp's distance under the
 takeover level and holds it over the span (with a larger RK instead, nonlinearity read 0.81 % FS at
-ss_cold; with this one 0.09)} 1360 -10 0 0 0.2 0.2 {}
+ss_cold; with this one 0.07)} 1360 -10 0 0 0.2 0.2 {}
 T {MNK W/L=3/12: an uncascoded 1/8 copy of the bottom devices (gate IN): the generator's current I_R/8} 1360 110 0 0 0.2 0.2 {}
 T {CK MIM 30x16.5 um (1.0 pF): the keepers' gates take charge from S each cycle; VKEEP ripples
 1.6 to 2.1 mV peak to peak (row bias_ripple)} 1360 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 300 0 0 {name=MPV W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 330 0 1 {name=l65 lab=VCAS}
-C {devices/lab_pin.sym} 1080 300 0 0 {name=l66 lab=C}
-C {devices/lab_pin.sym} 1120 270 0 1 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 1120 300 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 420 0 0 {name=MCR W=1 L=15.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 390 0 1 {name=l69 lab=VCAS}
-C {devices/lab_pin.sym} 1080 420 0 0 {name=l70 lab=VCAS}
-C {devices/lab_pin.sym} 1120 450 0 1 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 1120 420 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 560 0 0 {name=MNV W=3 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 530 0 1 {name=l65 lab=PD}
+C {devices/lab_pin.sym} 1080 560 0 0 {name=l66 lab=IN}
+C {devices/lab_pin.sym} 1120 590 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 1120 560 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=MPD W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 730 0 1 {name=l69 lab=PD}
+C {devices/lab_pin.sym} 880 700 0 0 {name=l70 lab=PD}
+C {devices/lab_pin.sym} 920 670 0 1 {name=l71 lab=VDD}
+C {devices/lab_pin.sym} 920 700 0 1 {name=l72 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 700 0 0 {name=MPE W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 730 0 1 {name=l73 lab=VCAS}
+C {devices/lab_pin.sym} 1080 700 0 0 {name=l74 lab=PD}
+C {devices/lab_pin.sym} 1120 670 0 1 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 1120 700 0 1 {name=l76 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 420 0 0 {name=MCR W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 390 0 1 {name=l77 lab=VCAS}
+C {devices/lab_pin.sym} 1080 420 0 0 {name=l78 lab=VCAS}
+C {devices/lab_pin.sym} 1120 450 0 1 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 1120 420 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 400 0 0 {name=CV model=cap_mim_m3_1 W=30 L=16.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 370 0 1 {name=l73 lab=VCAS}
-C {devices/lab_pin.sym} 1260 430 0 1 {name=l74 lab=VSS}
-T {VCAS: MPV copies MPT's I_R/8 into the diode MCR. X = V_GS(MCR) - V_GS(cascode): both regular
-nfets at densities in a fixed ratio, so X follows the bottoms' V_DSAT: X3 - V_DSAT = 61 to 92 mV at
-the four corners. At start-up VCAS = 0 leaves IN high, MNK pulls C low and MPV turns on: no stable
-zero state (row startup)} 1360 240 0 0 0.2 0.2 {}
-T {MPV pfet_01v8_hvt W/L=3/0.35: MPT's copy, I_R/8 into MCR} 1360 300 0 0 0.2 0.2 {}
-T {MCR W/L=1/15.5: a weak diode at I_R/8, so V_GS(MCR) exceeds the cascode's by the bottoms' V_DSAT
-plus 61 to 92 mV; 1 um wide, since a 0.5 um diode's narrow-width V_T put X 26 mV higher at slow
+C {devices/lab_pin.sym} 1260 370 0 1 {name=l81 lab=VCAS}
+C {devices/lab_pin.sym} 1260 430 0 1 {name=l82 lab=VSS}
+T {VCAS: MNV, a second uncascoded 1/8 copy of the bottoms, feeds the pfet mirror MPD/MPE, which
+copies I_R/8 into the diode MCR. X = V_GS(MCR) - V_GS(cascode): both regular nfets at densities in a
+fixed ratio, so X follows the bottoms' V_DSAT: X3 - V_DSAT = 59 to 81 mV at the four corners. At
+start-up VCAS = 0 leaves IN high, MNV turns MPD and MPE on: no stable zero state (row startup)} 1360 250 0 0 0.2 0.2 {}
+T {MPD, MPE pfet_01v8 W/L=2/4: a long pfet mirror, so VCAS's current copy stays within a few %
+under mismatch (MCR's V_GS moves 0.23 V per unit of ln I): VCAS 0.982 to 0.999 V over 10 mismatch
+samples at tt, where an hvt 3/0.35 copy of MPT gave 0.974 to 1.074 V over 6} 1360 690 0 0 0.2 0.2 {}
+T {MNV W/L=3/12: as MNK, an uncascoded 1/8 copy of the bottoms (gate IN): VCAS's current I_R/8} 1360 560 0 0 0.2 0.2 {}
+T {MCR W/L=1/16: a weak diode at I_R/8, so V_GS(MCR) exceeds the cascode's by the bottoms' V_DSAT
+plus 59 to 81 mV; 1 um wide, since a 0.5 um diode's narrow-width V_T put X 26 mV higher at slow
 process than at fast and cost the cascodes their margin at ss, 0 C, resistors low} 1360 400 0 0 0.2 0.2 {}
 T {CV MIM 30x16.5 um (1.0 pF): the cascodes' gates see S's steps through C_gd; VCAS ripples under
 1 mV (row bias_ripple)} 1360 470 0 0 0.2 0.2 {}
