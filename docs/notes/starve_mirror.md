@@ -25,8 +25,9 @@ copies of I_R, so they follow I_R, process, temperature and VDD; neither needs a
 | MKR | nfet_01v8_lvt 32/0.5, eight fingers | the keeper's own fingers at I_R/8, 1/64 of the keeper's current density |
 | RK1, RK2 | res_high_po_0p35, L 13 each | a drop of I_R/8 * RK added to MKR's step |
 | CK | MIM 30 x 16.5 um (1.0 pF) | VKEEP's decoupling |
-| MPV | pfet_01v8_hvt 3/0.35 | MPT's copy: I_R/8 into MCR |
-| MCR | nfet 1/15.5 | VCAS diode; 1 um wide to keep narrow-width V_T out of X (item 12) |
+| MNV | nfet 3/12 | a second uncascoded 1/8 copy of the bottoms: VCAS's current, I_R/8 |
+| MPD, MPE | pfet_01v8 2/4 | a long pfet mirror that copies MNV's current into MCR within a few % under mismatch (item 13) |
+| MCR | nfet 1/16 | VCAS diode; 1 um wide to keep narrow-width V_T out of X (item 12) |
 | CV | MIM 30 x 16.5 um (1.0 pF) | VCAS's decoupling |
 
 VKEEP. One branch carries I_R/8 (MNK) through MKR (source C, gate G, drain VKEEP), RK (G to
@@ -41,23 +42,23 @@ operating point is defined. MKR's step (its fingers at 1/64 of the keeper's curr
 gives most of the distance, and holds it at the low end of the span; RK adds a part in
 proportion to I_R (item 6 says why not more).
 
-VCAS. MPV (gate C) copies I_R/8 into the diode MCR. X, the bottoms' drains, sits at V_GS(MCR) -
-V_GS(cascode): two regular nfets at current densities in a fixed ratio, so X follows the bottoms'
-V_DSAT over process and temperature (61 to 92 mV above it at the four corners, below). There is
-no stable zero state: with VCAS at 0 the diode cascode MCD is off, IN rises, MNK pulls C low
-and MPT and MPV turn on.
+VCAS. MNV's I_R/8 runs through the pfet diode MPD; MPE copies it into the diode MCR. X, the
+bottoms' drains, sits at V_GS(MCR) - V_GS(cascode): two regular nfets at current densities in a
+fixed ratio, so X follows the bottoms' V_DSAT over process and temperature (59 to 81 mV above it
+at the four corners, below). There is no stable zero state: with VCAS at 0 the diode cascode MCD
+is off, IN rises, and MNV turns MPD and MPE on.
 
 ### Figures
 
 `signoff sim signoff/phosc.toml stack_margin --corner C` on the drawn macro (configured netlists),
-drawing of commit c43e702:
+drawing of commit 03380f2:
 
 | corner | cascode_margin (mV): least of bottoms, cascodes | ring_floor (V) | fall_current (%, signed) | bias_ripple (mV): VCAS, VKEEP | s_fall_v (V) | X3 - V_DSAT(bottom) (V) | takeover, RING low (V) | f (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 72.4: 72.4, 227.8 | 0.189 | 0.078, +0.078 | 2.00: 0.90, 2.00 | 0.858 | 0.073 | 0.755, 0.566 | 20.9 |
-| ss_cold | 59.4: 59.4, 130.4 | 0.173 | 0.080, +0.080 | 1.83: 0.87, 1.83 | 0.733 | 0.061 | 0.591, 0.418 | 15.9 |
-| ss_hot | 70.6: 70.6, 149.2 | 0.198 | 0.066, +0.066 | 1.61: 0.71, 1.61 | 0.762 | 0.072 | 0.710, 0.512 | 17.3 |
-| ff_hot | 90.7: 90.7, 307.2 | 0.209 | 0.080, +0.080 | 2.10: 0.91, 2.10 | 0.981 | 0.092 | 0.943, 0.734 | 28.3 |
+| tt | 67.2: 67.2, 233.0 | 0.189 | 0.082, +0.082 | 1.99: 0.90, 1.99 | 0.858 | 0.068 | 0.755, 0.566 | 20.9 |
+| ss_cold | 58.0: 58.0, 131.8 | 0.173 | 0.086, +0.086 | 1.82: 0.86, 1.82 | 0.733 | 0.059 | 0.591, 0.418 | 15.9 |
+| ss_hot | 67.7: 67.7, 152.0 | 0.198 | 0.069, +0.069 | 1.61: 0.71, 1.61 | 0.762 | 0.069 | 0.710, 0.512 | 17.3 |
+| ff_hot | 80.0: 80.0, 318.0 | 0.209 | 0.078, +0.078 | 2.09: 0.91, 2.09 | 0.981 | 0.081 | 0.943, 0.734 | 28.3 |
 
 Limits: cascode_margin at least 50 mV, ring_floor at least 0.15 V, fall_current at most 1 %,
 bias_ripple at most 5 mV. s_fall_v is the mean S3 level while RING falls from 0.9 vdd to vdd/2;
@@ -69,32 +70,39 @@ F, G by `--at` on a corner, D and E from a scratch configuration that includes
 
 | crossing | process, temperature, supply, resistors and capacitors | cascode_margin (mV): bottoms, cascodes | ring_floor (V) | fall_current (%) | bias_ripple (mV) |
 |---|---|---|---|---|---|
-| A | ss, 0 C, 1.89 V, high | 67.2: 67.2, 302.0 | 0.175 | 0.077 | 1.80 |
-| B | ff, 70 C, 1.71 V, low | 80.6: 80.6, 145.5 | 0.207 | 0.068 | 2.14 |
-| C | ff, 0 C, 1.89 V, low | 77.2: 77.2, 304.8 | 0.186 | 0.078 | 2.42 |
-| D | ss, 0 C, 1.71 V, low | 61.2: 73.4, 61.2 | 0.181 | 0.093 | 2.37 |
-| E | ff, 70 C, 1.89 V, high | 72.5: 72.5, 328.7 | 0.202 | 0.072 | 1.62 |
-| F | ff, 0 C, 1.71 V, low | 68.0: 68.0, 134.8 | 0.184 | 0.091 | 2.44 |
-| G | ss, 70 C, 1.89 V, high | 79.0: 79.0, 320.5 | 0.199 | 0.080 | 1.56 |
+| A | ss, 0 C, 1.89 V, high | 61.2: 61.2, 307.9 | 0.175 | 0.083 | 1.80 |
+| B | ff, 70 C, 1.71 V, low | 76.3: 76.3, 149.8 | 0.207 | 0.072 | 2.13 |
+| C | ff, 0 C, 1.89 V, low | 69.1: 69.1, 312.8 | 0.186 | 0.078 | 2.41 |
+| D | ss, 0 C, 1.71 V, low | 60.8: 73.9, 60.8 | 0.181 | 0.097 | 2.37 |
+| E | ff, 70 C, 1.89 V, high | 60.5: 60.5, 340.9 | 0.202 | 0.074 | 1.61 |
+| F | ff, 0 C, 1.71 V, low | 65.5: 65.5, 137.3 | 0.184 | 0.100 | 2.43 |
+| G | ss, 70 C, 1.89 V, high | 70.9: 70.9, 328.5 | 0.200 | 0.083 | 1.55 |
+
+Mismatch (`--samples 10` on the same bench at tt, the drawing): cascode_margin 60.0 to 72.0 mV,
+ring_floor 0.169 to 0.196 V, VCAS 0.982 to 0.999 V. The fall_current figure is no guide there:
+the bench's replicas draw their own mismatch, so it reads their spread (0.4 to 9.2 % over 6
+samples), not the mirror's.
 
 Supply (R41): the floor headroom at ss_cold is 0.173 V at 1.71 V and 0.175 V at 1.89 V (`signoff
-sim signoff/phosc.toml stack_margin --corner ss_cold --at vdd=1.89`, crossing A): it moves 2.2 mV
+sim signoff/phosc.toml stack_margin --corner ss_cold --at vdd=1.89`, crossing A): it moves 2.3 mV
 for the 0.18 V step, against the third of it (60 mV) that R41 allows. The clamp follows VDD
 through C.
 
 The macro around it, same drawing: transfer (`signoff sim signoff/phosc.toml transfer --corner C`)
-nonlinearity 0.090 / 0.091 / 0.266 / 0.284 % FS, zero_scale 4.30 / 2.58 / 3.50 / 7.28 MHz, span
-11.87 / 9.61 / 9.79 / 15.02 MHz at tt / ss_cold / ss_hot / ff_hot; startup 0.002 / 0.228 / 0.0005
-/ 0.229 counts; supply_current 66.4 uA at tt (65.4 before: +I_R/4 in the generators, -1 uA from
-bias); fmax 28.4 MHz at ff_hot. A scratch copy of the noise bench with the new ports and S held
-at 0.858 V read 33.2 uV rms at tt on the schematic (not a row's figure; the bench is the ring's).
+nonlinearity 0.101 / 0.072 / 0.243 / 0.307 % FS, zero_scale 4.30 / 2.58 / 3.50 / 7.29 MHz, span
+11.87 / 9.61 / 9.79 / 15.01 MHz at tt / ss_cold / ss_hot / ff_hot; startup 0.036 / 0.214 / 0.018
+/ 0.138 counts; supply_current 67.3 uA at tt (65.4 before: +3 I_R/8 in the generators, -1 uA
+from bias); fmax 28.4 MHz at ff_hot. A scratch copy of the noise bench with the new ports and S
+held at 0.858 V read 33.1 uV rms at tt on the schematic (not a row's figure; the bench is the
+ring's).
 
 ### Drawing
 
 In `phosc_core` above the gain array: the bottoms in two rows (row A  D 1 2 3, row B  3 2 1 D,
 common centroid as before) at the left, 54.6 x 32.4 um; the generators right of them (x 57 to 82):
-MNK, MCR, MKR, then MPT and MPV in one nwell with its tap, each terminal out on m1 to one m2
-column a net (VDD, C, G, VKEEP, VCAS), and RK right of the columns. The two MIMs lie over the
+MNK, MCR, MKR, MNV, then MPT, MPD and MPE in one nwell with its tap, each terminal out on m1 to
+one m2 column a net (VDD, C, G, VKEEP, VCAS, IN, PD), and RK right of the columns. Two substrate
+taps keep every nfet within 15 um of one (LU.2). The two MIMs lie over the
 bottoms' left half (the generators' columns leave no room for 1 pF beside them), bottom plates
 joined and tied to the mirror's VSS line, top plates out on m4 to the VCAS and VKEEP columns.
 The cascodes and keepers stand under the ring stages as before; VCAS reaches their gates on an m1
@@ -162,8 +170,8 @@ uniquely. The core is 13.2 um taller than before, and the macro with it: 236.71 
   sizes) the nonlinearity read -1.19 % FS (MKR 4/0.5, RK 120), -0.64 (16/0.5, 60), -0.44
   (32/0.5, 30), -0.22 (64/0.5, no RK), while ring_floor at ss_cold fell with the step's share:
   0.206, 0.198, 0.189, 0.179 V in a scratch deck of the mirror and the ring at a fixed I_R.
-  32/0.5 with RK 30 (now 26, item 12) is the compromise. On the drawing: 0.09 % FS at ss_cold,
-  0.28 at ff_hot (above).
+  32/0.5 with RK 30 (now 26, item 12) is the compromise. On the drawing: 0.07 % FS at ss_cold,
+  0.31 at ff_hot (above).
 
 ### 7. The X tracks crossed the mirror's VSS riser
 - Symptom: `layout/netlist.py` refused the core's extraction ("ports with no device or
@@ -206,6 +214,17 @@ uniquely. The core is 13.2 um taller than before, and the macro with it: 236.71 
   ss_cold), which lowers the takeover level and raises the bottoms' V_DSAT; and X stood 104 mV
   above V_DSAT at D but 78 mV at F (ff, 0 C, same I_R): the narrow diode's (W 0.5) V_T moves with
   process unlike the cascodes' 4 um fingers.
-- Fix: MCR 1/15.5 (the same ratio at twice the width: X - V_DSAT 76 against 68 mV at D and F in a
-  scratch deck of the mirror and ring at a fixed I_R), set about 20 mV lower, and RK 2 x L 13; the
-  least margin over the corners and crossings is now 59.4 mV (bottoms, ss_cold).
+- Fix: MCR 1 um wide (1/15.5, the same ratio at twice the width: X - V_DSAT 76 against 68 mV at D
+  and F in a scratch deck of the mirror and ring at a fixed I_R), set about 20 mV lower, and RK
+  2 x L 13: on the drawing the least margin over the corners and crossings became 59.4 mV
+  (bottoms, ss_cold) and D's 61.2 mV. MCR is 1/16 since item 13.
+
+### 13. VCAS spread under mismatch
+- Symptom: `signoff sim signoff/phosc.toml stack_margin --corner tt --samples 6` on the drawing
+  (MCR 1/15.5 fed by MPV, an hvt 3/0.35 copy of MPT): VCAS 0.974 to 1.074 V against 0.996
+  without mismatch, and the bottoms' margin 51.8 to 134.9 mV.
+- Cause: MPV and MPT, small short pfets, copy I_R/8 with about 10 % of random error, and MCR (in
+  strong inversion) turns it into 0.23 V per unit of ln I.
+- Fix: VCAS's current from its own uncascoded 1/8 output (MNV) through a long pfet mirror (MPD,
+  MPE 2/4), MCR 1/16 to keep X where it was: VCAS 0.982 to 0.999 V over 10 samples, margin 60.0
+  to 72.0 mV; the supply rises 0.9 uA at tt.
