@@ -163,9 +163,9 @@ start-up VCAS = 0 leaves IN high, MNV turns MPD and MPE on: no stable zero state
 T {MPD, MPE pfet_01v8 W/L=2/4: a long pfet mirror, so VCAS's current copy stays within a few %
 under mismatch (MCR's V_GS moves 0.23 V per unit of ln I): VCAS 0.982 to 0.999 V over 10 mismatch
 samples at tt, where an hvt 3/0.35 copy of MPT gave 0.974 to 1.074 V over 6} 1360 690 0 0 0.2 0.2 {}
-T {MNV W/L=3/12: as MNK, an uncascoded 1/8 copy of the bottoms (gate IN): VCAS's current I_R/8} 1360 560 0 0 0.2 0.2 {}
+T {MNV W/L=3/12: as MNK, an uncascoded 1/8 copy of the bottoms (gate IN): VCAS's current I_R/8} 1360 590 0 0 0.2 0.2 {}
 T {MCR W/L=1/16: a weak diode at I_R/8, so V_GS(MCR) exceeds the cascode's by the bottoms' V_DSAT
 plus 59 to 81 mV; 1 um wide, since a 0.5 um diode's narrow-width V_T put X 26 mV higher at slow
 process than at fast and cost the cascodes their margin at ss, 0 C, resistors low} 1360 400 0 0 0.2 0.2 {}
 T {CV MIM 30x16.5 um (1.0 pF): the cascodes' gates see S's steps through C_gd; VCAS ripples under
-1 mV (row bias_ripple)} 1360 470 0 0 0.2 0.2 {}
+1 mV (row bias_ripple)} 1360 490 0 0 0.2 0.2 {}
