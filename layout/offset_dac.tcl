@@ -169,11 +169,14 @@ proc offset_dac {} {
     dev sky130_fd_pr__nfet_01v8 0 $xm $ym w 1 l 20 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1
     r m1 [expr {$xm-10.26}] $yv [expr {$xm-10.03}] [expr {$ym-0.655}]
     v1 [expr {$xm+10.145}] [expr {$ym-0.155}]
-    set xnref [expr {$xm-8.0}]
+    # NREF: up on m2 in the free band right of column 0's lines, across on m3 at a VSS rail level
+    # of the decoder column to the right edge
+    set xnref [expr {$xc0 + 8.0}]
+    set ynref [expr {0.55 + 8*$rowh}]
     v1 $xnref [expr {$ym+0.62}]
-    r m2 [expr {$xnref-0.1}] $yv [expr {$xnref+0.1}] [expr {$ym+0.62}]
-    v2 $xnref $yv
-    r m3 $xnref [expr {$yv-0.15}] $xe [expr {$yv+0.15}]
+    r m2 [expr {$xnref-0.1}] [expr {$ym+0.62}] [expr {$xnref+0.1}] $ynref
+    v2 $xnref $ynref
+    r m3 $xnref [expr {$ynref-0.15}] $xe [expr {$ynref+0.15}]
 
     # --- array rows ---
     set unit(t) [dev_cell sky130_fd_pr__pfet_01v8_lvt w 0.9 l 16 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
@@ -432,7 +435,7 @@ proc offset_dac {} {
     # ports in the schematic's order
     pin VDD m1 [expr {$xe/2}] [expr {$ytop-0.3}]
     pin VSS m1 [expr {$xe/2}] 0.3
-    pin NREF m3 [expr {$xe-0.3}] $yv
+    pin NREF m3 [expr {$xe-0.3}] $ynref
     pin D m3 [expr {$xe-0.3}] $ybus(D)
     foreach j {6 5 4 3 2 1 0} n {o6 b2 b1 o3 o2 o1 o0} {
         pin "O\[$j\]" m2 $lx($n) 0.15
