@@ -161,7 +161,7 @@ proc stage {xs ys} {
     # output: MP's middle stripe, MN's drain, and the cap's top plate
     v1 $xs [expr {$ys-5.0}]
     r m2 [expr {$xs-0.16}] [expr {$ys-8.86}] [expr {$xs+0.16}] [expr {$ys-5.0}]
-    dev sky130_fd_pr__cap_mim_m3_1 0 $xs $ys w 5.1 l 6.57
+    dev sky130_fd_pr__cap_mim_m3_1 0 $xs $ys w 4.7 l 6.57
     # the island under the plate keeps 1.34 um from the cap (capm.11)
     v2 $xs [expr {$ys-5.0}]
     v3 $xs [expr {$ys-5.0}]

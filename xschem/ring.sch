@@ -48,10 +48,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 60 0 1 {name=l2 lab=VSS}
-T {CN1..CN3 MIM 5.1x6.57 um (71 fF): with the drawn core's wiring (about 15 fF a node) and the next
-stage's gates (~70 fF) the trim's gain codes sit at 53 (ss), 32 (tt) and 12 (ff) at 27 C, 1.8 V,
-7 and 9 codes inside the row's 3 to 60 (R21)} 180 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 370 60 0 0 {name=CN1 model=cap_mim_m3_1 W=5.1 L=6.57 MF=1 spiceprefix=X}
+T {CN1..CN3 MIM 4.7x6.57 um (65 fF): with the drawn core's wiring (about 15 fF a node) and the next
+stage's gates (~70 fF) the trim's gain codes sit at 53 (ss) and 11 (ff) at 27 C, 1.8 V, 7 and 8 codes
+inside the row's 3 to 60 (R21)} 180 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 370 60 0 0 {name=CN1 model=cap_mim_m3_1 W=4.7 L=6.57 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -60 0 0 {name=MP2
 W=24
 L=0.35
@@ -82,7 +82,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 60 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 670 60 0 0 {name=CN2 model=cap_mim_m3_1 W=5.1 L=6.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 670 60 0 0 {name=CN2 model=cap_mim_m3_1 W=4.7 L=6.57 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -60 0 0 {name=MP3
 W=24
 L=0.35
@@ -113,7 +113,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 60 0 1 {name=l6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 970 60 0 0 {name=CN3 model=cap_mim_m3_1 W=5.1 L=6.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 970 60 0 0 {name=CN3 model=cap_mim_m3_1 W=4.7 L=6.57 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 440 0 0 0 {name=l7 lab=n1}
 C {devices/lab_wire.sym} 740 0 0 0 {name=l8 lab=n2}
 N 160 -180 820 -180 {}
