@@ -3,10 +3,10 @@ phosc noise bench: input-referred noise of the sensing branch and mirrors, 1 Hz 
 * S is held where the running macro holds S3 during its stage's falls, when the mirror sets the
 * timing (correction to R23): VDD less a drop per corner, each the supply less s_fall_v from
 * `signoff sim signoff/phosc.toml stack_margin --corner C`
-* on the drawn macro at ed6dcf0: s_fall_v 0.858 V at tt, 0.733 ss_cold, 0.762 ss_hot, 0.982 ff_hot;
+* on the drawn macro at 73e0669: s_fall_v 0.858 V at tt, 0.733 ss_cold, 0.762 ss_hot, 0.979 ff_hot;
 * the row runs at tt.
 .param vg7=1.1
-.param drop_tt=0.942 drop_ss_cold=0.977 drop_ss_hot=0.948 drop_ff_hot=0.908
+.param drop_tt=0.942 drop_ss_cold=0.977 drop_ss_hot=0.948 drop_ff_hot=0.911
 vdd vdd 0 {vdd}
 ib vdd ibias 2u
 vel vel 0 dc {vg7+0.205} ac 1
