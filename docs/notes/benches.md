@@ -27,19 +27,23 @@ phosc_counter_built.sp included below; $ROOT is the project root.
 Row: noise reads noise.vn_uv (tt).
 .noise of the current out of the starving mirror's first output S1, referred to the electrode
 source (V_SG through R_EL = 1 Mohm), integrated from 1 Hz to 500 Hz. The ring is replaced by
-fixed voltages of 0.7 V on S1..S3 (a level S has while its stage conducts, with the keepers
-off), so the ring's own devices are excluded.
-Cells: bias, sense, offset_dac, gain_dac, starve_mirror; IBIAS 2 uA ideal (noiseless).
+S1..S3 held at the level the running macro shows during a stage's falls (below, "S1 to S3 in
+the stack and noise benches"), so the ring's own devices are excluded.
+Cells: bias, sense, offset_dac, gain_dac, starve_mirror (which makes its own VCAS and VKEEP);
+IBIAS 2 uA ideal (noiseless).
 Operating point: top of the 410 mV span (V_G7 + 205 mV), where I_M, and so the mirrors'
 share, is largest; reset codes (offset 64, gain 42).
-Printed: vn_uv (rms, 1 Hz to 500 Hz), vn_1hz_uv_rthz and vn_100hz_nv_rthz (density).
+Printed: vn_uv (rms, 1 Hz to 500 Hz), vn_1hz_uv_rthz and vn_100hz_nv_rthz (density), and
+s_hold_v, the level S1..S3 are held at.
 ```
 
 The sweep is linear, 500 points from 1 Hz to 500 Hz. It was `dec 20 1 500`, whose last point is
 446.7 Hz, so the row integrated 1 Hz to 446.7 Hz (29.18 uV rms at tt); the model bench, which
 integrates to 500 Hz, showed the shortfall (29.63 uV rms on the same cells). With the band
-closed and R_S drawn as four segments (docs/notes/sense.md) the row reads 30.4 uV rms at tt
-(`signoff sim signoff/phosc.toml noise --corner tt`).
+closed and R_S drawn as four segments (docs/notes/sense.md) the row read 30.4 uV rms at tt
+(`signoff sim signoff/phosc.toml noise --corner tt`). With the rebalanced starving mirror (24/12
+bottoms, whose 1/f noise at a fixed current rises about 1.33 times) and S held at the falls'
+level, the same command reads 33.4 uV rms at tt (73e0669; row noise, at most 60).
 
 ## ring (`benches/ring.sp`)
 
@@ -78,8 +82,8 @@ A point where the ring does not oscillate fails its measurement and voids the ru
 
 ```
 Design bench `stack` (no row): run at ss_cold and tt (R3, R9, R11), before the ring is added.
-The front end without the ring: S1..S3 are held at 0.7 V, a level S has while its ring stage conducts
-(the keepers are then off).
+The front end without the ring: S1..S3 are held at the level the running macro shows during a
+stage's falls (below, "S1 to S3 in the stack and noise benches"); the keepers are then off.
 V_SG at the span ends V_G7 -/+ 205 mV; V_G7 = 1.1 V is the macro's one design constant.
 Codes: reset (offset 64, gain 42); offset 127 at the low end; offset 0, gain 63 at the top.
 Figures, at the corner of the run:
@@ -92,8 +96,46 @@ Figures, at the corner of the run:
                        copy of sense at the same V_SG loses 1 % of its current (budget: at least 100 mV)
   ip_ua, iu_na         pedestal I_P (offset 0) and one code's step I_U (offset 1 less offset 0) into D
   nref_ua              current of the NREF line, read as the current of a copy of MN_R (W/L 1/20)
-  vcas_v, vx_hi_mv     VCAS, and the bottom V_DS of the starving mirror's first output at I_R max
+  vcas_v, vkeep_v      VCAS and VKEEP, made inside the starving mirror, at V_G7 and reset codes
+  s_hold_v             the level S1..S3 are held at
+  vx_hi_mv             the bottom V_DS of the starving mirror's first output at I_R max
 ```
+
+## S1 to S3 in the stack and noise benches
+
+The stack and noise benches, and the model's gain, noise and IBIAS decks (which read the lines
+from benches/noise.sp), hold S1..S3 through a 0 V ammeter each from one behavioural source
+(noiseless in `.noise`): VDD less a drop for the run's corner, the corner told by the supply
+and the temperature (above 1.85 V ff_hot, above 1.755 V tt, else ss_cold under 35 C and ss_hot
+over it). Each drop is the corner's supply less `s_fall_v`, the mean S3 level during its
+stage's falls (RING falling from 0.9 vdd to vdd/2), that the stack margin bench prints on the
+running macro at the top of the span with offset 0 and gain 63. There the mirror, not a keeper,
+carries the stage's current, so its noise and its ratio set the timing (the design review's
+correction to R23). Figures of the drawn macro at 73e0669 (`signoff sim signoff/phosc.toml
+stack_margin --corner C`), and of the first rebalance's schematic at 8b2111a (`--schematic`)
+beside them:
+
+| corner | s_fall_v drawn (V) | drop held (V) | s_fall_v schematic, 8b2111a (V) |
+|---|---|---|---|
+| tt, 1.80 V | 0.858 | 0.942 | 0.858 |
+| ss_cold, 1.71 V | 0.733 | 0.977 | 0.736 |
+| ss_hot, 1.71 V | 0.762 | 0.948 | 0.764 |
+| ff_hot, 1.89 V | 0.979 | 0.911 | 0.978 |
+
+A run at a supply or temperature that is none of the four corners' gets the drop of the corner
+its supply and temperature point to, and prints the level it held (s_hold_v). The drops follow
+the stack: a change of the starving mirror or the ring that moves s_fall_v by more than about
+20 mV wants them read again.
+
+Failure: the benches held S at the keeper clamp (R23's first test).
+- Symptom: with S1..S3 held at the macro's clamp (0.39 V) in place of 0.7 V, the noise bench read
+  623 uV rms and the stack bench's I_R came out at -2.5 uA (scratch runs at tt through `signoff
+  sim`, docs/notes/starve_mirror.md item 6; pending item stack_noise_clamp).
+- Cause: at the clamp the stage is off and its keeper conducts, so a source holding S carries the
+  cascode's current less the keeper's, with the keeper's noise; the mirror does not set the
+  timing there. R23's test asked for the wrong level (the design review's correction to R23).
+- Fix: S held at the falls' level above (0.858 V at tt), where the keepers are off: noise 33.4 uV
+  rms at tt; the stack bench's I_R at the top, offset 0 and gain 63, 11.26 uA at tt.
 
 ## transfer (`benches/transfer.sp`)
 
@@ -171,8 +213,9 @@ figures with _pt1 to _pt3, x's extremes, the ring's low level, duty (high share 
 
 ```
 Row core_nonlinearity reads nl_pct (end-point fit, % of the run's span). phosc_core at gain
-code 42, fed by the drawn bias cell (VCAS) and offset DAC at code 64 (D), which track the
-corner as in the macro; A carries the buffer's input (3.4 fF).
+code 42 (its starving mirror makes its own VCAS and VKEEP), fed by the drawn bias cell (NREF) and
+offset DAC at code 64 (D), which track the corner as in the macro; A carries the buffer's input
+(3.4 fF).
 f from A (rising through vdd/2) over 20 periods after 1.5 us of settling in each point.
 ```
 

@@ -34,10 +34,13 @@ Every deck runs at the bench's corner, supply and temperature (and mismatch samp
   to 26 uA from D. I_S is I_diode(V_D) + I_off at each point, so each point keeps the drain
   voltage that it has in the macro. The same deck sets every offset code at V_G7 for the law.
 - Gain deck (`gain.sp`): the schematics of bias, sense, offset_dac, gain_dac and starve_mirror
-  with S1 to S3 held at 0.7 V, ammeters at the sense drain, the DAC and the gain array's
-  output. The ratio I_R/I_M is read at every gain code at V_G7 and offset 64.
-- Ring deck (`ring.sp`): the drawn core with its sense off (V_SG = 0), VCAS from bias, A
-  loaded by the buffer, and a bench sink pulling I_D from D at 13 levels from 0.8 to 20 uA
+  with S1 to S3 held where the noise bench holds them (the running macro's level during a
+  stage's falls, VDD less a drop per corner: the `.param drop_` and `bfall` lines of
+  benches/noise.sp, read by the bench; docs/notes/benches.md), ammeters at the sense drain, the
+  DAC and the gain array's output. The ratio I_R/I_M is read at every gain code at V_G7 and
+  offset 64.
+- Ring deck (`ring.sp`): the drawn core with its sense off (V_SG = 0; its starving mirror
+  makes its own VCAS and VKEEP, so no bias cell), A loaded by the buffer, and a bench sink pulling I_D from D at 13 levels from 0.8 to 20 uA
   (geometric). Each level is its own transient from its own operating point, A held at 2/3 of
   vdd by `.ic`, trtol 1 and a 1 ns step; f is read over 10 periods after the first 3 edges.
   I_R is G(42) I_D with the fitted law, so at gain 42 the model's f against I_M is the drawn
@@ -120,6 +123,32 @@ of the same design, since Magic writes the extraction's capacitors in another or
 
 The trim bench on the transistors gives the same codes at tt (trim notes, "Frequency read with
 a coarse step set the wrong gain").
+
+### On the rebalanced stack (fifth issue)
+
+The block decks take the new port lists (bias without VCAS; the starving mirror, which makes its
+own VCAS and VKEEP, with both as ports; the core without VCAS), and the gain, noise and IBIAS
+decks hold S1 to S3 at the falls' level of the noise bench. `signoff sim signoff/phosc.toml model
+--corner tt` on the drawn macro at 73e0669 (C_N 4.7 um, the stack's keeper replica 32/0.5),
+200 s of ngspice on one core:
+
+| figure | value |
+|---|---|
+| agree_pct | 0.400 % FS (at most 1): reset 0.168, trimmed (offset 58, gain 30) 0.307, offset 0 gain 63 0.400 |
+| dr_db | 81.4 dB (at least 62) |
+| model's and transistors' f, pH 4 end to pH 10 end, reset codes | 4.657 to 17.583, 4.664 to 17.572 MHz |
+| K_R at I_R 0.5 and 12.4 uA | 2.56, 1.99 MHz/uA |
+| G(42), G_F/G_U | 0.6215, 58.08 |
+| noise 1 to 500 Hz (largest of three levels) | 33.36 uV rms |
+| least slope at the trimmed codes, quantisation referred to the input | 27.89 counts/mV, 10.35 uV rms |
+| IBIAS 1 % high | -1.561 mV at the input |
+| model's trim at tt, 27 C | offset 58, gain 30, 0.14 % FS after trim |
+
+Earlier runs of the same command on this issue: before the rebalance (RING off the pins, S at
+the falls' level) 0.422 % FS and 82.1 dB; on the first rebalance's schematic (8b2111a,
+`--schematic`) 0.272 % FS and 81.4 dB; on its drawing with C_N 5.1 um (ed6dcf0) 0.371 % FS and
+81.4 dB, K_R 2.17 MHz/uA at 0.5 uA (docs/notes/ring.md, item 9). The noise rose from 30.4 to
+33.4 uV rms with the 24/12 bottoms, as the architecture expected (about 36).
 
 ## Records of make model
 

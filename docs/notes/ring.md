@@ -12,9 +12,29 @@ are starved; the rises are unstarved pull-ups. Per stage:
 |---|---|---|
 | MPk | pfet_01v8_hvt W/L = 24/0.35, nf = 2 | wide: once it carries I_R the rise is quick and its trip moves only a few n*U_T per e-fold of I_R; hvt and L = 0.35 raise \|V_TP\|, so dV_eff is large against that growth (bow least spread over corners) and the ring draws about 1.6*I_R |
 | MNk | nfet_01v8 W/L = 1/0.15 | only a switch to Sk; 20 uA needs well under 0.3 V of V_DS with the gate at VDD; minimum size loads the previous node least |
-| CNk | cap_mim_m3_1 5.4 x 6.57 um, 75 fF (c0 on the node, c1 on VSS) | with the next stage's gates (about 70 fF) and the drawn core's wiring (about 15 fF) keeps the frequency plan; it was 6.75 x 6.75 um (95 fF) on the schematic before the core was drawn (item 8), when the table below was run |
+| CNk | cap_mim_m3_1 4.7 x 6.57 um, 65 fF (c0 on the node, c1 on VSS) | with the next stage's gates (about 70 fF) and the drawn core's wiring (about 15 fF) keeps the trim's gain codes 7 (ss_cold) and 8 (ff_hot) codes inside the row's 3 to 60 with the rebalanced stack (item 9); it was 6.75 x 6.75 um (95 fF) on the schematic before the core was drawn (item 8), when the table below was run |
 
-Charge per stage and transition Q = I_R/(3f) is 155 fC at 2 uA and 174 fC at 9 uA (tt).
+Charge per stage and transition Q = I_R/(3f) is 155 fC at 2 uA and 174 fC at 9 uA (tt), from the
+ring bench below with the earlier C_N.
+
+C_N is set in `xschem/ring.sch` (CN1..CN3) and in `layout/core.tcl`'s `stage` proc together, so
+that LVS matches (`signoff extract signoff/phosc_core.toml phosc_core` fails on the MIMs' area
+otherwise). Only its width moves: the length 6.57 um keeps the cap's edge on the m4 strap to its
+top plate and on the m3 strap of its bottom plate (item 8).
+
+Figures of the drawn macro at 73e0669 (C_N 4.7 um, the rebalanced stack), each from `signoff
+sim signoff/phosc.toml BENCH --corner C` (trim with `--samples 0 --at temp=27 --at vdd=1.8`):
+
+| corner | trim gain / offset code | span MHz | f_zero MHz | nonlinearity % FS | fmax MHz |
+|---|---|---|---|---|---|
+| ss_cold | 53 / 34 | 10.46 | 2.80 | 0.098 | - |
+| tt | 31 / 60 | 12.90 | 4.66 | 0.105 | - |
+| ss_hot | - | 10.65 | 3.80 | 0.226 | - |
+| ff_hot | 11 / 93 | 16.23 | 7.87 | 0.256 | 30.64 |
+
+Rows trim_gain_code (3 to 60), trim_offset_code (8 to 119), span (at least 8 MHz), zero_scale,
+nonlinearity and fmax (at most 60 MHz) are met; the trim error after trim read 0.42 % FS at ss_cold,
+1.14 at tt and 0.87 at ff_hot in the same runs (row trim_error, at most 3).
 
 ## Ring bench at the four corners
 
@@ -98,6 +118,44 @@ corner, uniformly; the bow moves by at most 0.02 points.
 
    A square cut (5.9 x 5.9 or 5.6 x 5.6) moved the cap's edge off the m4 strap that reaches
    its top plate (met4.5b in Magic's DRC), so only the width is cut.
+
+9. **The rebalanced stack left the trim's gain code at ss_cold 2 codes from the row's end.**
+   Symptom: with RING off the macro's pins (main's 8803454) and the starving mirror rebalanced
+   (stack's branch: 24/12 bottoms, 8/0.5 cascodes, VKEEP and VCAS made inside, then the keeper
+   replica at 32/0.5), the trim needed gain code 58 at ss_cold and 14 at ff_hot on the drawing,
+   where R21 asks for at least 3 codes inside the row's 3 to 60 and the ss_cold code nearer
+   mid-range than the 58 of CI's run of 8df1343. Cause: the design review expected the rebalance
+   to slow the ring about 5 % (the falls no longer run 4.9 to 6.1 % over I_R) and RING's route to
+   give back about 4 %. RING's leaving moved ss_cold by one code (58 to 57: the ring node still
+   runs on m4 to the buffer). The first rebalance (6e5b33e) shifted the whole transfer down
+   rather than its span: the drawn core's K_R at I_R 0.5 uA fell from 2.51 (before the
+   rebalance, C_N 5.4 um) to 2.17 MHz/uA (ed6dcf0, C_N 5.1 um) while at 12.4 uA it stayed at
+   1.95 to 1.94 (model bench, tt), and the offset code at ss_cold fell from 35 to 16 with the gain code unchanged;
+   the stack's keeper replica at 32/0.5 (6f9ae82) brought the low end back (offset 33) and took
+   the gain code to 58. Fix: C_N narrowed from 5.4 to 4.7 um (13 % less area): gain codes 53
+   (ss_cold), 31 (tt) and 11 (ff_hot), 7 and 8 codes inside the row's ends. Runs (`signoff sim
+   signoff/phosc.toml trim --corner C --samples 0`, the rows at 27 C and 1.8 V; the first line
+   is CI's run):
+
+   | design | C_N width (um) | gain code ss_cold / tt / ff_hot | offset code ss_cold / tt / ff_hot |
+   |---|---|---|---|
+   | drawn macro, CI's run of 8df1343 | 5.4 | 58 / 34 / 13 | 35 / 60 / 93 |
+   | RING off the pins (8803454), drawn | 5.4 | 57 / not run / not run | 34 / - / - |
+   | the same, drawn | 4.8 | 49 / not run / 8 | 34 / - / 93 |
+   | before the rebalance, schematic (no wiring) | 5.4 | 46 / not run / not run | 31 / - / - |
+   | first rebalance (8b2111a), schematic (no wiring) | 5.4 | 47 / 22 / 2 | 11 / 41 / 77 |
+   | first rebalance (fc5537d), drawn | 5.4 | 57 / not run / 14 | 16 / - / 73 |
+   | first rebalance (ed6dcf0), drawn | 5.1 | 53 / 32 / 12 | 15 / 41 / 73 |
+   | keeper replica 32/0.5 (stack's 1543f2c merged), drawn | 5.1 | 58 / not run / 14 | 33 / - / 92 |
+   | the same, drawn | 4.8 | 54 / not run / 12 | 33 / - / 93 |
+   | the same (73e0669), drawn | 4.7 | 53 / 31 / 11 | 34 / 60 / 93 |
+
+   On the drawing a 1 % cut of C_N's width moves the ss_cold code by about 0.7 code and the
+   ff_hot code by about 0.5; a run of the same drawing can move a code by one, since Magic writes
+   the extraction's capacitors in another order each time. The schematic reads about 10 codes
+   under the drawing at ss_cold (it has no wiring on the ring nodes), so C_N is set on the
+   drawing. The trims at ss_cold and ff_hot now span 42 codes of the 57 that the row allows; a
+   stack or ring change that moves them wants this table run again.
 
 ## Open
 

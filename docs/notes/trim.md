@@ -129,6 +129,29 @@ An earlier extraction, with the MIM still 6.57 x 6.57 um and 14 to 16 fF of
 wiring on each ring node, needed gain 42 at tt and ran out of range at ss
 (pass 2 at gain 63 still 4.6 % short of the span).
 
+## The gain code at ss_cold, 2 codes from the row's end (R21, R43)
+
+- Symptom: CI's sign-off run of 8df1343 read trim_gain_code 58 at ss_cold (34 at tt, 13 at
+  ff_hot), inside the row's 3 to 60 but 2 codes from its end, where the design review asks for
+  at least 3 (R21); with RING off the macro's pins and the starving mirror rebalanced it read 58
+  again (14 at ff_hot) on the drawing.
+- Cause: the macro's route on the ring node slowed the ring about 4 %; taking RING off the pins
+  gave back one code, and the rebalanced stack slowed the ring by about as much again
+  (docs/notes/ring.md, item 9).
+- Fix: the ring's C_N narrowed from 5.4 to 4.7 um (ring.sch and core.tcl's `stage` together).
+  On the drawn macro at 73e0669 (`signoff sim signoff/phosc.toml trim --corner C --samples 0
+  --at temp=27 --at vdd=1.8`, one core each, 45 to 75 s a corner):
+
+  | corner | final gain code | final offset code | err_after_pct |
+  |---|---|---|---|
+  | ss_cold | 53 | 34 | 0.42 |
+  | tt | 31 | 60 | 1.14 |
+  | ff_hot | 11 | 93 | 0.87 |
+
+  The gain codes keep 7 (ss_cold) and 8 (ff_hot) codes inside the row's 3 to 60, and the offset
+  codes 26 inside the row's 8 to 119. The mismatch row (trim_error_mismatch, 20 samples at tt)
+  was not run on this design.
+
 ## The trim bench's time
 
 - Symptom: 27 runs of the trim bench (three corners at 27 C and 1.8 V, four at their own
