@@ -3,7 +3,7 @@ phosc stack bench: DC of bias, sense, offset_dac, gain_dac and starve_mirror
 * S1..S3 are held where the running macro holds S3 during its stage's falls, when the mirror sets
 * the timing (correction to R23): VDD less a drop per corner, each the supply less s_fall_v from
 * `signoff sim signoff/phosc.toml stack_margin --corner C`
-* on the drawn macro at 73e0669: s_fall_v 0.858 V at tt, 0.733 ss_cold, 0.762 ss_hot, 0.979 ff_hot.
+* on the drawn macro at 73e0669 and again at 081d953: s_fall_v 0.858 V at tt, 0.733 ss_cold, 0.762 ss_hot, 0.979 ff_hot.
 .param vg7=1.1
 .param drop_tt=0.942 drop_ss_cold=0.977 drop_ss_hot=0.948 drop_ff_hot=0.911
 vdd vdd 0 {vdd}

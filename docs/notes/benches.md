@@ -43,7 +43,7 @@ integrates to 500 Hz, showed the shortfall (29.63 uV rms on the same cells). Wit
 closed and R_S drawn as four segments (docs/notes/sense.md) the row read 30.4 uV rms at tt
 (`signoff sim signoff/phosc.toml noise --corner tt`). With the rebalanced starving mirror (24/12
 bottoms, whose 1/f noise at a fixed current rises about 1.33 times) and S held at the falls'
-level, the same command reads 33.4 uV rms at tt (73e0669; row noise, at most 60).
+level, the same command reads 33.2 uV rms at tt (081d953; row noise, at most 60).
 
 ## ring (`benches/ring.sp`)
 
@@ -112,8 +112,8 @@ stage's falls (RING falling from 0.9 vdd to vdd/2), that the stack margin bench 
 running macro at the top of the span with offset 0 and gain 63. There the mirror, not a keeper,
 carries the stage's current, so its noise and its ratio set the timing (the design review's
 correction to R23). Figures of the drawn macro at 73e0669 (`signoff sim signoff/phosc.toml
-stack_margin --corner C`), and of the first rebalance's schematic at 8b2111a (`--schematic`)
-beside them:
+stack_margin --corner C`; 081d953 read the same within 1 mV), and of the first rebalance's
+schematic at 8b2111a (`--schematic`) beside them:
 
 | corner | s_fall_v drawn (V) | drop held (V) | s_fall_v schematic, 8b2111a (V) |
 |---|---|---|---|
@@ -134,8 +134,8 @@ Failure: the benches held S at the keeper clamp (R23's first test).
 - Cause: at the clamp the stage is off and its keeper conducts, so a source holding S carries the
   cascode's current less the keeper's, with the keeper's noise; the mirror does not set the
   timing there. R23's test asked for the wrong level (the design review's correction to R23).
-- Fix: S held at the falls' level above (0.858 V at tt), where the keepers are off: noise 33.4 uV
-  rms at tt; the stack bench's I_R at the top, offset 0 and gain 63, 11.26 uA at tt.
+- Fix: S held at the falls' level above (0.858 V at tt), where the keepers are off: noise 33.2 uV
+  rms at tt; the stack bench's I_R at the top, offset 0 and gain 63, 11.26 uA at tt (081d953).
 
 ## transfer (`benches/transfer.sp`)
 

@@ -129,26 +129,27 @@ a coarse step set the wrong gain").
 The block decks take the new port lists (bias without VCAS; the starving mirror, which makes its
 own VCAS and VKEEP, with both as ports; the core without VCAS), and the gain, noise and IBIAS
 decks hold S1 to S3 at the falls' level of the noise bench. `signoff sim signoff/phosc.toml model
---corner tt` on the drawn macro at 73e0669 (C_N 4.7 um, the stack's keeper replica 32/0.5),
-200 s of ngspice on one core:
+--corner tt` on the drawn macro at 081d953 (C_N 4.7 um, the stack's branch up to f2a21e3),
+190 s on one core:
 
 | figure | value |
 |---|---|
-| agree_pct | 0.400 % FS (at most 1): reset 0.168, trimmed (offset 58, gain 30) 0.307, offset 0 gain 63 0.400 |
+| agree_pct | 0.413 % FS (at most 1): reset 0.152, trimmed (offset 60, gain 31) 0.191, offset 0 gain 63 0.413 |
 | dr_db | 81.4 dB (at least 62) |
-| model's and transistors' f, pH 4 end to pH 10 end, reset codes | 4.657 to 17.583, 4.664 to 17.572 MHz |
+| model's and transistors' f, pH 4 end to pH 10 end, reset codes | 4.656 to 17.549, 4.663 to 17.532 MHz |
 | K_R at I_R 0.5 and 12.4 uA | 2.56, 1.99 MHz/uA |
 | G(42), G_F/G_U | 0.6215, 58.08 |
-| noise 1 to 500 Hz (largest of three levels) | 33.36 uV rms |
-| least slope at the trimmed codes, quantisation referred to the input | 27.89 counts/mV, 10.35 uV rms |
+| noise 1 to 500 Hz (largest of three levels) | 33.17 uV rms |
+| least slope at the trimmed codes, quantisation referred to the input | 28.17 counts/mV, 10.25 uV rms |
 | IBIAS 1 % high | -1.561 mV at the input |
-| model's trim at tt, 27 C | offset 58, gain 30, 0.14 % FS after trim |
+| model's trim at tt, 27 C | offset 60, gain 31, 0.99 % FS after trim |
 
 Earlier runs of the same command on this issue: before the rebalance (RING off the pins, S at
 the falls' level) 0.422 % FS and 82.1 dB; on the first rebalance's schematic (8b2111a,
 `--schematic`) 0.272 % FS and 81.4 dB; on its drawing with C_N 5.1 um (ed6dcf0) 0.371 % FS and
-81.4 dB, K_R 2.17 MHz/uA at 0.5 uA (docs/notes/ring.md, item 9). The noise rose from 30.4 to
-33.4 uV rms with the 24/12 bottoms, as the architecture expected (about 36).
+81.4 dB, K_R 2.17 MHz/uA at 0.5 uA (docs/notes/ring.md, item 9); at 73e0669 (C_N 4.7 um, the
+keeper replica 32/0.5) 0.400 % FS and 81.4 dB. The noise rose from 30.4 to
+33.2 uV rms with the 24/12 bottoms, as the architecture expected (about 36).
 
 ## Records of make model
 

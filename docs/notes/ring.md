@@ -22,19 +22,20 @@ that LVS matches (`signoff extract signoff/phosc_core.toml phosc_core` fails on 
 otherwise). Only its width moves: the length 6.57 um keeps the cap's edge on the m4 strap to its
 top plate and on the m3 strap of its bottom plate (item 8).
 
-Figures of the drawn macro at 73e0669 (C_N 4.7 um, the rebalanced stack), each from `signoff
-sim signoff/phosc.toml BENCH --corner C` (trim with `--samples 0 --at temp=27 --at vdd=1.8`):
+Figures of the drawn macro at 081d953 (C_N 4.7 um, the stack's branch up to f2a21e3), each
+from `signoff sim signoff/phosc.toml BENCH --corner C` (trim with `--samples 0 --at temp=27 --at
+vdd=1.8`):
 
 | corner | trim gain / offset code | span MHz | f_zero MHz | nonlinearity % FS | fmax MHz |
 |---|---|---|---|---|---|
-| ss_cold | 53 / 34 | 10.46 | 2.80 | 0.098 | - |
-| tt | 31 / 60 | 12.90 | 4.66 | 0.105 | - |
-| ss_hot | - | 10.65 | 3.80 | 0.226 | - |
-| ff_hot | 11 / 93 | 16.23 | 7.87 | 0.256 | 30.64 |
+| ss_cold | 53 / 34 | 10.44 | 2.80 | 0.112 | - |
+| tt | 31 / 60 | 12.87 | 4.66 | 0.117 | - |
+| ss_hot | - | 10.63 | 3.80 | 0.258 | - |
+| ff_hot | 11 / 92 | 16.18 | 7.86 | 0.416 | 30.57 |
 
 Rows trim_gain_code (3 to 60), trim_offset_code (8 to 119), span (at least 8 MHz), zero_scale,
-nonlinearity and fmax (at most 60 MHz) are met; the trim error after trim read 0.42 % FS at ss_cold,
-1.14 at tt and 0.87 at ff_hot in the same runs (row trim_error, at most 3).
+nonlinearity and fmax (at most 60 MHz) are met; the trim error after trim read 0.29 % FS at ss_cold,
+0.89 at tt and 0.85 at ff_hot in the same runs (row trim_error, at most 3).
 
 ## Ring bench at the four corners
 
@@ -130,9 +131,9 @@ corner, uniformly; the bow moves by at most 0.02 points.
    runs on m4 to the buffer). The first rebalance (6e5b33e) shifted the whole transfer down
    rather than its span: the drawn core's K_R at I_R 0.5 uA fell from 2.51 (before the
    rebalance, C_N 5.4 um) to 2.17 MHz/uA (ed6dcf0, C_N 5.1 um) while at 12.4 uA it stayed at
-   1.95 to 1.94 (model bench, tt), and the offset code at ss_cold fell from 35 to 16 with the gain code unchanged;
-   the stack's keeper replica at 32/0.5 (6f9ae82) brought the low end back (offset 33) and took
-   the gain code to 58. Fix: C_N narrowed from 5.4 to 4.7 um (13 % less area): gain codes 53
+   1.95 to 1.94 (model bench, tt), and the offset code at ss_cold fell from 35 to 16 with the
+   gain code unchanged; the stack's keeper replica at 32/0.5 (6f9ae82) brought the low end back
+   (offset 33) and took the gain code to 58. Fix: C_N narrowed from 5.4 to 4.7 um (13 % less area): gain codes 53
    (ss_cold), 31 (tt) and 11 (ff_hot), 7 and 8 codes inside the row's ends. Runs (`signoff sim
    signoff/phosc.toml trim --corner C --samples 0`, the rows at 27 C and 1.8 V; the first line
    is CI's run):
@@ -149,6 +150,8 @@ corner, uniformly; the bow moves by at most 0.02 points.
    | keeper replica 32/0.5 (stack's 1543f2c merged), drawn | 5.1 | 58 / not run / 14 | 33 / - / 92 |
    | the same, drawn | 4.8 | 54 / not run / 12 | 33 / - / 93 |
    | the same (73e0669), drawn | 4.7 | 53 / 31 / 11 | 34 / 60 / 93 |
+   | the stack's VCAS and VKEEP MIMs at 1.0 pF (da99136), drawn | 4.7 | 53 / not run / 11 | 34 / - / 92 |
+   | the stack's VCAS diode 1/15.5 and taller core (081d953), drawn | 4.7 | 53 / 31 / 11 | 34 / 60 / 92 |
 
    On the drawing a 1 % cut of C_N's width moves the ss_cold code by about 0.7 code and the
    ff_hot code by about 0.5; a run of the same drawing can move a code by one, since Magic writes

@@ -139,18 +139,19 @@ wiring on each ring node, needed gain 42 at tt and ran out of range at ss
   gave back one code, and the rebalanced stack slowed the ring by about as much again
   (docs/notes/ring.md, item 9).
 - Fix: the ring's C_N narrowed from 5.4 to 4.7 um (ring.sch and core.tcl's `stage` together).
-  On the drawn macro at 73e0669 (`signoff sim signoff/phosc.toml trim --corner C --samples 0
+  On the drawn macro at 081d953 (`signoff sim signoff/phosc.toml trim --corner C --samples 0
   --at temp=27 --at vdd=1.8`, one core each, 45 to 75 s a corner):
 
   | corner | final gain code | final offset code | err_after_pct |
   |---|---|---|---|
-  | ss_cold | 53 | 34 | 0.42 |
-  | tt | 31 | 60 | 1.14 |
-  | ff_hot | 11 | 93 | 0.87 |
+  | ss_cold | 53 | 34 | 0.29 |
+  | tt | 31 | 60 | 0.89 |
+  | ff_hot | 11 | 92 | 0.85 |
 
   The gain codes keep 7 (ss_cold) and 8 (ff_hot) codes inside the row's 3 to 60, and the offset
-  codes 26 inside the row's 8 to 119. The mismatch row (trim_error_mismatch, 20 samples at tt)
-  was not run on this design.
+  codes 26 and 27 inside the row's 8 to 119. On da99136 (the same C_N and trim codes),
+  `signoff sim signoff/phosc.toml trim --corner tt --samples 20 -j 2` read trim_error_mismatch
+  0.25 to 1.18 % FS over the 20 fixed-seed samples (at most 3; 8 min 14 s on two cores).
 
 ## The trim bench's time
 
