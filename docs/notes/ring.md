@@ -160,6 +160,13 @@ corner, uniformly; the bow moves by at most 0.02 points.
    drawing. The trims at ss_cold and ff_hot now span 42 codes of the 57 that the row allows; a
    stack or ring change that moves them wants this table run again.
 
+   Crossings D and E of docs/notes/corners.md at the trim's 27 C and 1.8 V (a scratch configuration
+   of kind models with those two corners, the project's cells and the trim bench, not kept; `signoff
+   sim CONFIG trim --corner C --samples 0 --at temp=27 --at vdd=1.8` on 081d953): slow process with
+   resistors and capacitors low needs gain 15 (offset 68), fast process with them high gain 46
+   (offset 51). The resistor and capacitor corner moves the codes more than the process does, and
+   the four corners' pairing (ss with high, ff with low) holds the codes' extremes.
+
 ## Open
 
 - Bow at ss_hot (+1.69 %) and ff_hot (+1.64 %) exceeds the ring's +1.0 to +1.5 % share by

@@ -153,6 +153,13 @@ wiring on each ring node, needed gain 42 at tt and ran out of range at ss
   `signoff sim signoff/phosc.toml trim --corner tt --samples 20 -j 2` read trim_error_mismatch
   0.25 to 1.18 % FS over the 20 fixed-seed samples (at most 3; 8 min 14 s on two cores).
 
+  Crossings D and E of docs/notes/corners.md at the trim's 27 C and 1.8 V (a scratch configuration
+  of kind models with those two corners, the project's cells and the trim bench, not kept; `signoff
+  sim CONFIG trim --corner C --samples 0 --at temp=27 --at vdd=1.8` on 081d953): slow process with
+  resistors and capacitors low needs gain 15 (offset 68), fast process with them high gain 46
+  (offset 51). The resistor and capacitor corner moves the codes more than the process does, and
+  the four corners' pairing (ss with high, ff with low) holds the codes' extremes.
+
 ## The trim bench's time
 
 - Symptom: 27 runs of the trim bench (three corners at 27 C and 1.8 V, four at their own
