@@ -43,7 +43,8 @@ integrates to 500 Hz, showed the shortfall (29.63 uV rms on the same cells). Wit
 closed and R_S drawn as four segments (docs/notes/sense.md) the row read 30.4 uV rms at tt
 (`signoff sim signoff/phosc.toml noise --corner tt`). With the rebalanced starving mirror (24/12
 bottoms, whose 1/f noise at a fixed current rises about 1.33 times) and S held at the falls'
-level, the same command reads 33.2 uV rms at tt (081d953; row noise, at most 60).
+level, the same command reads 33.2 uV rms at tt (081d953; 33.1 at 8289421; row noise, at most
+60).
 
 ## ring (`benches/ring.sp`)
 
@@ -112,7 +113,7 @@ stage's falls (RING falling from 0.9 vdd to vdd/2), that the stack margin bench 
 running macro at the top of the span with offset 0 and gain 63. There the mirror, not a keeper,
 carries the stage's current, so its noise and its ratio set the timing (the design review's
 correction to R23). Figures of the drawn macro at 73e0669 (`signoff sim signoff/phosc.toml
-stack_margin --corner C`; 081d953 read the same within 1 mV), and of the first rebalance's
+stack_margin --corner C`; 081d953 and 8289421 read the same within 1 mV), and of the first rebalance's
 schematic at 8b2111a (`--schematic`) beside them:
 
 | corner | s_fall_v drawn (V) | drop held (V) | s_fall_v schematic, 8b2111a (V) |

@@ -148,7 +148,9 @@ Earlier runs of the same command on this issue: before the rebalance (RING off t
 the falls' level) 0.422 % FS and 82.1 dB; on the first rebalance's schematic (8b2111a,
 `--schematic`) 0.272 % FS and 81.4 dB; on its drawing with C_N 5.1 um (ed6dcf0) 0.371 % FS and
 81.4 dB, K_R 2.17 MHz/uA at 0.5 uA (docs/notes/ring.md, item 9); at 73e0669 (C_N 4.7 um, the
-keeper replica 32/0.5) 0.400 % FS and 81.4 dB. The noise rose from 30.4 to
+keeper replica 32/0.5) 0.400 % FS and 81.4 dB; at 8289421 (the stack's VCAS from its own
+output) 0.212 % FS (reset 0.148, trimmed 0.209, offset 0 gain 63 0.212) and 81.5 dB, a move of
+0.2 % FS of the kind that runs of the same design show (above). The noise rose from 30.4 to
 33.2 uV rms with the 24/12 bottoms, as the architecture expected (about 36).
 
 ## Records of make model

@@ -152,6 +152,7 @@ corner, uniformly; the bow moves by at most 0.02 points.
    | the same (73e0669), drawn | 4.7 | 53 / 31 / 11 | 34 / 60 / 93 |
    | the stack's VCAS and VKEEP MIMs at 1.0 pF (da99136), drawn | 4.7 | 53 / not run / 11 | 34 / - / 92 |
    | the stack's VCAS diode 1/15.5 and taller core (081d953), drawn | 4.7 | 53 / 31 / 11 | 34 / 60 / 92 |
+   | the stack's VCAS from its own 1/8 output (8289421), drawn | 4.7 | 53 / 31 / 11 | 34 / 60 / 93 |
 
    On the drawing a 1 % cut of C_N's width moves the ss_cold code by about 0.7 code and the
    ff_hot code by about 0.5; a run of the same drawing can move a code by one, since Magic writes

@@ -149,7 +149,8 @@ wiring on each ring node, needed gain 42 at tt and ran out of range at ss
   | ff_hot | 11 | 92 | 0.85 |
 
   The gain codes keep 7 (ss_cold) and 8 (ff_hot) codes inside the row's 3 to 60, and the offset
-  codes 26 and 27 inside the row's 8 to 119. On da99136 (the same C_N and trim codes),
+  codes 26 and 27 inside the row's 8 to 119; 8289421 (the stack's VCAS from its own output) read
+  the same codes (offset 93 at ff_hot) and 0.27, 0.88 and 0.76 % FS. On da99136 (the same C_N and trim codes),
   `signoff sim signoff/phosc.toml trim --corner tt --samples 20 -j 2` read trim_error_mismatch
   0.25 to 1.18 % FS over the 20 fixed-seed samples (at most 3; 8 min 14 s on two cores).
 
