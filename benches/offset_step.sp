@@ -6,7 +6,7 @@ phosc offset_step bench: the offset DAC's current into D at each of its 128 code
 * offset_step_mismatch (step_error_lsb over the 20 mismatch samples at tt). Figures: docs/notes/offset_dac.md
 vdd vdd 0 {vdd}
 ib vdd ibias 2u
-xbias vdd 0 ibias nref vcas bias
+xbias vdd 0 ibias nref bias
 xoffset vdd 0 nref d o6 o5 o4 o3 o2 o1 o0 offset_dac
 vd d 0 {vdd - 0.64}
 vo6 o6 0 0
