@@ -38,7 +38,8 @@ line, gate the inverted signal) and MU (pfet pull-up to VDD, gate the on-signal)
 ### Drawing
 
 82.00 x 62.79 um (5,149 um2 inside the rails; the GDS box, with the taps' implant, is 82.25 x 62.92
-um). DRC 0 (Magic, full style, counted in batch by the script); LVS matches
+um). DRC 0 (Magic, full style, counted in batch by the script; the kit's KLayout deck
+`sky130A_mr.drc` with feol, beol and offgrid on one thread reports no item); LVS matches
 (`signoff extract signoff/phosc_core.toml offset_dac`; the macro too,
 `signoff extract signoff/phosc_analog.toml phosc_analog`).
 
@@ -154,8 +155,11 @@ nA, a law error of 10.9 LSB and a step error of 21.8 LSB), against 0.51 % FS on 
   fingers in any bin only within 9 to 11 %; but MR and MP in 0.9 wide fingers take about a hundred
   fingers, by estimate some 600 to 1,200 um2 of drawing against the 350 um2 left under 5,500.
 - Fix: none drawn. The trim absorbs a scale of I_U; its codes at ss_cold and ff_hot move toward
-  mid-range (about 35 to 39 and 93 to 86, from the code figures of CI's run of 8df1343 scaled by
-  the LSB), inside the row trim_offset_code's 8 to 119. Not rerun here.
+  mid-range (by estimate 35 to 39 and 93 to 86, CI's codes of 8df1343 scaled by
+  the LSB), inside the row trim_offset_code's 8 to 119. The trim bench on this cell
+  (`signoff sim signoff/phosc.toml trim --corner C --samples 0`) reads offset codes 61 (tt), 38
+  (ss_cold) and 88 (ff_hot) against 60, 35 and 93 in CI's run of 8df1343, gain codes 34, 58 and 13
+  as there, and trim_error 0.51, 0.32 and 0.33 % FS (at most 3).
 
 ### 4. MR's and MP's stripes floated (drawing)
 - Symptom: the first LVS reported MR's and MP's sources and drains as nets of their own.
