@@ -38,9 +38,9 @@ while read -r cell x1 y1 x2 y2; do
 done << 'EOF'
 bias -80 -420 1000 300
 sense 80 -280 900 420
-offset_dac -80 -380 1040 1240
+offset_dac -320 -800 2760 2760
 gain_dac -80 -280 1040 1160
-starve_mirror -40 -680 1000 250
+starve_mirror -120 -780 2100 780
 ring -20 -460 1120 300
 buffer_coupling -40 -460 1160 520
 buffer_inverters -20 -460 1420 360
