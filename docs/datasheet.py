@@ -478,10 +478,11 @@ def ibias_section(values):
     lines = [
         "Every row assumes IBIAS = 2 uA exactly and noiseless: each bench drives IBIAS from an ideal "
         "current source (tolerance 0, noise density 0). IBIAS reaches the signal through bias's "
-        "mirrors into the offset DAC (I_P + o*I_U, both copies of IBIAS) and VCAS. Its effect, "
+        "mirrors into the offset DAC (I_P + o*I_U, both copies of IBIAS). Its effect, "
         "referred to the electrode, is taken from a sensitivity run of the model bench "
         "(`signoff sim signoff/phosc.toml model --corner tt`, deck `ibias.sp`): the noise row's "
-        "circuit (schematics of bias, sense, offset_dac, gain_dac and starve_mirror, S1 to S3 held, "
+        "circuit (schematics of bias, sense, offset_dac, gain_dac and starve_mirror, S1 to S3 held "
+        "at the level the running macro shows during the falls, "
         "reset codes, V_G7), S1's current read with IBIAS 1 % high and with V_SG 1 mV high. "
         f"Source: {source[0] if source else path.name}.",
         "",

@@ -133,6 +133,9 @@ proc mirror {x0 yA} {
     v2 $xe [expr {$yB+$h+1.3}]
     v2 $xe $t(VSS)
     r m3 [expr {$xe-0.2}] [expr {$yA-$h+2.3}] [expr {$xe+0.2}] [expr {$yB+$h+1.3}]
+    # the VSS track down to the lower tap's line on m2 (the IN strip crosses here on m3), so that
+    # the sources reach VSS by metal, not only through the substrate
+    r m2 [expr {$xe-0.2}] [expr {$yA-$h-1.8}] [expr {$xe+0.2}] $t(VSS)
     lappend xs(VSS) $xe
     return [list yB $yB h $h tracks [array get t] spans [array get xs] inx [expr {$xl+0.2}] \
         in [list [expr {[lindex $ax 1]+$p+0.21}] [expr {$yA-$h-0.25}]] \

@@ -18,11 +18,15 @@ dynamic range and the records too long to simulate. The datasheet is
  electrode --R_EL 1M-- VSG                VDD                  VDD
                         |                  |                    |
                   sense: M_IS, R_S    offset_dac: I_P+O*I_U    gain_dac: diode at D, G(g)=(58+g)/162
-                        D <---------------'                    I_R = G(g)*(I_S - I_P - O*I_U) -> IN
-  IBIAS 2 uA -> bias: NREF (offset_dac), VCAS (starve_mirror)
+                        D <---------------'  (15 unary elements    I_R = G(g)*(I_S - I_P - O*I_U) -> IN
+                                              + 3 binary bits)
+  IBIAS 2 uA -> bias: NREF (offset_dac)
                                            starve_mirror: cascoded diode at IN, outputs S1 S2 S3,
-                                                          keepers hold S while a stage is off
-                                           ring: 3 starved inverters, MIM C_N; node A = RING
+                                                          keepers (gates on VKEEP) hold S while a
+                                                          stage is off; VCAS and VKEEP made from
+                                                          copies of I_R, each with 1 pF of MIM
+                                           ring: 3 starved inverters, MIM C_N; node A, labelled
+                                                 RING inside the macro (no pin)
                                            buffer: inverter, C_0, inverter biased at a replica's
                                                    trip through R_F, restoring stages -> FOUT
   GATE -> phosc_counter (clocked by FOUT): COUNT[15:0], DONE, OVF
@@ -43,12 +47,15 @@ review table: `doc/design_review.rst`.
 ![phosc_analog layout](docs/plots/layout_macro.png)
 
 `phosc_analog`, drawn by `make layout`: the core at the left (gain array below, the starving
-mirror, sense and the ring with its MIM caps above), the supply straps and the ring node's riser
-in a channel, the buffer (R_F's 48 segments with C_0, C_X and C_M above them, then the inverters),
-and at the right the offset DAC (common centroid with a ring of dummies) under bias. 236.7 x
-133.4 um, 31,584 um2, against an aim of 25,000 (docs/notes/layout.md). Pins: VSG on the left
-edge; RING, VDD and VSS on the top edge; G[5:0] and O[6:0] on the bottom edge; IBIAS and FOUT on
-the right edge (the LEF, `build/layout/phosc_analog.lef`).
+mirror with its bias-line generators and their two MIMs, sense and the ring with its MIM caps
+above), the supply straps and the ring node's strip in a channel, the buffer (R_F's 48 segments
+with C_0, C_X and C_M above them, then the inverters), and at the right the offset DAC (its
+unary elements and binary groups in a common centroid, the decoder in a column at its right)
+under bias. @MACRO_SIZE@, against an aim of 25,000 that the next issue takes up
+(docs/notes/layout.md). Pins: VSG on the left edge; VDD and VSS on the top edge; G[5:0] and
+O[6:0] on the bottom edge; IBIAS and FOUT on the right edge (the LEF,
+`build/layout/phosc_analog.lef`). The ring node is no pin (R43): a chip's wiring on it would slow
+the ring past the trim's range.
 
 ## Results
 

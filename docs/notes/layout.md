@@ -13,17 +13,20 @@ bias.md, offset_dac.md, buffer.md.
 the core at the left, an 8 um channel with the VSS and VDD straps (m4) and the ring node's riser,
 the buffer level `buffer` (the coupling cell with the inverters 4 um to its right, level with its
 X and VM ports, joined there on m2 and m3), and above the offset DAC and bias a column under the
-inverters; a strip at the right edge holds the risers of NREF, D and VCAS. Strips run on m5 over
+inverters; a strip at the right edge holds the risers of NREF and D (VCAS and VKEEP are made inside the core since the stack was rebalanced, docs/notes/starve_mirror.md). Strips run on m5 over
 the cells and on m4 in the channel and the right strip; no cell has metal 5 of its own, and the
-core's VSG, VCAS and A are raised to m5 pads for the macro (core.tcl). There is no router.
+core's VSG and A are raised to m5 pads for the macro (core.tcl; A on an m4 drop under the cascodes, starve_mirror.md item 8). There is no router.
 
 | instance | cell | lower left (um) | size (um) |
 |---|---|---|---|
-| xcore | phosc_core | 0, 1 | 86.5 x 123.2 |
-| xbuf | buffer (xcoupling, xinverters) | 94.5, 1 | 67.3 x 128.4 |
-| xoffset | offset_dac | 142.3, 1 | 84.7 x 59.9 |
-| xbias | bias | 142.3, 63.9 | 80.8 x 12.0 |
-| whole macro | phosc_analog | 0, 0 | 236.7 x 133.4 (31,584 um2) |
+| xcore | phosc_core | 0, 1 | 86.45 x 136.41 |
+| xbuf | buffer (xcoupling, xinverters) | 94.45, 1 | 67.26 x 128.43 |
+| xoffset | offset_dac | 142.31, 1 | 82.0 x 62.79 (82.25 x 62.92 with the taps' implant) |
+| xbias | bias | 142.31, 66.93 | 67.8 x 12.0 |
+| whole macro | phosc_analog | 0, 0 | 234.27 x 141.42 (33,131 um2) |
+
+(Sizes read from `build/layout/phosc_analog.gds` as `make layout` wrote it at the commit of this
+issue's sign-off run.)
 
 | net | route |
 |---|---|
@@ -31,7 +34,6 @@ core's VSG, VCAS and A are raised to m5 pads for the macro (core.tcl). There is 
 | A (RING) | the core's m5 pad, m5 to the channel, m4 along the channel to the buffer's IN (m2 stub); labelled RING, no pin (R43) |
 | D | offset DAC's right edge, m4 riser, m5 over the top of the core to the core's D spine run out of its top edge |
 | NREF | bias to offset DAC on an m4 riser at the right |
-| VCAS | bias's right edge, m4 riser, m5 across the macro to the core's VCAS pad |
 | VSG | the core's m5 pad to the left edge |
 | G[5:0], O[6:0] | m2 from each cell's bottom pin to the bottom edge |
 | IBIAS, FOUT | m2 to the right edge |
@@ -48,7 +50,7 @@ The pins, from the LEF that Magic writes (`build/layout/phosc_analog.lef`):
 | FOUT | m2 | right edge, y 112.7 to 113.1 |
 
 The macro's instances carry the schematic's names (xcore, xbias, xoffset, xbuf with xcoupling and
-xinverters), and the nets that the benches probe are labelled (VCAS, NREF, D at the top; x and vm
+xinverters), and the nets that the benches probe are labelled (RING, NREF, D at the top; x and vm
 in the buffer level; in_n, y, z and the core's IN, XD, X1 to X3, S1 to S3 in their cells), so the
 flat extraction names them as the sign-off names a probe such as `v(xdut.xcore.x1)`
 (xcore_X1).
@@ -109,12 +111,13 @@ Coordinates in um, origin at the lower left corner of the cell.
 | block | devices | position (x, y) | size (w x h) |
 |---|---|---|---|
 | gain array (`gain_dac`) | pfet diode and 121 gain units, 283 lvt 0.84/8 units, code switches | 0, -0.1 | 81.5 x 70.3 |
-| starving mirror, bottom devices | MBD, MB1 to MB3 as 8 fingers W 6 L 16 in two rows | 0, 70.8 | 70.7 x 20.4 |
-| cascodes and keepers | MCD, MC1 to MC3 (W 4 L 1), MK1 to MK3 (lvt, W 4 L 0.5) | 42.0, 91.6 | 27.2 x 7.5 |
+| starving mirror, bottom devices | MBD, MB1 to MB3 (W 24 L 12, two fingers each) in two rows, the two 1 pF MIMs of VCAS and VKEEP over their left half | above the gain array, at the left | 54.6 x 32.4 |
+| the mirror's bias lines | MNK, MNV, MCR, MKR, MPT, MPD, MPE, RK1, RK2 (docs/notes/starve_mirror.md, Drawing) | right of the bottom devices | about 25 wide |
+| cascodes and keepers | MCD, MC1 to MC3 (W 8 L 0.5, two fingers), MK1 to MK3 (lvt, W 4 L 0.5) | under the ring stages | |
 | sense | M_IS (W 16 L 4, 4 fingers) and R_S (4 x L 13) | 1.5, 92.0 | 35.4 x 18.3 |
 | ring | three stages at 10 um pitch, MIM over each pfet | 44.2, 99.9 | 28.7 x 21.4 |
 | spines | m4 strips VSS, VDD, IN, D right of the gain array | 82.3, 0.3 | 4.2 x 122.8 |
-| whole cell | | 0, -0.1 | 86.5 x 123.2 (10,652 um2) |
+| whole cell | | 0, -0.1 | 86.45 x 136.41 (11,793 um2) |
 
 The blocks sit 0.5 um above the gain array, whatever its height; the table holds for
 the gain array of this build. They sit on top of it because beside it the cell would
@@ -126,16 +129,15 @@ per net.
 |---|---|---|
 | VDD, VSS, D | m4 | their spines, near the top |
 | VSG | m1 | gate bar of M_IS |
-| VCAS | m1 | gate bar of the cascodes and keepers |
-| A | m3 | ring track A |
+| A | m5 | pad on an m4 drop under the cascodes (starve_mirror.md, item 8) |
 | G[5] to G[0] | m2 | over the gain array's pins on its bottom edge |
 
 Inner nets that the benches probe carry labels (no ports), so that the extraction keeps their
 names: IN (m3, the strip from the mirror's gate strip to the diode cascode), XD and X1 to X3
-(m2, the tracks between the mirror's rows, at their risers) and S1 to S3 (m2, each stage's
-strap from its cascode and keeper). `benches/stack_margin.sp` reads them as
-`v(xdut.xcore.x1)` and so on; on the schematic the X nets sit one level down
-(`xdut.xcore.xstarve.x1`), so that bench runs on the drawn core only.
+(labelled xstarve_XD, xstarve_X1 to X3 on m2, the tracks between the mirror's rows, so that
+`v(xdut.xcore.xstarve.x1)` names the same net on the schematic and on the drawing), S1 to S3
+(m2, each stage's strap from its cascode and keeper), VCAS and VKEEP. `benches/stack_margin.sp`
+reads them.
 
 ## Matching
 
@@ -144,7 +146,7 @@ strap from its cascode and keeper). `benches/stack_margin.sp` reads them as
   source, so LVS drops them as shorted.
 - R_S is six L 13 segments side by side: the inner four in series (straps alternately at
   the bottom and the top), the outer two dummies with both ends on VSS.
-- The bottom devices of the starving mirror are two fingers of W 6 each, in two rows in
+- The bottom devices of the starving mirror are two fingers of W 12 (L 12) each, in two rows in
   the order D 1 2 3 over 3 2 1 D, so the four devices share one centroid. Each row pairs
   two devices on a common source stripe. Row B is turned over and shifted by 1.5 um:
   the drains of both rows meet on m2 tracks between the rows without any stripe of one
