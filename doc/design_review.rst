@@ -7,10 +7,15 @@ it with its result. R1 to R12 come from the review of the plan, R13 to R17
 from the review of the first cut, R18 to R21 from the review of the revised
 plan, cases 1 to 3 from the second review of the plan, R22 to R33 from the
 review of the drawn core, the model and the digital block, and R34 to R38
-from the review of the plan's repairs. "Sign-off run" is
+from the review of the plan's repairs, R39 to R51 from the review of the drawn
+macro with the correction to R23's test, and R52 to R56 from the review of
+the revised plan. "Sign-off run" is
 ``signoff run signoff/phosc.toml`` (or ``signoff/phosc_core.toml``,
 ``signoff/phosc_analog.toml``) as ``.ci/run`` runs it; "sim" is ``signoff sim
-signoff/phosc.toml BENCH --corner C``. Rows R22 to R38 give figures from the
+signoff/phosc.toml BENCH --corner C``. Rows R39 to R56, and the results of
+R21, R23 and R35, give figures from the sign-off runs of ``.ci/run`` on a fresh
+clone of commit abbb993 (the stack rebalanced, the offset DAC segmented, RING
+off the pins) unless a row names a sim; rows R22 to R38 give figures from the
 sign-off runs of ``.ci/run`` on a fresh clone of commit 8df1343 (about 17
 minutes on 8 cores; phosc SIGNOFF OPEN on cascode_margin alone, phosc_core and
 phosc_analog SIGNOFF PASS) on the drawn macro; the rows before them give the
@@ -201,7 +206,7 @@ offset DAC and the buffer then schematics), unless a row says otherwise.
      - C_N cut for the wiring; on the extraction the trim's codes keep at
        least 3 codes from each end
      - rows trim_gain_code and trim_offset_code on the extracted core
-     - on the extracted core (7676def): gain codes 54 and 10 at ss_cold and ff_hot (3 to 60), offset codes 38 and 84 (8 to 119): met. On the drawn macro (8df1343): gain codes 58 and 13, offset codes 35 and 93; the row is met but 58 is 2 codes from the end, short of this fix's 3 (pending, trim_gain_margin)
+     - on the extracted core (7676def): gain codes 54 and 10 at ss_cold and ff_hot (3 to 60), offset codes 38 and 84 (8 to 119): met. On the drawn macro (8df1343): gain codes 58 and 13, 2 codes from the end. Then on the drawn macro with the stack rebalanced and RING off the pins (sign-off run of abbb993, drawn macro): gain codes 53 (ss_cold), 31 (tt), 11 (ff_hot) with C_N 4.7 x 6.57 um, offset codes 37, 61, 87: met, at least 3 codes from each end
    * - case 1
      - pass 2 moved 16 codes toward 64 lands on pass 1's offset from 80
        (U is 0/0)
@@ -239,15 +244,14 @@ offset DAC and the buffer then schematics), unless a row says otherwise.
      - at the keeper clamp the cascodes had 5 to 33 mV too little V_DS
        (0.137 against 0.142 V of V_DSAT at tt)
      - moderate
-     - not fixed: four rebalancings of the stack were tried (wider
-       devices, a separate keeper line, nfet-diode biases, self-biased lvt
-       cascodes) and none met both margins within the core's area and the
-       corners' spread (docs/notes/starve_mirror.md, item 5)
+     - four rebalancings of the stack failed (docs/notes/starve_mirror.md,
+       item 5); the fifth, R39's (24/12 bottoms, 8/0.5 cascodes, VKEEP and
+       VCAS made from copies of I_R), landed
      - rows cascode_margin and ring_floor (bench ``stack_margin``, the
        running macro at the top of the span, offset 0, gain 63, every
        corner)
-     - cascode_margin -161.2 to -11.5 mV (at least 50): missed, pending;
-       ring_floor 0.207 to 0.492 V (at least 0.15): met
+     - on 8df1343 cascode_margin -161.2 to -11.5 mV: missed; after R39:
+       cascode_margin 58.0 to 80.0 mV (at least 50), ring_floor 0.174 to 0.210 V (sign-off run of abbb993, drawn macro): met
    * - R24
      - the core's row ran on bench sources at VCAS and D that ignore the
        corner, and on 10 periods a point
@@ -351,10 +355,10 @@ offset DAC and the buffer then schematics), unless a row says otherwise.
      - a keeper clamp 150 mV higher stalls the ring at ss_cold; a lower VCAS
        puts the bottom devices in triode
      - serious
-     - as R23: the rebalancing was tried four times and did not land; the
-       clamp and VCAS stay as they were
+     - as R39: the clamp on its own line VKEEP, 0.17 to 0.21 V under the
+       takeover level, and VCAS from a diode fed by a copy of I_R
      - rows cascode_margin and ring_floor at every corner
-     - ring_floor met at every corner; cascode_margin missed (pending, R23)
+     - as R23: met
    * - R36
      - compensated mode: COUNT carries f_ref's relative noise in full
      - serious
@@ -374,9 +378,172 @@ offset DAC and the buffer then schematics), unless a row says otherwise.
        leaf's schematic alone breaks only LVS
      - moderate
      - each circuit fault patches the schematic and the drawing together:
-       the stopped ring in ``spice/phosc_analog.spice`` and
-       ``layout/macro.tcl``, the offset fault in ``xschem/offset_dac.sch``
-       and ``layout/offset_dac.tcl``
+       the stopped ring (since R39, the cascode gates on VSS) in
+       ``xschem/starve_mirror.sch`` and ``layout/core.tcl``, the offset
+       fault (since R42, unary element U8 at L = 4) in
+       ``xschem/offset_dac.sch`` and ``layout/offset_dac.tcl``
      - the sign-off's fault runs; ``signoff extract`` of each patched copy
      - LVS matches with either patch (``signoff extract`` on a patched
-       copy); the stopped ring caught by count_error and startup (1200 counts), the offset fault by model_agreement (7.84 % FS) and offset_step (48.0 LSB)
+       copy); on 8df1343 the stopped ring caught by count_error and startup (1200 counts), the offset fault by model_agreement (7.84 % FS) and offset_step (48.0 LSB); on abbb993 (the faults reworked for R39 and R42) the stopped ring by count_error and startup (1200 counts), the offset fault by model_agreement (2.91 % FS) and offset_step (22.9 to 24.6 LSB)
+   * - R39
+     - no bias met cascode_margin at ss_cold with 12/16 bottoms and 4/1
+       cascodes: the stack needed S at 0.488 V or more, the ring's floor
+       allowed 0.443 V at most; the falls drew 4.9 to 6.1 % over I_R
+     - serious
+     - bottoms 24/12 and cascodes 8/0.5 (two fingers each); the keepers on a
+       line of their own, VKEEP, from a replica of the ring's pull-up (hvt
+       3/0.35) and a keeper replica at I_R/8; VCAS from a diode fed by its
+       own I_R/8 copy through a long pfet mirror (docs/notes/starve_mirror.md)
+     - rows cascode_margin, ring_floor and fall_current (bench
+       ``stack_margin``, the running macro at the top of the span, offset 0,
+       gain 63, every corner); seven crossings and 10 mismatch samples by sim
+     - cascode_margin 58.0 to 80.0 mV (at least 50), ring_floor 0.174 to 0.210 V (at least 0.15), fall_current 0.081 to 0.098 % (at most 1), every corner (sign-off run of abbb993, drawn macro): met; seven crossings (least margin 60.5 mV) and 10 mismatch samples at tt (60.0 to 72.0 mV) by sim on the drawing of 03380f2 (docs/notes/starve_mirror.md)
+   * - R40
+     - VCAS, a 0.9 uA node on eight gates, rippled 26 to 30 mV with the ring
+     - serious
+     - 1.0 pF of MIM (30 x 16.5 um) on VCAS and on VKEEP, over the bottom
+       devices (the generators' routing columns left no room for 1 pF over
+       them)
+     - row bias_ripple (bench ``stack_margin``, every corner)
+     - VCAS and VKEEP 1.61 to 2.10 mV peak to peak, VKEEP the larger (at most 5), every corner (sign-off run of abbb993, drawn macro): met
+   * - R41
+     - the keeper clamp did not follow VDD while the takeover level does: 57
+       mV of droop at ss_cold crossed ring_floor
+     - moderate
+     - VKEEP referred to VDD through the pull-up's replica (R39)
+     - sim of ``stack_margin`` at ss_cold, 1.71 and 1.89 V
+       (``--at vdd=1.89``)
+     - floor headroom 0.173 V at 1.71 V and 0.175 V at 1.89 V: 2.3 mV for
+       the 0.18 V step, under the third of it (60 mV) that the fix asks:
+       met (docs/notes/starve_mirror.md, drawing of 03380f2)
+   * - R42
+     - the offset DAC's worst step reached 1.61 LSB over the 20 fixed-seed
+       samples (0.5/8 units, sigma about 6 %)
+     - serious
+     - as R55: fifteen unary elements of 8 units and three binary bits,
+       units 0.9/16 lvt, MR and MP drawn apart as 3 and 9 fingers of
+       4.6/4.5, a 4-to-15 decoder of static gates in the cell; unary
+       elements in a common centroid with dummies (docs/notes/offset_dac.md)
+     - row offset_step_mismatch (bench ``offset_step``, 20 fixed-seed
+       samples at tt); row offset_step (every corner); planted fault
+       ``offset_unit_length_step``
+     - offset_step_mismatch 0.123 to 0.300 LSB over the 20 samples (at most 0.5), least step 0.700 LSB (no step below zero); offset_step 0.00045 to 0.00098 LSB at the corners (sign-off run of abbb993, drawn macro): met; the fault (element U8 at L = 4, schematic and drawing together) reads 22.9 to 24.6 LSB in offset_step and 2.91 % FS in model_agreement: caught
+   * - R43
+     - RING, a pin wired straight to the ring node: 6 fF of a chip's wiring
+       would push the ss_cold gain code past its range; the LEF's
+       obstructions leave holes
+     - serious
+     - RING is no pin: the ring node runs on m4 only to the buffer and is
+       labelled for the benches' probes (``v(xdut.ring)``); the LEF's
+       obstructions belong to the next issue
+     - the LEF that ``make layout`` writes; row trim_gain_code; the
+       obstructions with the next issue
+     - the LEF written by ``make layout`` has no RING pin; trim gain codes 53 (ss_cold), 31 (tt), 11 (ff_hot), at least 3 codes from each end of 0 to 63 (row 3 to 60), offset codes 37, 61, 87 (sign-off run of abbb993, drawn macro): met. Obstructions: open, with the next issue
+   * - R44
+     - metal density and antennas never checked; a chip's fill would land
+       over the ring nodes, the MIMs and R_F
+     - serious
+     - belongs to the next issue ("A macro to place, with power-down, and a
+       trim to trust"): fill drawn by the macro's script, density = true, the
+       kit's antenna check in CI
+     - the macro's density check; the kit's antenna check
+     - not run here: open, with the next issue
+   * - R45
+     - the circuit faults run only in phosc.toml, whose fault runs hold no
+       LVS
+     - moderate
+     - belongs to the next issue: the stopped-ring fault listed in the
+       macro's own configuration too
+     - that fault's run in ``signoff/phosc_analog.toml`` with LVS matching
+     - not run here: open, with the next issue
+   * - R46
+     - the macro is 31,584 um2 against an aim of 25,000
+     - moderate
+     - belongs to the next issue: compaction and a smaller R_F
+     - the macro's area at most 25,000 um2
+     - not run here: open, with the next issue
+   * - R47
+     - pass-2 counts from a 0.9 ms gate are accepted and leave 16 % FS
+       after trim
+     - serious
+     - belongs to the next issue: a die whose span ratio departs from the
+       gain law is refused
+     - pytest on that file and on the corners' and samples' dies
+     - not run here: open, with the next issue
+   * - R48
+     - a clamped die prints state ``final``; through make a clamped lot and
+       a refused file both exit 2
+     - serious
+     - belongs to the next issue: a state ``clamped``; the README sends
+       testers to ``python3 -m trim``
+     - pytest on a clamped lot
+     - not run here: open, with the next issue
+   * - R49
+     - ``make trim`` expands ``$`` in the file's name and takes ``-h`` as
+       an option
+     - moderate
+     - belongs to the next issue: ``$(value COUNTS)``, unexported, quoted,
+       after ``--``
+     - pytest with the three names
+     - not run here: open, with the next issue
+   * - R50
+     - the documents give one figure several ways; model records carry no
+       commit; the noise row's conditions omit where S1 to S3 are held
+     - moderate
+     - belongs to the next issue (the documents); here the noise row's
+       bench says in its first lines where it holds S1 to S3
+     - every figure traced to the named run
+     - not run here: open, with the next issue
+   * - R51
+     - the starving mirror's schematic said its devices never left
+       saturation; the note read as a history of attempts
+     - moderate
+     - the schematic's texts give the sizes' reasons and the rows' figures;
+       docs/notes/starve_mirror.md and offset_dac.md open with the design as
+       it stands (devices, sizes, reasons, figures by row), then each failure
+       as symptom, cause, fix
+     - reading the schematics' texts and the two notes against the sign-off
+       run's figures
+     - done; the figures they cite come from sims on the drawing named in
+       each note
+   * - R52
+     - ``standby_current`` cannot be met with IBIAS applied: the bench
+       counted the IBIAS pin too
+     - serious
+     - belongs to the next issue (power-down): the row counts the VDD pin
+       alone, IBIAS's diode keeps conducting
+     - row standby_current with the IBIAS pin's voltage beside it
+     - not run here: open, with the next issue
+   * - R53
+     - compensated mode: the planned budget started from 60 uA; with the
+       rebalance and a replica it reaches 82.4 uA
+     - serious
+     - belongs to the compensated mode (the issue after next), which is not
+       built here
+     - supply_current in both modes, when it is built
+     - open, with the compensated mode
+   * - R54
+     - compaction alone leaves the macro at about 25,250 um2 before the
+       decoupling MIMs and the EN switches
+     - moderate
+     - belongs to the next issue: R_F shrinks too; MIMs over devices
+     - the macro's area at most 25,000 um2
+     - not run here: open, with the next issue
+   * - R55
+     - three unary bits leave a major step of 0.17 LSB sigma, over 0.5 LSB
+       about one time in three over the 20 samples
+     - moderate
+     - four unary bits (fifteen elements of 8 units), as R42
+     - row offset_step_mismatch on the 20 samples; a draw the rows never use:
+       samples 21 to 40 (``signoff sim signoff/phosc.toml offset_step
+       --corner tt --samples 40``, read from their own run logs)
+     - the 20 samples: 0.123 to 0.300 LSB, least step 0.700 LSB (sign-off run of abbb993, drawn macro); samples 21 to 40, a draw the rows never use: 0.151 to 0.478 LSB, least step 0.522 LSB (``--samples 40`` by sim on the drawing of the offset DAC's branch, docs/notes/offset_dac.md): met, 0.02 LSB under the bound at its worst
+   * - R56
+     - if EN falls while GATE is high, DONE never rises and the next count
+       mixes edges from before standby
+     - moderate
+     - belongs to the next issue (power-down): EN falls only with GATE low
+       and DONE high, a timing condition in the datasheet
+     - the wakeup bench drops EN in an open window, resets, and reads the
+       next window within 1 count
+     - not run here: open, with the next issue

@@ -12,7 +12,7 @@ pH 10 buffers, taken twice, set the offset and gain codes that a 13-bit trim reg
  electrode --R_EL-- VSG    sense: M_IS, R_S      offset DAC: I_P + O*I_U out of D
                             D: I_M = I_S - I_P - O*I_U
                             gain array: I_R = G(g) * I_M
-                            starving mirror -> 3-stage ring -> RING -> buffer -> FOUT
+                            starving mirror -> 3-stage ring -> buffer -> FOUT
  GATE -> counter (clocked by FOUT) -> COUNT[15:0], DONE, OVF
  TCLK, TDI, TLOAD -> trim register -> O[6:0], G[5:0]
 ```
@@ -33,8 +33,7 @@ Analog macro (`phosc_analog`):
 | IBIAS | input | 2 uA bias current into the macro; the bias block is its only load |
 | O[6:0] | input | offset code, static logic levels (reset 64) |
 | G[5:0] | input | gain code, static logic levels (reset 42) |
-| FOUT | output | buffered ring output, rail to rail, to the counter |
-| RING | output | ring node ahead of the buffer, for test; load it with at most a probe |
+| FOUT | output | buffered ring output, rail to rail, to the counter (the ring node itself is no pin: a chip's wiring on it would slow the ring past the trim's range) |
 
 Digital block (`phosc_digital`):
 
@@ -67,24 +66,24 @@ Trim word: bits 6:0 are the offset code, bits 12:7 the gain code; reset word 0x1
 
 ## Performance
 
-Figures from the sign-off run of commit 8df1343: signoff run signoff/phosc.toml and signoff/phosc_analog.toml and signoff/phosc_core.toml (phosc: SIGNOFF OPEN; phosc_analog: SIGNOFF PASS; phosc_core: SIGNOFF PASS). tt is 1.80 V 27 C, ss_cold 1.71 V 0 C, ss_hot 1.71 V 70 C, ff_hot 1.89 V 70 C (kit process, with resistors and capacitors high at ss and low at ff).
+Figures from the sign-off run of commit abbb993: signoff run signoff/phosc.toml and signoff/phosc_analog.toml and signoff/phosc_core.toml (phosc: SIGNOFF PASS; phosc_analog: SIGNOFF PASS; phosc_core: SIGNOFF PASS). tt is 1.80 V 27 C, ss_cold 1.71 V 0 C, ss_hot 1.71 V 70 C, ff_hot 1.89 V 70 C (kit process, with resistors and capacitors high at ss and low at ff).
 
 | row | from | limit | unit | figures | conditions | netlist | sign-off |
 |---|---|---|---|---|---|---|---|
-| nonlinearity | specification | at most 2 | % FS | tt 0.182; ss_cold 0.158; ss_hot 0.0927; ff_hot 0.471 | each corner's own supply and temperature | configured | met |
-| zero_scale | specification | at least 1 | MHz | tt 4.52; ss_cold 2.69; ss_hot 3.66; ff_hot 7.77 | each corner's own supply and temperature | configured | met |
-| span | specification | at least 8 | MHz | tt 12.5; ss_cold 9.9; ss_hot 10.2; ff_hot 16.3 | each corner's own supply and temperature | configured | met |
-| count_error | specification | at most 1 | counts | tt 0.691; ss_cold 0.708; ss_hot 0.717; ff_hot 0.518 | each corner's own supply and temperature | configured | met |
-| trim_error | specification | at most 3 | % FS | tt 0.64; ss_cold 0.297; ff_hot 0.61 | 27 C, 1.8 V at each corner's process | configured | met |
-| trim_error_mismatch | specification | at most 3 | % FS | tt 0.13 to 0.82 (20 runs) | 20 fixed-seed mismatch samples | configured | met |
-| error_before_trim | specification | none (printed) | % FS | tt 11.9; ss_cold 34.5; ss_hot 13.2; ff_hot 90.4 | each corner's own supply and temperature | configured | printed |
-| noise | specification | at most 60 | uV rms | tt 30.4 | tt's supply and temperature | schematic | met |
-| dynamic_range | specification | at least 62 | dB | tt 82.1 | tt's supply and temperature | schematic | met |
-| model_agreement | specification | at most 1 | % FS | tt 0.52 | tt's supply and temperature | schematic | met |
-| supply_current | specification | at most 80 | uA | tt 65.4 | tt's supply and temperature | configured | met |
-| drift | specification | at most 3 | % FS | tt 8.3 | tt's supply and temperature | configured | missed (stretch, gates nothing) |
-| typical_function | specification | at most 1 | counts | tt 0.682 | tt's supply and temperature | configured | met |
-| startup | specification | at most 1 | counts | tt 0.164; ss_cold 0.103; ss_hot 0.409; ff_hot 0.3 | each corner's own supply and temperature | configured | met |
+| nonlinearity | specification | at most 2 | % FS | tt 0.13; ss_cold 0.1; ss_hot 0.229; ff_hot 0.397 | each corner's own supply and temperature | configured | met |
+| zero_scale | specification | at least 1 | MHz | tt 4.68; ss_cold 2.95; ss_hot 3.88; ff_hot 7.75 | each corner's own supply and temperature | configured | met |
+| span | specification | at least 8 | MHz | tt 12.9; ss_cold 10.4; ss_hot 10.6; ff_hot 16.2 | each corner's own supply and temperature | configured | met |
+| count_error | specification | at most 1 | counts | tt 0.955; ss_cold 0.578; ss_hot 0.413; ff_hot 0.505 | each corner's own supply and temperature | configured | met |
+| trim_error | specification | at most 3 | % FS | tt 0.72; ss_cold 0.303; ff_hot 0.7 | 27 C, 1.8 V at each corner's process | configured | met |
+| trim_error_mismatch | specification | at most 3 | % FS | tt 0.27 to 1.03 (20 runs) | 20 fixed-seed mismatch samples | configured | met |
+| error_before_trim | specification | none (printed) | % FS | tt 17; ss_cold 27.2; ss_hot 11; ff_hot 88.9 | each corner's own supply and temperature | configured | printed |
+| noise | specification | at most 60 | uV rms | tt 33 | tt's supply and temperature | schematic | met |
+| dynamic_range | specification | at least 62 | dB | tt 81.5 | tt's supply and temperature | schematic | met |
+| model_agreement | specification | at most 1 | % FS | tt 0.244 | tt's supply and temperature | schematic | met |
+| supply_current | specification | at most 80 | uA | tt 67.7 | tt's supply and temperature | configured | met |
+| drift | specification | at most 3 | % FS | tt 7.31 | tt's supply and temperature | configured | missed (stretch, gates nothing) |
+| typical_function | specification | at most 1 | counts | tt 0.746 | tt's supply and temperature | configured | met |
+| startup | specification | at most 1 | counts | tt 0.82; ss_cold 0.498; ss_hot 0.159; ff_hot 0.457 | each corner's own supply and temperature | configured | met |
 | buffer_phase_margin | specification | at least 45 | deg | tt 100.7; ss_cold 100.7; ss_hot 100.7; ff_hot 101.2 | each corner's own supply and temperature | configured | met |
 | logic_failures | specification | at most 0 | checks | 0 | no corner: RTL benches on Icarus: no transistor, supply or temperature enters them | configured | met |
 | reset_unknowns | specification | at most 0 | bits | 0 | no corner: RTL benches on Icarus: no transistor, supply or temperature enters them | configured | met |
@@ -92,21 +91,24 @@ Figures from the sign-off run of commit 8df1343: signoff run signoff/phosc.toml 
 | slack_slow | specification | at least 0 | ns | 0.655 | the flow's slow corner, sky130_fd_sc_hd ss_100C_1v60 | configured | met |
 | slack_fast | specification | at least 0 | ns | 0.166 | the flow's fast corner, sky130_fd_sc_hd ff_n40C_1v95 | configured | met |
 | bridge_double_counts | project | at most 0 | windows | 0 | no corner: ideal 1.8 V pulses into the counter by d_cosim: no transistor enters it | configured | met |
-| trim_gain_code | project | 3 to 60 | code | tt 34; ss_cold 58; ff_hot 13 | 27 C, 1.8 V at each corner's process | configured | met |
-| trim_offset_code | project | 8 to 119 | code | tt 60; ss_cold 35; ff_hot 93 | 27 C, 1.8 V at each corner's process | configured | met |
-| fmax | project | at most 60 | MHz | ff_hot 30.8 | ff_hot's supply and temperature | configured | met |
-| buffer_headroom_high | project | at most 0.1 | V | tt 0.0218; ss_cold 0.0228; ss_hot 0.0197; ff_hot 0.0224 | each corner's own supply and temperature | configured | met |
-| buffer_headroom_low | project | at least -0.1 | V | tt -0.0492; ss_cold -0.05; ss_hot -0.0436; ff_hot -0.0452 | each corner's own supply and temperature | configured | met |
-| buffer_straddle | project | at least 0.2 | V | tt 0.442; ss_cold 0.432; ss_hot 0.414; ff_hot 0.44 | each corner's own supply and temperature | configured | met |
-| cascode_margin | project | at least 50 | mV | tt -67.3; ss_cold -11.5; ss_hot -29.3; ff_hot -161.2 | each corner's own supply and temperature | configured | missed |
-| ring_floor | project | at least 0.15 | V | tt 0.356; ss_cold 0.207; ss_hot 0.262; ff_hot 0.492 | each corner's own supply and temperature | configured | met |
-| offset_step | project | at most 0.5 | LSB | tt 0.00158; ss_cold 0.00142; ss_hot 0.00177; ff_hot 0.00115 | each corner's own supply and temperature | configured | met |
-| macro_span (phosc_analog) | project | at least 8 | MHz | tt 12.5; ss_cold 9.89; ss_hot 10.2; ff_hot 16.3 | each corner's own supply and temperature | layout | met |
-| core_nonlinearity (phosc_core) | project | at most 2 | % FS | tt 0.279; ss_cold 0.233; ss_hot 0.109; ff_hot 0.512 | each corner's own supply and temperature | layout | met |
+| trim_gain_code | project | 3 to 60 | code | tt 31; ss_cold 53; ff_hot 11 | 27 C, 1.8 V at each corner's process | configured | met |
+| trim_offset_code | project | 8 to 119 | code | tt 61; ss_cold 37; ff_hot 87 | 27 C, 1.8 V at each corner's process | configured | met |
+| fmax | project | at most 60 | MHz | ff_hot 30.6 | ff_hot's supply and temperature | configured | met |
+| buffer_headroom_high | project | at most 0.1 | V | tt 0.0229; ss_cold 0.0227; ss_hot 0.0192; ff_hot 0.0218 | each corner's own supply and temperature | configured | met |
+| buffer_headroom_low | project | at least -0.1 | V | tt -0.0434; ss_cold -0.0496; ss_hot -0.0429; ff_hot -0.0371 | each corner's own supply and temperature | configured | met |
+| buffer_straddle | project | at least 0.2 | V | tt 0.426; ss_cold 0.432; ss_hot 0.402; ff_hot 0.396 | each corner's own supply and temperature | configured | met |
+| cascode_margin | project | at least 50 | mV | tt 67.2; ss_cold 58; ss_hot 67.7; ff_hot 80 | each corner's own supply and temperature | configured | met |
+| ring_floor | project | at least 0.15 | V | tt 0.19; ss_cold 0.174; ss_hot 0.2; ff_hot 0.21 | each corner's own supply and temperature | configured | met |
+| fall_current | project | at most 1 | % | tt 0.0905; ss_cold 0.0978; ss_hot 0.082; ff_hot 0.0812 | each corner's own supply and temperature | configured | met |
+| bias_ripple | project | at most 5 | mV | tt 2; ss_cold 1.82; ss_hot 1.61; ff_hot 2.1 | each corner's own supply and temperature | configured | met |
+| offset_step | project | at most 0.5 | LSB | tt 0.000981; ss_cold 0.000962; ss_hot 0.000973; ff_hot 0.000449 | each corner's own supply and temperature | configured | met |
+| offset_step_mismatch | project | at most 0.5 | LSB | tt 0.123 to 0.3 (20 runs) | 20 fixed-seed mismatch samples | configured | met |
+| macro_span (phosc_analog) | project | at least 8 | MHz | tt 12.9; ss_cold 10.4; ss_hot 10.6; ff_hot 16.2 | each corner's own supply and temperature | layout | met |
+| core_nonlinearity (phosc_core) | project | at most 2 | % FS | tt 0.258; ss_cold 0.335; ss_hot 0.145; ff_hot 0.704 | each corner's own supply and temperature | layout | met |
 
 Netlist, as the sign-off reports it: "layout", a row of a drawn block's own configuration, on its extraction; "configured", a row of phosc.toml whose bench takes every cell from its configured netlist: the drawn cells' extractions (the whole macro's, for the macro's rows), or no transistor at all (RTL, the stock flow); "schematic", at least one cell simulated from its schematic (the noise row, and the model's rows, whose block decks take the noise density and the gain ratios from the leaf schematics of sense, gain_dac and starve_mirror). "from": a row of the specification (locked) or of the project. A row of phosc_core.toml or another configuration names it.
 
-Planted faults, each a patch applied by the sign-off to a copy of the project, were caught: counter_opening_zero (caught by spec:logic_failures: 872 checks (at most 0) at tt); offset_unit_length_step (caught by spec:offset_step: 48.0088 LSB (at most 0.5) at tt; 4 values from 45.453 to 48.009, 4 outside); ring_stopped_startup (caught by spec:startup: 1200 counts (at most 1) at tt; 4 values from 1200 to 1200, 4 outside); ring_stopped_count (caught by spec:count_error: 1200 counts (at most 1) at tt; 4 values from 1200 to 1200, 4 outside); offset_unit_length (caught by spec:model_agreement: 7.84213 % FS (at most 1) at tt); layout_gain_unit (caught by lvs:phosc_core: xgain/XMG4[15] is pfet_01v8_lvt W=13.44 L=8 in the schematic and W=11.76 L=8 in the layout; xgain/XMG5[31] is pfet_01v8_lvt W=26.88 L=8 in the schematic and W=28.56 L=8 in the layout).
+Planted faults, each a patch applied by the sign-off to a copy of the project, were caught: counter_opening_zero (caught by spec:logic_failures: 872 checks (at most 0) at tt); offset_unit_length_step (caught by spec:offset_step: 24.5914 LSB (at most 0.5) at ss_cold; 4 values from 22.864 to 24.591, 4 outside); ring_stopped_startup (caught by spec:startup: 1200 counts (at most 1) at tt; 4 values from 1200 to 1200, 4 outside); offset_unit_length (caught by spec:model_agreement: 2.90537 % FS (at most 1) at tt); ring_stopped_count (caught by spec:count_error: 1200 counts (at most 1) at tt; 4 values from 1200 to 1200, 4 outside); layout_gain_unit (caught by lvs:phosc_core: xgain/XMG4[15] is pfet_01v8_lvt W=13.44 L=8 in the schematic and W=11.76 L=8 in the layout; xgain/XMG5[31] is pfet_01v8_lvt W=26.88 L=8 in the schematic and W=28.56 L=8 in the layout).
 
 ## Read-out in pH
 
@@ -114,25 +116,25 @@ After the two-point trim the count is 10,000 counts over pH 4 to 10 in a 1 ms ga
 
 | row | corner | error after trim (% FS) | error after trim (pH) |
 |---|---|---|---|
-| trim_error | tt | 0.64 | 0.038 |
+| trim_error | tt | 0.72 | 0.043 |
 | trim_error | ss_cold | 0.30 | 0.018 |
-| trim_error | ff_hot | 0.61 | 0.037 |
-| trim_error_mismatch | tt | 0.13 to 0.82 (20 samples) | 0.008 to 0.049 |
+| trim_error | ff_hot | 0.70 | 0.042 |
+| trim_error_mismatch | tt | 0.27 to 1.03 (20 samples) | 0.016 to 0.062 |
 
 The limit, 3 % FS, is 0.18 pH.
 
 ## Bias current
 
-Every row assumes IBIAS = 2 uA exactly and noiseless: each bench drives IBIAS from an ideal current source (tolerance 0, noise density 0). IBIAS reaches the signal through bias's mirrors into the offset DAC (I_P + o*I_U, both copies of IBIAS) and VCAS. Its effect, referred to the electrode, is taken from a sensitivity run of the model bench (`signoff sim signoff/phosc.toml model --corner tt`, deck `ibias.sp`): the noise row's circuit (schematics of bias, sense, offset_dac, gain_dac and starve_mirror, S1 to S3 held, reset codes, V_G7), S1's current read with IBIAS 1 % high and with V_SG 1 mV high. Source: generated by `make datasheet` (docs/datasheet.py) from the model bench at tt (spec/model/tt/model_figures.json) of the sign-off run of commit 8df1343: signoff run signoff/phosc.toml and signoff/phosc_analog.toml and signoff/phosc_core.toml (phosc: SIGNOFF OPEN; phosc_analog: SIGNOFF PASS; phosc_core: SIGNOFF PASS).
+Every row assumes IBIAS = 2 uA exactly and noiseless: each bench drives IBIAS from an ideal current source (tolerance 0, noise density 0). IBIAS reaches the signal through bias's mirrors into the offset DAC (I_P + o*I_U, both copies of IBIAS). Its effect, referred to the electrode, is taken from a sensitivity run of the model bench (`signoff sim signoff/phosc.toml model --corner tt`, deck `ibias.sp`): the noise row's circuit (schematics of bias, sense, offset_dac, gain_dac and starve_mirror, S1 to S3 held at the level the running macro shows during the falls, reset codes, V_G7), S1's current read with IBIAS 1 % high and with V_SG 1 mV high. Source: generated by `make datasheet` (docs/datasheet.py) from the model bench at tt (spec/model/tt/model_figures.json) of the sign-off run of commit abbb993: signoff run signoff/phosc.toml and signoff/phosc_analog.toml and signoff/phosc_core.toml (phosc: SIGNOFF PASS; phosc_analog: SIGNOFF PASS; phosc_core: SIGNOFF PASS).
 
 | quantity | value |
 |---|---|
-| input-referred noise per unit of IBIAS noise | 78.6 nV/rtHz per pA/rtHz (the DC sensitivity, taken as the gain of IBIAS's noise density over the band) |
-| input shift for IBIAS 1 % high | -1.57 mV |
-| count shift for IBIAS 1 % high, trimmed codes (offset 58, gain 33) | -44 counts, 0.44 % FS, 0.026 pH |
-| IBIAS white noise at which the noise row would reach its limit (60 uV rms, with the chain's 30.4 uV rms, 1 to 500 Hz) | 29.5 pA/rtHz (2315 nV/rtHz at the input) |
+| input-referred noise per unit of IBIAS noise | 76.2 nV/rtHz per pA/rtHz (the DC sensitivity, taken as the gain of IBIAS's noise density over the band) |
+| input shift for IBIAS 1 % high | -1.52 mV |
+| count shift for IBIAS 1 % high, trimmed codes (offset 60, gain 31) | -43 counts, 0.43 % FS, 0.026 pH |
+| IBIAS white noise at which the noise row would reach its limit (60 uV rms, with the chain's 33 uV rms, 1 to 500 Hz) | 29.4 pA/rtHz (2243 nV/rtHz at the input) |
 
-A static IBIAS error at trim time is trimmed out with the offset: 1 % of IBIAS is 1.8 offset codes at the design's 25 counts a code. A change of IBIAS after the trim reads as the count shift above.
+A static IBIAS error at trim time is trimmed out with the offset: 1 % of IBIAS is 1.7 offset codes at the design's 25 counts a code. A change of IBIAS after the trim reads as the count shift above.
 
 ## Digital block timing
 
@@ -192,11 +194,7 @@ From `make model` (docs/model_records.json, generated by make model (python3 -m 
 
 ## Open items
 
-- `drift`: stretch row missed (it gates nothing): 8.31 % FS at tt against at most 3 (drift bench in the sign-off run of CI, drawn macro). Attempt 1 of 3, NREF from a constant-gm loop less a flat share of IBIAS, met it at tt (0.36 % FS) and stopped the ring at slow process with resistors low; it was withdrawn (docs/notes/drift.md)
-- `phosc:spec:cascode_margin`: missed at every corner on the drawn macro: least V_DS - V_DSAT of the starving mirror's cascodes and bottom devices -67.3 mV at tt, -11.5 at ss_cold, -29.3 at ss_hot, -161.2 at ff_hot (stack_margin bench in the sign-off run of CI; at least 50). Attempts 1 to 4 of docs/notes/starve_mirror.md item 5 (scratch decks on the schematic) met the margins only with bottoms too large for the core's area budget, or with a VCAS flat over the corners that no nfet diode gives, or (self-biased lvt cascodes) left 74 of the 100 mV needed at ff_hot; no design change landed
-- `stack_noise_clamp`: the stack and noise benches still hold S1 to S3 at 0.7 V, not at the keeper clamp the macro shows (0.39 to 0.45 V): held there by a source, the keepers conduct and the source no longer reads I_R (noise read 623 uV rms, the stack bench's I_R -2.5 uA); the benches need the cascodes' current apart from the keepers' (docs/notes/starve_mirror.md)
-- `trim_gain_margin`: on the drawn macro the trim needs gain code 58 at ss_cold (sign-off run of CI, row trim_gain_code, range 3 to 60): met, but 2 codes from the end where the design review (R21) asks for at least 3; the macro's route on the ring node slowed the ring about 4 % (docs/notes/layout.md)
-- `offset_step_mismatch`: the offset DAC's worst step error reaches 1.61 LSB over 20 fixed-seed mismatch samples (make model's block decks, signoff sim signoff/phosc.toml model_blocks --corner tt --samples 20), above the 0.5 LSB that row offset_step holds at the four corners without mismatch; the 0.5/8 units are too small (docs/notes/offset_dac.md)
+- `drift`: stretch row missed (it gates nothing): 8.30 % FS at tt against at most 3 (drift bench in CI's sign-off run of 8df1343, drawn macro). Attempt 1 of 3, NREF from a constant-gm loop less a flat share of IBIAS, met it at tt (0.36 % FS) and stopped the ring at slow process with resistors low; it was withdrawn (docs/notes/drift.md)
 
 ## Schematics
 

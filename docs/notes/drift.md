@@ -2,8 +2,10 @@
 
 Row: drift (stretch, tt), at most 3 % FS (FS = 10,000 counts, the trimmed pH 4 to pH 10 span in
 1 ms). Bench: `drift` (`benches/drift_bench.py`), which trims at 27 C through `trim/` and reads the
-pH 7 count at 27, 0 and 70 C with the final codes held. The design as it stands reads 8.39 % FS
-(below): the row is missed. One attempt of three has been made; it met the row at tt and was
+pH 7 count at 27, 0 and 70 C with the final codes held. The design as it stands reads 7.31 % FS
+(drift bench in the sign-off run of `.ci/run` on a fresh clone of abbb993, the stack rebalanced and
+the offset DAC segmented; the figures below are from the design before that, 8.39 % FS): the row
+is missed. One attempt of three has been made; it met the row at tt and was
 withdrawn because the macro stopped at a crossing of the specification's ranges.
 
 ## Causes
