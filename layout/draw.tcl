@@ -32,9 +32,10 @@ proc pin {name layer x y} {
     port make
 }
 
-# a kit device centred at (cx, cy), from the kit's generator with key-value arguments
+# a kit device as a cell of its own, from the kit's generator with key-value arguments, not
+# placed; returns the cell's name
 set ndev 0
-proc dev {type orient cx cy args} {
+proc dev_cell {type args} {
     incr ::ndev
     set name $::prefix$::ndev
     box 0 0 0 0
@@ -42,6 +43,11 @@ proc dev {type orient cx cy args} {
     select cell $name
     set def [instance list celldef $name]
     delete
+    return $def
+}
+# a kit device centred at (cx, cy)
+proc dev {type orient cx cy args} {
+    set def [dev_cell $type {*}$args]
     box [um $cx] [um $cy] [um $cx] [um $cy]
     getcell $def $orient child 0 0
 }

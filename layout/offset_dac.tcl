@@ -445,17 +445,6 @@ proc offset_dac {} {
     puts [format "offset_dac: size %.2f x %.2f um" $xe $ytop]
 }
 
-# a kit device as a cell of its own (not placed); returns its name
-proc dev_cell {type args} {
-    incr ::ndev
-    set name $::prefix$::ndev
-    box 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    select cell $name
-    set def [instance list celldef $name]
-    delete
-    return $def
-}
 proc place_cell {def x y} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell $def 0 child 0 0
