@@ -233,10 +233,6 @@ def route_load_f():
     return extra
 
 
-# the longer window of a ring level whose edges did not all come in the first run
-RING_LATE_S = 4e-6
-
-
 def ring_deck(vdd, levels_a, skip_edges, periods):
     """The drawn core with its sense off and a bench sink pulling I_D from D (the starving mirror
     makes its own VCAS and VKEEP), A loaded by the buffer and by the macro's route to it: one
@@ -264,15 +260,6 @@ def ring_deck(vdd, levels_a, skip_edges, periods):
                   "let ta = -1", "let tb = -1",
                   f"meas tran ta when v(a)=vth rise={skip_edges + 1}",
                   f"meas tran tb when v(a)=vth rise={skip_edges + 1 + periods}",
-                  # a ring that leaves its operating point late (a mismatch sample at a low level
-                  # took 2.5 us: docs/notes/model.md) gets one run longer by RING_LATE_S
-                  "if tb < 0",
-                  f"  let stop = stop + {RING_LATE_S:g}",
-                  "  tran 1n $&stop",
-                  "  let ta = -1", "  let tb = -1",
-                  f"  meas tran ta when v(a)=vth rise={skip_edges + 1}",
-                  f"  meas tran tb when v(a)=vth rise={skip_edges + 1 + periods}",
-                  "end",
                   f"let hz_per_a = {periods} / (tb - ta) / {level:.6e}",
                   f"echo \"ring {k} {level:.6e} $&ta $&tb $&stop\""]
     lines += [".endc", ".end"]

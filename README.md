@@ -144,12 +144,22 @@ Beyond the rows, in the same run (`.ci/run` on a fresh clone of abbb993 with an 
 - phosc_digital (`flow` bench): the stock flow's slow corner sky130_fd_sc_hd ss_100C_1v60, fast
   ff_n40C_1v95; FOUT 60 MHz, TCLK 10 MHz.
 
-@ALSO_RUN@
+Also run on fresh clones of abbb993, outside the sign-off: `make corners MC=1 JOBS=4` (exit 0,
+25 minutes; every row it runs met, the 20 mismatch samples of trim_error_mismatch at 0.27 to
+1.18 % FS), `make trim COUNTS=tests/cases/trim_lot.csv` (exit 0; codes 46/47, 77/15 and 60/31 for
+the three dies) and, at the same time on a second clone, `make model JOBS=4`, which stopped at
+mismatch sample 13 (exit 2: the ring deck's slow start, docs/notes/model.md item 7, in
+`signoff/pending` as make_model), so `docs/model_records.json` still holds the records of the
+design before this stack (model nonlinearity at all 8,192 codes at most 0.394 % FS, trim over
+1,000 model dies at most 1.20 % FS, drift 8.48 % FS). Its tt run read model_agreement 0.260 % FS
+and dynamic_range 81.5 dB. Figures move between runs of the same bench by the scatter of a
+reading over periods, since Magic writes the extraction's capacitors in another order each time
+(docs/notes/layout.md).
 
 ## Use
 
 Set up and run the macro at typical (pH 4 to 10 as gate steps, 20 us gates; prints each pH, the
-frequency and the count read back; 4 to 8 minutes on one core):
+frequency and the count read back; the typ bench took 717 s in CI's sign-off run of abbb993):
 
     make typ
 
@@ -161,13 +171,13 @@ simulates, `build/layout/CELL_merged.spice` for the offset DAC, the core and the
     make layout
 
 The corner rows through the sign-off, as a table (`MC=1` adds the trim's 20 mismatch samples;
-5 to 10 minutes on 8 cores with them):
+25 minutes with JOBS=4 on a fresh clone of abbb993, beside make model):
 
     make corners MC=1
 
 The model's parameters at tt through the sign-off, then its long records: linearity at every
 code, the trim over 1,000 model dies, drift over 0 to 70 C (writes `docs/model_records.json` and
-`docs/data/model_*.csv`; about 8 minutes with JOBS=4):
+`docs/data/model_*.csv`; about 18 minutes with JOBS=4; it stops at present on mismatch sample 13, docs/notes/model.md item 7):
 
     make model JOBS=4
 

@@ -260,3 +260,19 @@ group 5 or 0.8 % FS for group 4 with 50 % more, and under 0.5 % FS for groups 0 
   core's A and the coupling cell's IN, read from the sign-off's netlist (`route_load_f` in the
   bench; a missing subcircuit or a load outside 0 to 100 fF stops the bench). The same run read
   0.47 % FS, and CI's sign-off run of 8df1343 0.520 % FS.
+
+## 7. make model stops on a mismatch sample whose ring starts late (open)
+- Symptom: `make model JOBS=4` on a fresh clone of abbb993 stopped at mismatch sample 13 of
+  `model_blocks`: in the ring's deck the level 5.23 uA read its 4th rising edge at 2.50 us and
+  its 14th not at all before the run's end (3.16 us); every lower level then failed, since each
+  run's length follows the frequency the level above read. The records in
+  `docs/model_records.json` are therefore still those of the design before the stack was
+  rebalanced (the table above).
+- Cause: each level's transient starts from an operating point with the ring node held at 2/3
+  of vdd; with the rebalanced stack and that sample's mismatch the ring left it slowly (at 8.9
+  uA two levels before, the 4th edge came at 0.29 us). It oscillates once started.
+- Tried: one more run 4 us longer for a level whose edges did not all come (commit 92c9dfe).
+  The rerun read the level (14th edge at 3.89 us) and the levels below it, but the bench
+  refuses any deck whose log holds a failed measurement, so `make model` still stopped; the
+  change was withdrawn. Not fixed: the ring deck needs a start that does not depend on the
+  operating point, or the bench a retry it accepts (signoff/pending, make_model).
