@@ -547,3 +547,10 @@ offset DAC and the buffer then schematics), unless a row says otherwise.
      - the wakeup bench drops EN in an open window, resets, and reads the
        next window within 1 count
      - not run here: open, with the next issue
+   * - R57
+     - FOUT exceeds 60 MHz briefly after a 10 ns supply ramp; the datasheet
+       gave no exception
+     - minor
+     - datasheet: 60 MHz once running; GATE low for 6 us after the ramp
+     - none: documents only
+     - datasheet corrected; not simulated here

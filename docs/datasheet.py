@@ -642,7 +642,9 @@ def write():
 
 def digital_pins():
     return ("| pin | direction | function |\n|---|---|---|\n"
-            "| fout | input | counter clock, from FOUT, 1 to 60 MHz |\n"
+            "| fout | input | counter clock, from FOUT, 1 to 60 MHz once running; after a fast supply "
+            "ramp (10 ns) above 60 MHz for a short time, so gate stays low until 6 us after VDD "
+            "and IBIAS reach their levels (Operating conditions) |\n"
             "| gate | input | count window, asynchronous to fout (two-flop synchroniser) |\n"
             "| rst_n | input | reset of counter and trim register, active low |\n"
             "| tclk, tdi, tload | input | trim register's serial port: 13 bits, least significant "

@@ -4,7 +4,7 @@
 // window handshake and the crossings are described in docs/notes/counter.md.
 
 module phosc_counter (
-    input  logic        fout,   // ring's buffered output, 1 to 60 MHz: the clock
+    input  logic        fout,   // ring's buffered output, 1 to 60 MHz once running: the clock
     input  logic        gate,   // window, asynchronous to fout
     input  logic        rst_n,  // asynchronous reset, active low
     output logic [15:0] count,  // FOUT edges in the last window, saturating

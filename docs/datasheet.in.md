@@ -48,7 +48,7 @@ Digital block (`phosc_digital`):
 | electrode source impedance | 1 Mohm |
 | gate voltage range | V_G7 +/- 205 mV, V_G7 = 1.1 V (pH 4 to 10 at 70 C is 408 mV) |
 | gate window | 1 ms for the trim and for read-out; 20 us windows in the benches |
-| FOUT | at most 60 MHz (the flow's clock) |
+| FOUT | at most 60 MHz (the flow's clock) once running. After a fast supply ramp (10 ns) FOUT exceeds 60 MHz for a short time, so GATE stays low until 6 us after VDD and IBIAS reach their levels (the startup row's first window). |
 | trim clock TCLK | at most 10 MHz |
 
 ## Performance
@@ -76,6 +76,8 @@ Digital block (`phosc_digital`):
 @CURVES@
 
 ## Model records
+
+These records were made on the design before the starving stack was rebalanced, since make model stops at present (Open items, make_model).
 
 @MODEL@
 

@@ -60,7 +60,7 @@ The top holds phosc_counter and phosc_trim side by side. They share rst_n and no
 
 | port | direction | to or from |
 |---|---|---|
-| fout | in | the buffer's output FOUT, counter clock, 1 to 60 MHz |
+| fout | in | the buffer's output FOUT, counter clock, 1 to 60 MHz once running (the datasheet's Operating conditions give the fast power-up) |
 | gate | in | the count window, asynchronous to fout |
 | rst_n | in | reset of both blocks, active low |
 | tclk, tdi, tload | in | the trim register's serial port |
